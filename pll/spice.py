@@ -1,0 +1,140 @@
+"""Deck assembly and ngspice runs for the PLL benches."""
+
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+CELLS = ["pfd", "cp", "lpf", "rc_cal", "v2i", "ring", "bandbank", "div2",
+         "counter", "outbuf", "lockwin", "monitor"]
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_header(name, overrides=None):
+    """Header equal in content to the one signoff writes for a command bench."""
+    entry = corners()[name]
+    params = dict(entry.get("params", {}))
+    params.update(overrides or {})
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODELS[entry["process"]]
+    lines = [f"* {name}", f".include {model}", f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def bench_context(default_corner="typ"):
+    """Corner, header and cell netlist, from signoff when it runs the bench, else from the tree."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return {
+            "corner": os.environ.get("SIGNOFF_CORNER", default_corner),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": Path(header).read_text(),
+            "netlist": Path(netlist).read_text(),
+            "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
+            "seed": os.environ.get("SIGNOFF_SEED") or None,
+            "params": {key[8:].lower(): value for key, value in os.environ.items()
+                       if key.startswith("SIGNOFF_") and key.endswith(("_SCALE", "_FACTOR"))},
+        }
+    name = os.environ.get("PLL_CORNER", default_corner)
+    cells = cell_netlist()
+    return {
+        "corner": name,
+        "vdd": corners()[name]["vdd"],
+        "header": corner_header(name),
+        "netlist": cells,
+        "folder": Path(os.environ.get("PLL_RUN_DIR", ROOT / "build" / "runs" / name)),
+        "seed": None,
+        "params": dict(corners()[name].get("params", {})),
+    }
+
+
+def cell_netlist(deck_text=None):
+    """The leaf cells as signoff hands them over: every cell, or those a deck names."""
+    text = ""
+    for cell in CELLS:
+        path = ANALOG / f"{cell}.sp"
+        if not path.exists():
+            continue
+        if deck_text is None or re.search(rf"\b{cell}\b", deck_text):
+            text += path.read_text()
+    return text
+
+
+def spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+FATAL = re.compile(r"(^Error|error:|aborted|timestep too small|singular matrix|"
+                   r"no such vector|could not find|unknown subckt|simulation interrupted)",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck, folder, name, expect_done=True):
+    """Run one deck in batch mode; return (log text, CPU seconds). A failed run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += result.stdout
+    check_log(text, f"{folder / name}", result.returncode, expect_done)
+    return text, cpu
+
+
+def check_log(text, label, returncode=0, expect_done=True):
+    if returncode != 0:
+        raise SimulationError(f"{label}: ngspice exited with {returncode}")
+    match = FATAL.search(text)
+    if match:
+        line = text[max(0, match.start() - 200):match.end() + 200]
+        raise SimulationError(f"{label}: {match.group(0)!r} in log:\n{line}")
+    if expect_done and "bench done" not in text:
+        raise SimulationError(f"{label}: the control block did not reach its end")
+
+
+def read_table(path):
+    """Columns written by wrdata with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no data written")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape} does not match columns {names}")
+    return {column: data[:, index] for index, column in enumerate(names)}
+
+
+def device_count(netlist):
+    return sum(1 for line in netlist.splitlines() if line[:1] in "Nn" and not line.startswith("*"))
