@@ -1,0 +1,39 @@
+PYTHON := .venv/bin/python
+CORNER ?= typ
+RUNS := build/runs
+
+.PHONY: all setup unit rtl-test signoff test loop vco clean
+
+all: test
+
+setup: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
+	touch $@
+
+unit: setup
+	$(PYTHON) -m pytest -q
+
+signoff: setup
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@start=$$(date +%s); \
+	signoff run signoff/pll.toml; status=$$?; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/pll/report.json; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+test: unit signoff
+
+loop: setup
+	PLL_CORNER=$(CORNER) PLL_RUN_DIR=$(RUNS)/loop/$(CORNER) $(PYTHON) benches/loop.py
+	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+vco: setup
+	PLL_CORNER=$(CORNER) PLL_RUN_DIR=$(RUNS)/vco/$(CORNER) $(PYTHON) benches/vco.py
+
+clean:
+	rm -rf build
