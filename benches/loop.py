@@ -91,7 +91,7 @@ vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
 alockadc [ref rst_n ref_ok fb_ok] [dref drst dref_ok dfb_ok] lockadc
 .model lockadc adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p
 alock [dref drst dref_ok dfb_ok] [dlock] lockdet
-.model lockdet d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model lockdet d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 alockdac [dlock] [lock] lockdac
 .model lockdac dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 rlock lock 0 1meg
