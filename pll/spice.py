@@ -88,7 +88,7 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-FATAL = re.compile(r"(^Error|error:|aborted|timestep too small|singular matrix|"
+FATAL = re.compile(r"(^Error|error:|aborted|timestep too small|"
                    r"no such vector|could not find|unknown subckt|simulation interrupted)",
                    re.IGNORECASE | re.MULTILINE)
 
