@@ -89,7 +89,7 @@ def spiceinit(folder):
 
 
 FATAL = re.compile(r"(^Error|error:|aborted|timestep too small|"
-                   r"no such vector|could not find|unknown subckt|simulation interrupted)",
+                   r"no such vector|could not find|unknown subckt|non-existent node|simulation interrupted)",
                    re.IGNORECASE | re.MULTILINE)
 
 
@@ -135,6 +135,3 @@ def read_table(path):
         raise SimulationError(f"{path}: {data.shape} does not match columns {names}")
     return {column: data[:, index] for index, column in enumerate(names)}
 
-
-def device_count(netlist):
-    return sum(1 for line in netlist.splitlines() if line[:1] in "Nn" and not line.startswith("*"))

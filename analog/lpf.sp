@@ -1,0 +1,112 @@
+.subckt lpf_trim top bottom rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd vss
+
+* bit complements
+Ninv0n on0 rtrim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv0p on0 rtrim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv1n on1 rtrim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv1p on1 rtrim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv2n on2 rtrim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv2p on2 rtrim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv3n on3 rtrim3 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv3p on3 rtrim3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Ninv4n on4 rtrim4 vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives the widest leg
+Ninv4p on4 rtrim4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives the widest leg
+
+* legs in units of conductance, switch fins scaled with the leg so every leg has the same on-resistance share
+Rbase top legb {14.46k*res_scale}
+Nbasen legb vdd bottom vss nmos_slvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on
+Nbasep legb vss bottom vdd pmos_slvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on
+Rleg0 top leg0 {202.4k*res_scale}
+Nleg0n leg0 on0 bottom vss nmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ one unit
+Nleg0p leg0 rtrim0 bottom vdd pmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ one unit
+Rleg1 top leg1 {101.2k*res_scale}
+Nleg1n leg1 on1 bottom vss nmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ two units
+Nleg1p leg1 rtrim1 bottom vdd pmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ two units
+Rleg2 top leg2 {50.6k*res_scale}
+Nleg2n leg2 on2 bottom vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ four units
+Nleg2p leg2 rtrim2 bottom vdd pmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ four units
+Rleg3 top leg3 {25.3k*res_scale}
+Nleg3n leg3 on3 bottom vss nmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ eight units
+Nleg3p leg3 rtrim3 bottom vdd pmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ eight units
+Rleg4 top leg4 {12.65k*res_scale}
+Nleg4n leg4 on4 bottom vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32,20n)} $ sixteen units
+Nleg4p leg4 rtrim4 bottom vdd pmos_slvt l=20n nfin=32 delvtrand={dvt(32,20n)} $ sixteen units
+
+* wire loads
+Cwb legb vss {wire_local*cap_scale}
+Cw0 leg0 vss {wire_local*cap_scale}
+Cw1 leg1 vss {wire_local*cap_scale}
+Cw2 leg2 vss {wire_local*cap_scale}
+Cw3 leg3 vss {wire_local*cap_scale}
+Cw4 leg4 vss {wire_local*cap_scale}
+Cwon0 on0 vss {wire_local*cap_scale}
+Cwon1 on1 vss {wire_local*cap_scale}
+Cwon2 on2 vss {wire_local*cap_scale}
+Cwon3 on3 vss {wire_local*cap_scale}
+Cwon4 on4 vss {wire_local*cap_scale}
+.ends lpf_trim
+
+.subckt lpf vin vctrl rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 preset psel0 psel1 vdd vss
+
+* filter network
+xtrim vin c1top rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd vss lpf_trim
+Cone c1top vss {4p*cap_scale}
+Ctwo vin vss {30f*cap_scale}
+Rthree vin vctrl {20k*res_scale}
+* the V-to-I input adds about 1 fF to make up the 13 fF of the third pole
+Cthree vctrl vss {12f*cap_scale}
+
+* preset taps at 0.30, 0.464 and 0.61 of vdd
+Rtap3 vdd tap2 {54.6k*res_scale}
+Rtap2 tap2 tap1 {20.44k*res_scale}
+Rtap1 tap1 tap0 {22.96k*res_scale}
+Rtap0 tap0 vss {42k*res_scale}
+
+* tap select, code 3 gives tap 2
+Nsel0n psel0b psel0 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Nsel0p psel0b psel0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Nsel1n psel1b psel1 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Nsel1p psel1b psel1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Nmux0 tap0 psel0b lower vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives a gate only
+Nmux1 tap1 psel0 lower vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives a gate only
+Nmux2 lower psel1b target vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives a gate only
+Nmux3 tap2 psel1 target vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives a gate only
+
+* preset amplifier
+Npresetn presetb preset vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Npresetp presetb preset vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Nbufn presetbuf presetb vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ feeds the bias resistor
+Nbufp presetbuf presetb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ feeds the bias resistor
+* the bias resistor hangs from the buffered preset so that it draws nothing when idle
+Rbias presetbuf nbias {60k*res_scale}
+Nbias nbias nbias vss vss nmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ bias diode
+Ntail common nbias vss vss nmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ tail, copies the bias
+Nsense mirror c1top common vss nmos_slvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ area for offset, low threshold for the 0.2 V tap
+Nref first target common vss nmos_slvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ area for offset, low threshold for the 0.2 V tap
+Nmirror mirror mirror vdd vdd pmos_rvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ mirror load
+Nmirrorout first mirror vdd vdd pmos_rvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ mirror load
+Npark first preset vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ parks the output stage when idle
+
+* output stage, its input sits near 0.4 V so that the pair keeps its headroom at the 0.43 V tap
+Npull drive first vdd vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ sources about 100 uA
+Npush drive first vss vss nmos_rvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ long, raises the input level
+Npresetswp drive presetb c1top vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ reverse biased when idle
+Npresetswn drive preset c1top vss nmos_rvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ long, sets the idle leakage
+
+* wire loads
+Cwc1 c1top vss {wire_local*cap_scale}
+Cwt0 tap0 vss {wire_local*cap_scale}
+Cwt1 tap1 vss {wire_local*cap_scale}
+Cwt2 tap2 vss {wire_local*cap_scale}
+Cws0 psel0b vss {wire_local*cap_scale}
+Cws1 psel1b vss {wire_local*cap_scale}
+Cwlo lower vss {wire_local*cap_scale}
+Cwtg target vss {wire_local*cap_scale}
+Cwpb presetb vss {wire_local*cap_scale}
+Cwmi mirror vss {wire_local*cap_scale}
+Cwfi first vss {wire_local*cap_scale}
+Cwco common vss {wire_local*cap_scale}
+Cwnb nbias vss {wire_local*cap_scale}
+Cwbu presetbuf vss {wire_local*cap_scale}
+Cwdr drive vss {wire_local*cap_scale}
+.ends lpf

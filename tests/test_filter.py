@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from pll import filter_measure as fm
+from pll.measure import MeasurementError
+
+
+def charge(tau, start=1e-9, stop=80e-9, step=10e-12, initial=0.0, final=0.3):
+    time = np.arange(0.0, stop, step)
+    value = np.where(time < start, initial,
+                     final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_time_of_an_exponential():
+    time, value = charge(4e-9, final=0.3)
+    settle = fm.settling_time(time, value, 0.3, 2e-3, start=1e-9)
+    assert settle == pytest.approx(4e-9 * math.log(0.3 / 2e-3), rel=2e-3)
+
+
+def test_settling_time_from_above_and_a_slower_edge():
+    time, fall = charge(4e-9, initial=0.7, final=0.2)
+    _, slow = charge(8e-9, initial=0.7, final=0.2)
+    fast = fm.settling_time(time, fall, 0.2, 2e-3, start=1e-9)
+    assert fast == pytest.approx(4e-9 * math.log(0.5 / 2e-3), rel=2e-3)
+    assert fm.settling_time(time, slow, 0.2, 2e-3, start=1e-9) == pytest.approx(2 * fast, rel=2e-3)
+
+
+def test_settling_time_waits_for_the_last_excursion():
+    time = np.arange(0.0, 60e-9, 10e-12)
+    ring = 0.3 + 0.05 * np.exp(-time / 5e-9) * np.cos(2 * np.pi * time / 4e-9)
+    settle = fm.settling_time(time, ring, 0.3, 2e-3)
+    assert 14e-9 < settle < 5e-9 * math.log(0.05 / 2e-3) + 1e-9
+    assert np.all(np.abs(ring[time > settle + 20e-12] - 0.3) <= 2e-3)
+
+
+def test_settling_time_fails_when_the_record_ends_outside_the_band():
+    time, value = charge(40e-9, final=0.3)
+    with pytest.raises(MeasurementError):
+        fm.settling_time(time, value, 0.3, 2e-3, start=1e-9)
+    with pytest.raises(MeasurementError):
+        fm.settling_time(time, value, 0.3, 2e-3, start=-1e-9)
+    with pytest.raises(MeasurementError):
+        fm.settling_time(time[:1], value[:1], 0.3, 2e-3)
+
+
+def test_settled_value_needs_a_quiet_tail():
+    time, value = charge(2e-9, final=0.325)
+    assert fm.settled_value(time, value, 10e-9) == pytest.approx(0.325, abs=1e-6)
+    _, moving = charge(30e-9, final=0.325)
+    with pytest.raises(MeasurementError):
+        fm.settled_value(time, moving, 10e-9)
+    with pytest.raises(MeasurementError):
+        fm.settled_value(time, np.where(time > 70e-9, np.nan, value), 10e-9)
+
+
+def trim_table(order=1):
+    codes, volts, values = [], [], []
+    for code in range(32)[::order]:
+        for volt in (0.2, 0.325, 0.45):
+            codes.append(code)
+            volts.append(volt)
+            values.append(1e3 * (4.5 + 0.3 * code) * (1 + 0.01 * volt))
+    return codes, volts, values
+
+
+def test_trim_table_is_ordered_whatever_the_input_order():
+    for order in (1, -1):
+        code_list, volt_list, matrix = fm.trim_resistance(*trim_table(order))
+        assert list(code_list) == list(range(32))
+        assert matrix[20, 1] == pytest.approx(1e3 * 10.5 * 1.00325)
+        assert matrix[0, 2] == pytest.approx(1e3 * 4.5 * 1.0045)
+
+
+def test_trim_table_rejects_holes_and_a_falling_step():
+    codes, volts, values = trim_table()
+    with pytest.raises(MeasurementError):
+        fm.trim_resistance(codes[3:], volts[3:], values[3:])
+    with pytest.raises(MeasurementError):
+        fm.trim_resistance(codes[:16] + codes[17:], volts[:16] + volts[17:], values[:16] + values[17:])
+    values[30] = values[27]
+    with pytest.raises(MeasurementError):
+        fm.trim_resistance(codes, volts, values)
+    with pytest.raises(MeasurementError):
+        fm.trim_resistance(codes, volts, values[:-1])
+    with pytest.raises(MeasurementError):
+        fm.trim_resistance(codes, volts, [float("nan")] * len(values))
+
+
+def test_step_sizes():
+    steps = fm.step_sizes([100.0, 104.0, 110.24])
+    assert steps == pytest.approx([0.04, 0.06])
+    assert fm.step_sizes([110.24, 104.0])[0] < 0
+    with pytest.raises(MeasurementError):
+        fm.step_sizes([100.0])
+
+
+def test_ideal_network_turns_a_leg_on_when_its_bit_is_low():
+    units = (14, 1, 2, 4, 8, 16)
+    unit = 205e3
+    assert fm.ideal_network(31, units, unit) == pytest.approx(unit / 14)
+    assert fm.ideal_network(0, units, unit) == pytest.approx(unit / 45)
+    assert fm.ideal_network(20, units, unit) == pytest.approx(unit / 25)
+    assert fm.ideal_network(16, units, unit) == pytest.approx(unit / 29)
+    assert fm.ideal_network(1, units, unit) == pytest.approx(unit / 44)
+    assert fm.ideal_network(20, units, unit, res_scale=1.2) == pytest.approx(1.2 * unit / 25)
+
+
+def test_switch_share():
+    assert fm.switch_share(8200.0, 8118.0) == pytest.approx(0.01)
+    with pytest.raises(MeasurementError):
+        fm.switch_share(-1.0, 8118.0)
+
+
+def test_rc_cal_rows_reads_every_code():
+    text = "\n".join(f"rc_cal_row {code} {1e-7 + code * 1e-9:.6E} {0.99e-7 + code * 1e-9:.6E}"
+                     for code in range(32))
+    rows = fm.rc_cal_rows("noise\n" + text + "\nbench done\n")
+    assert rows[20] == pytest.approx((1.2e-7, 1.19e-7))
+    assert rows[0][0] < rows[31][0]
+
+
+def test_rc_cal_rows_fails_on_missing_failed_or_garbled_rows():
+    good = [f"rc_cal_row {code} 1.0E-07 0.99E-07" for code in range(32)]
+    with pytest.raises(MeasurementError):
+        fm.rc_cal_rows("\n".join(good[:-1]))
+    failed = good.copy()
+    failed[7] = "rc_cal_row 7 -5.00153E-08 9.9E-08"
+    with pytest.raises(MeasurementError):
+        fm.rc_cal_rows("\n".join(failed))
+    garbled = good.copy()
+    garbled[3] = "rc_cal_row 3 1.0E-07 nonsense"
+    with pytest.raises(MeasurementError):
+        fm.rc_cal_rows("\n".join(garbled))
+    assert list(fm.rc_cal_rows(good[20], codes=[20])) == [20]
+
+
+def test_range_margin_sign_follows_the_side():
+    assert fm.range_margin(130e-9, 160e-9, "high") == pytest.approx(0.1875)
+    assert fm.range_margin(170e-9, 160e-9, "high") == pytest.approx(-0.0625)
+    assert fm.range_margin(172e-9, 160e-9, "low") == pytest.approx(0.075)
+    assert fm.range_margin(150e-9, 160e-9, "low") == pytest.approx(-0.0625)
+    with pytest.raises(MeasurementError):
+        fm.range_margin(150e-9, 160e-9, "middle")
+    with pytest.raises(MeasurementError):
+        fm.range_margin(0.0, 160e-9, "low")
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert fm.worst([1.0, -3.0, 2.0]) == -3.0
+    assert fm.worst([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert fm.worst([0.5, 4.0]) == 4.0
+    assert fm.worst([4.0, 0.5]) == 4.0
+    with pytest.raises(MeasurementError):
+        fm.worst([])
+    with pytest.raises(MeasurementError):
+        fm.worst([1.0, float("nan")])
