@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import deck, filter_measure, spice
+from pll import deck, filter_measure, netlist, spice
 from pll.measure import MeasurementError
 
 BENCHES = Path(__file__).resolve().parent
@@ -119,9 +119,7 @@ def run_corner(name):
 
 
 def device_count(cell):
-    # blank lines are dropped first because spice.device_count counts them as devices
-    lines = (spice.ANALOG / f"{cell}.sp").read_text().splitlines()
-    return spice.device_count("\n".join(line for line in lines if line.strip()))
+    return netlist.transistors((spice.ANALOG / f"{cell}.sp").read_text(), cell)
 
 
 def main(argv=None):

@@ -25,6 +25,13 @@ PRESETS = {
     "fast_cold": {"band": 12, "icp": 11, "rtrim": 27},
 }
 
+# ring nodes at start: running pattern, so no run begins in the latch state
+RING_KICK = {"p0": "0.45*vdd", "p1": "0.45*vdd", "p2": "0.45*vdd", "p7": "0.45*vdd",
+             "p3": "0", "p4": "0", "p5": "0", "p6": "0", "iring": "0.45*vdd"}
+
+# dynamic nodes of the divide-by-2, which have no operating point of their own
+DIVIDER_STATE = {"xdiv2.vd2": "vdd", "xdiv2.pre": "vdd", "xdiv2.sense": "0"}
+
 BLOCKS = ["pfd", "cp", "lpf", "pll_vco", "pll_divider", "lockwin", "monitor", "rc_cal"]
 RTL = ["rtl/lock_detect.sv", "rtl/lock_detect_cosim.sv"]
 
@@ -70,6 +77,11 @@ def build_deck(context, settings, core, stop, enable_at, ref_first, vvp, save_al
              " trim0 trim1 trim2 trim3 trim4 trim5 start out fb vin vctrl ref_ok fb_ok flag done"
              " state0 state1 state2 vdda 0")
     ics = " ".join(f"v({node})={vpreset:.4f}" for node in settings["filter_nodes"])
+    if settings["ring_kick"]:
+        ics += "\n.ic " + " ".join(f"v(xcore.xvco.{node})={{{level}}}" for node, level in RING_KICK.items())
+    if settings["divider_state"]:
+        ics += "\n.ic " + " ".join(f"v(xcore.xdivider.{node})={{{level}}}"
+                                   for node, level in DIVIDER_STATE.items())
     saves = "all" if save_all else "v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda)"
     return f"""pll loop at N = 16
 {context['header']}
@@ -100,7 +112,7 @@ rlock lock 0 1meg
 .options method=trap
 .save {saves}
 .control
-tran {STEP:.1e} {stop:.6e}
+tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -194,8 +206,9 @@ def main(argv=None):
     if stand_ins and os.environ.get("SIGNOFF_NETLIST"):
         raise SystemExit("stand-ins are never part of a signed-off run")
     settings = dict(PRESETS[context["corner"]])
-    settings["filter_nodes"] = ["xcore.vin", "xcore.vctrl",
-                                "xcore.xlpf.c1top" if "lpf" in stand_ins else "xcore.xlpf.c1top"]
+    settings["filter_nodes"] = ["vin", "vctrl", "xcore.xlpf.c1top"]
+    settings["ring_kick"] = "pll_vco" not in stand_ins
+    settings["divider_state"] = "pll_divider" not in stand_ins
     folder = Path(context["folder"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     core = core_text(stand_ins)
