@@ -22,7 +22,7 @@ signoff: setup
 	@cat signoff/pending
 	@start=$$(date +%s); \
 	signoff run signoff/pll.toml; status=$$?; \
-	$(PYTHON) tools/bench_cpu.py build/signoff/pll/report.json; \
+	$(PYTHON) -m pll.cpu_report build/signoff/pll; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
