@@ -1,0 +1,320 @@
+#!/usr/bin/env python
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pll import deck, measure, spice
+from pll import divider_measure as divider
+from pll.measure import MeasurementError
+
+# highest ring frequency each corner must divide, with margin
+TARGET_GHZ = {"fast_cold": 8.0, "typ": 6.5, "slow_hot": 5.0, "slow_cold": 5.0, "fast_hot": 8.0}
+
+# crossings of the specification's ranges, run once outside signoff
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 0.665, "temp": -40,
+                  "params": {"res_scale": 1.2, "cap_scale": 1.2, "ring_wire_factor": 1.0}},
+    "fast_hot": {"process": "ff", "vdd": 0.665, "temp": 125,
+                 "params": {"res_scale": 0.8, "cap_scale": 0.8, "ring_wire_factor": 1.0}},
+}
+
+POWER_GHZ = 4.0
+LOW_GHZ = 1.0
+SEARCH_SPAN = 6.0
+SEARCH_STEPS = 7
+EDGE = 15e-12
+START_DELAY = 100e-12
+STEPS_PER_PERIOD = 50
+MAX_STEP = 5e-12
+
+
+def crossing_context(name):
+    entry = CROSSINGS[name]
+    model = spice.pdk_root() / "asap7" / "models" / "ngspice" / spice.MODELS[entry["process"]]
+    lines = [f"* {name}", f".include {model}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return {"corner": name, "vdd": entry["vdd"], "header": "\n".join(lines) + "\n",
+            "netlist": spice.cell_netlist("div2 counter"), "seed": None, "params": entry["params"]}
+
+
+def flat_devices(netlist, cell):
+    """Transistors in one instance of cell, subcircuits expanded."""
+    bodies = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        bodies[match.group(1).lower()] = match.group(0).splitlines()[1:-1]
+
+    def count(name):
+        total = 0
+        for line in bodies[name]:
+            first = line[:1].lower()
+            if first == "n":
+                total += 1
+            elif first == "x":
+                total += count(line.split()[-1].lower())
+        return total
+
+    return count(cell)
+
+
+def state_name(state):
+    return "zero" if state is None else f"{state:03b}"
+
+
+def initial_conditions(state):
+    if state is None:
+        return "* every divider node starts at 0 V"
+    nodes = {"xdiv.vd2": "{vdd}", "xdiv.pre": "{vdd}", "xdiv.sense": "0", "clk": "0", "clkb": "{vdd}"}
+    for bit in range(3):
+        high = (state >> bit) & 1
+        nodes[f"state{bit}"] = "{vdd}" if high else "0"
+        nodes[f"xcnt.state{bit}b"] = "0" if high else "{vdd}"
+        nodes[f"xcnt.slave{bit}"] = "0" if high else "{vdd}"
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
+
+
+def divider_deck(label, frequency, code, state, periods, steps_per_period=STEPS_PER_PERIOD):
+    """div2 and counter from a forced state, the clock through a real source impedance."""
+    period = 1.0 / frequency
+    edge = min(EDGE, period / 4)
+    step = min(period / steps_per_period, MAX_STEP)
+    stop = START_DELAY + periods * period
+    ratio = [(code >> bit) & 1 for bit in range(3)]
+    return f"""divider {label}
+Vdiv supply_div2 0 {{vdd}}
+Vcnt supply_counter 0 {{vdd}}
+Vin source 0 pulse(0 {{vdd}} {START_DELAY} {edge} {edge} {period / 2 - edge} {period})
+Rin source in {{300*res_scale}}
+Cin in 0 {{wire_block*cap_scale}}
+
+Xdiv in clk clkb supply_div2 0 div2
+Cclk clk 0 {{wire_block*cap_scale}}
+Cclkb clkb 0 {{wire_block*cap_scale}}
+
+Vr0 ratio0 0 {{{ratio[0]}*vdd}}
+Vr1 ratio1 0 {{{ratio[1]}*vdd}}
+Vr2 ratio2 0 {{{ratio[2]}*vdd}}
+Xcnt clk ratio0 ratio1 ratio2 fb state0 state1 state2 supply_counter 0 counter
+
+* phase detector and logic inputs
+Cfb fb 0 {{(0.5f+wire_block)*cap_scale}}
+Cstate0 state0 0 {{(0.3f+wire_block)*cap_scale}}
+Cstate1 state1 0 {{(0.3f+wire_block)*cap_scale}}
+Cstate2 state2 0 {{(0.3f+wire_block)*cap_scale}}
+
+* the dynamic nodes leave no operating point, so the run starts from a forced state
+{initial_conditions(state)}
+.option method=trap
+.tran {step} {stop} 0 {step} uic
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata {label}.dat v(in) v(clk) v(fb) v(state0) v(state1) v(state2) i(vdiv) i(vcnt)
+echo bench done
+.endc
+.end
+"""
+
+
+class Bench:
+    def __init__(self, context, folder, steps_per_period=STEPS_PER_PERIOD):
+        self.context = context
+        self.steps_per_period = steps_per_period
+        self.folder = Path(folder)
+        self.vdd = float(context["vdd"])
+        self.cpu = 0.0
+        self.runs = 0
+        extra = {}
+        if context.get("seed"):
+            extra["mismatch"] = 1
+        self.params = extra
+
+    def simulate(self, label, frequency, code, state, periods):
+        text = divider_deck(label, frequency, code, state, periods, self.steps_per_period)
+        if self.context.get("seed"):
+            text = text.replace(".option method=trap", f".option method=trap seed={self.context['seed']}")
+        full = deck.assemble(text, self.context["header"], self.context["netlist"], self.params)
+        _, cpu = spice.run(full, self.folder, label)
+        self.cpu += cpu
+        self.runs += 1
+        table = spice.read_table(self.folder / f"{label}.dat")
+        return {name.lower(): values for name, values in table.items()}
+
+    def divides_at(self, frequency):
+        label = f"search_{frequency / 1e9:.3f}g"
+        waves = self.simulate(label, frequency, 4, 0, 40)
+        return divider.divides_by_two(waves["time"], waves["v(in)"], waves["v(clk)"], self.vdd,
+                                      start=START_DELAY + 20 / frequency)
+
+    def counting_run(self, frequency, code, state, prefix=""):
+        ratio = divider.ratio_of(code)
+        cycles = divider.SETTLE_CYCLES + 3 * ratio + 3
+        label = f"{prefix}n{2 * ratio}_from_{state_name(state)}"
+        waves = self.simulate(label, frequency, code, state, 2 * cycles)
+        time, clock = waves["time"], waves["v(clk)"]
+        bits = [waves[f"v(state{bit})"] for bit in range(3)]
+
+        if state is not None:
+            first_rise = measure.crossings(time, clock, self.vdd / 2, "rise")[0]
+            forced = divider.state_at(time, bits, first_rise - 0.1 / frequency, self.vdd)
+            if forced != state:
+                raise MeasurementError(f"{label}: forced state {state:03b} read back as {forced}")
+
+        states = divider.sample_states(time, clock, bits, self.vdd)
+        entry, wrong = divider.sequence_check(states, ratio)
+        result = {"label": label, "entry": entry, "wrong": wrong, "states": states}
+        if entry is None:
+            return result
+
+        falls = measure.crossings(time, clock, self.vdd / 2, "fall")
+        start = falls[entry + ratio - 1]
+        result["clocks"] = divider.clocks_per_feedback(time, clock, waves["v(fb)"], self.vdd, start)
+        result["duty"] = measure.duty(time, waves["v(fb)"], self.vdd / 2, start)
+        result["delays"] = divider.edge_delays(time, waves["v(in)"], clock, waves["v(fb)"], self.vdd, start)
+        return result
+
+    def power_run(self):
+        ratio = 8
+        cycles = divider.SETTLE_CYCLES + 4 * ratio
+        waves = self.simulate("power_4g", POWER_GHZ * 1e9, 4, 0, 2 * cycles)
+        time = waves["time"]
+        rises = measure.crossings(time, waves["v(fb)"], self.vdd / 2, "rise")
+        if rises.size < 4:
+            raise MeasurementError("power run holds fewer than three feedback periods")
+        start, stop = rises[-4], rises[-1]
+        return (measure.average_power(time, waves["i(vdiv)"], self.vdd, start, stop),
+                measure.average_power(time, waves["i(vcnt)"], self.vdd, start, stop))
+
+
+def ratio_check(bench, frequency, states, prefix=""):
+    """Count wrong ratios and failed start-ups over forced start states at one input frequency."""
+    check = {"ratio_errors": 0, "startup_failures": 0, "unmeasured": 0, "duties": {}, "delays": []}
+    for code in range(5):
+        ratio = divider.ratio_of(code)
+        ratio_ok = True
+        duties = []
+        for state in states:
+            try:
+                result = bench.counting_run(frequency, code, state, prefix)
+            except (spice.SimulationError, MeasurementError) as error:
+                print(f"{prefix}N={2 * ratio} from {state_name(state)} could not run: {error}", file=sys.stderr)
+                ratio_ok = False
+                check["unmeasured"] += 1
+                continue
+            sequence = " ".join(f"{value:03b}" if value >= 0 else "xxx" for value in result["states"][:ratio + 4])
+            if result["entry"] is None:
+                print(f"{result['label']}: never entered the cycle: {sequence}")
+                ratio_ok = False
+                check["startup_failures"] += 1
+                continue
+            clocks_ok = bool(np.all(result["clocks"] == ratio))
+            print(f"{result['label']}: entry {result['entry']}, wrong steps {result['wrong']}, "
+                  f"clocks per fb {sorted(set(result['clocks'].tolist()))}, duty {100 * result['duty']:.1f}%, "
+                  f"delay {1e12 * result['delays'].mean():.1f} ps: {sequence}")
+            if result["wrong"] or not clocks_ok:
+                ratio_ok = False
+            duties.append(result["duty"])
+            check["delays"].extend(result["delays"].tolist())
+        if not ratio_ok:
+            check["ratio_errors"] += 1
+        if duties:
+            check["duties"][ratio] = float(np.mean(duties))
+    return check
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="div2 and counter bench at one corner")
+    parser.add_argument("--corner", help="typ, slow_hot, fast_cold, or a crossing: slow_cold, fast_hot")
+    parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--seed", help="turn mismatch on with this seed")
+    parser.add_argument("--states", default="all", help="forced start states, 'all' or a list such as 0,5")
+    parser.add_argument("--steps-per-period", type=int, default=STEPS_PER_PERIOD,
+                        help="time steps per input period, for the step-size check")
+    parser.add_argument("--skip-search", action="store_true", help="leave out the div2 frequency search")
+    args = parser.parse_args(argv)
+
+    if args.corner in CROSSINGS:
+        context = crossing_context(args.corner)
+    else:
+        if args.corner:
+            os.environ["PLL_CORNER"] = args.corner
+        context = spice.bench_context()
+        if "SIGNOFF_NETLIST" not in os.environ:
+            context["netlist"] = spice.cell_netlist("div2 counter")
+    if args.seed:
+        context["seed"] = args.seed
+    corner = context["corner"]
+    folder = Path(args.dir) if args.dir else context.get("folder", spice.ROOT / "build" / "runs" / corner)
+    bench = Bench(context, folder, args.steps_per_period)
+    states = range(8) if args.states == "all" else [int(item) for item in args.states.split(",")]
+    target = TARGET_GHZ[corner] * 1e9
+    failed = False
+
+    print(f"corner {corner}, vdd {bench.vdd} V, seed {context.get('seed')}")
+    print(f"devices_div2 = {flat_devices(context['netlist'], 'div2')}")
+    print(f"devices_counter = {flat_devices(context['netlist'], 'counter')}")
+    print(f"target_ghz = {target / 1e9}")
+
+    # highest dividing frequency
+    if args.skip_search:
+        print("div2 frequency search not run")
+    else:
+        try:
+            highest = divider.highest_passing(bench.divides_at, target, SEARCH_SPAN * target, SEARCH_STEPS)
+        except (spice.SimulationError, MeasurementError) as error:
+            print(f"div2 search could not run: {error}", file=sys.stderr)
+            highest = None
+        if highest is None:
+            print("div2 has no dividing frequency from the search")
+            failed = True
+        else:
+            print(f"div2_max_ghz = {highest / 1e9:.2f}")
+            print(f"div2_max_is_search_top = {int(highest == SEARCH_SPAN * target)}")
+
+    # every ratio from every forced state at the target frequency
+    check = ratio_check(bench, target, states)
+    for ratio, duty in check["duties"].items():
+        print(f"fb_duty_n{2 * ratio}_pct = {100 * duty:.1f}")
+    print(f"ratio_errors = {check['ratio_errors']}")
+    print(f"startup_failures = {check['startup_failures']}")
+    print(f"unmeasured_runs = {check['unmeasured']}")
+    if check["delays"]:
+        print(f"fb_delay_ps = {1e12 * np.mean(check['delays']):.1f}")
+        print(f"fb_delay_spread_ps = {1e12 * divider.spread(check['delays']):.2f}")
+    failed |= check["unmeasured"] > 0
+
+    # power-up with no forced node, as a deck that sets none of these nodes starts
+    zero = ratio_check(bench, target, [None], prefix="zero_")
+    print(f"zero_start_errors = {zero['ratio_errors']}")
+    print(f"zero_unmeasured_runs = {zero['unmeasured']}")
+    failed |= zero["unmeasured"] > 0
+
+    # dynamic nodes hold longest at the bottom of the ring's range
+    low = ratio_check(bench, LOW_GHZ * 1e9, [0], prefix="low_")
+    print(f"low_ghz = {LOW_GHZ}")
+    print(f"low_ratio_errors = {low['ratio_errors']}")
+    print(f"low_unmeasured_runs = {low['unmeasured']}")
+    failed |= low["unmeasured"] > 0
+
+    # power with N = 16 at the top of the output range
+    try:
+        div2_power, counter_power = bench.power_run()
+        print(f"div2_power_uw = {1e6 * div2_power:.1f}")
+        print(f"counter_power_uw = {1e6 * counter_power:.1f}")
+        print(f"divider_power_uw = {1e6 * (div2_power + counter_power):.1f}")
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"power run could not run: {error}", file=sys.stderr)
+        failed = True
+
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {bench.cpu:.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
