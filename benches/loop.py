@@ -18,18 +18,20 @@ SETTLE_BOUND = 30e-12
 LOCK_HOLD = 16
 STEP = 5e-12
 
-# per corner: band and trim codes that the logic would choose; rtrim and icp come from the block benches
+# per corner: the band that holds 4.0 GHz (vco bench), the pump code that keeps I_CP times K_VCO at
+# 27 uA times 4 GHz/V, and the resistor code that rc_cal selects
 PRESETS = {
-    "typ": {"band": 8, "icp": 11, "rtrim": 20},
-    "slow_hot": {"band": 4, "icp": 11, "rtrim": 14},
-    "fast_cold": {"band": 12, "icp": 11, "rtrim": 27},
+    "typ": {"band": 3, "icp": 8, "rtrim": 20},
+    "slow_hot": {"band": 1, "icp": 8, "rtrim": 9},
+    "fast_cold": {"band": 4, "icp": 9, "rtrim": 29},
 }
 
 # ring nodes at start: running pattern, so no run begins in the latch state
 RING_KICK = {"p0": "0.45*vdd", "p1": "0.45*vdd", "p2": "0.45*vdd", "p7": "0.45*vdd",
-             "p3": "0", "p4": "0", "p5": "0", "p6": "0", "iring": "0.45*vdd"}
+             "p3": "0", "p4": "0", "p5": "0", "p6": "0", "iring": "0.45*vdd",
+             "xv2i.mirror": "vdd-0.25"}
 
-# dynamic nodes of the divide-by-2, which have no operating point of their own
+# the dividers have no operating point, so every run starts from zero with these nodes set
 DIVIDER_STATE = {"xdiv2.vd2": "vdd", "xdiv2.pre": "vdd", "xdiv2.sense": "0"}
 
 BLOCKS = ["pfd", "cp", "lpf", "pll_vco", "pll_divider", "lockwin", "monitor", "rc_cal"]
@@ -112,7 +114,7 @@ rlock lock 0 1meg
 .options method=trap
 .save {saves}
 .control
-tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e}
+tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e} uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -142,7 +144,7 @@ def first_pass(context, settings, core, folder, vvp, cpu):
     probes = {}
     for vpreset in (0.30, 0.35):
         trial = dict(settings, vpreset=vpreset)
-        deck = build_deck(context, trial, core, 4e-9, 1.0, 2e-9, vvp)
+        deck = build_deck(context, trial, core, 4e-9, 5e-9, 2e-9, vvp)
         _, seconds = spice.run(deck, folder, f"probe_{int(vpreset * 1000)}")
         cpu.append(seconds)
         probes[vpreset] = out_frequency(spice.read_table(Path(folder) / "loop.txt"), 1.5e-9)
@@ -154,7 +156,7 @@ def first_pass(context, settings, core, folder, vvp, cpu):
     print(f"preset_vctrl_v = {vlock:.4f}")
 
     trial = dict(settings, vpreset=vlock)
-    deck = build_deck(context, trial, core, 14e-9, 1.0, 2e-9, vvp)
+    deck = build_deck(context, trial, core, 14e-9, 15e-9, 2e-9, vvp)
     _, seconds = spice.run(deck, folder, "phase")
     cpu.append(seconds)
     data = spice.read_table(Path(folder) / "loop.txt")
