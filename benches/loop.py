@@ -16,7 +16,8 @@ PHASE_ERROR = 100e-12
 SETTLED_CYCLES = 8
 SETTLE_BOUND = 30e-12
 LOCK_HOLD = 16
-STEP = 5e-12
+# at fast_cold a 5 ps cap ended the run with "timestep too small" inside the phase detector's reset
+STEP = 2.5e-12
 
 # per corner: the band that holds 4.0 GHz (vco bench), the pump code that keeps I_CP times K_VCO at
 # 27 uA times 4 GHz/V, and the resistor code that rc_cal selects
@@ -69,7 +70,7 @@ def control_sources(settings):
     return "\n".join(lines)
 
 
-def build_deck(context, settings, core, stop, enable_at, ref_first, vvp, save_all=False):
+def build_deck(context, settings, core, stop, enable_at, ref_first, vvp, step=STEP):
     vpreset = settings["vpreset"]
     delay = (ref_first - 12.5e-12) % REF_PERIOD
     release = enable_at
@@ -84,7 +85,7 @@ def build_deck(context, settings, core, stop, enable_at, ref_first, vvp, save_al
     if settings["divider_state"]:
         ics += "\n.ic " + " ".join(f"v(xcore.xdivider.{node})={{{level}}}"
                                    for node, level in DIVIDER_STATE.items())
-    saves = "all" if save_all else "v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda)"
+    saves = "v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda)"
     return f"""pll loop at N = 16
 {context['header']}
 .include {spice.ANALOG / 'params.inc'}
@@ -114,7 +115,7 @@ rlock lock 0 1meg
 .options method=trap
 .save {saves}
 .control
-tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e} uic
+tran {step:.3e} {stop:.6e} 0 {step:.3e} uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -124,6 +125,24 @@ echo bench done
 .endc
 .end
 """
+
+
+def run_with_retry(make_deck, folder, name, cpu):
+    """Run a deck; when the step control gives up, run it once more with half the step cap."""
+    step = STEP
+    for attempt in range(2):
+        try:
+            log, seconds = spice.run(make_deck(step), folder, name)
+            cpu.append(seconds)
+            return log, step
+        except spice.SimulationError as error:
+            cpu.append(error.cpu)
+            if attempt == 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: timestep too small at a {step * 1e12:.2f} ps cap, rerun at half",
+                  file=sys.stderr)
+            step /= 2
+    raise AssertionError("unreachable")
 
 
 def compile_rtl(folder):
@@ -144,9 +163,8 @@ def first_pass(context, settings, core, folder, vvp, cpu):
     probes = {}
     for vpreset in (0.30, 0.35):
         trial = dict(settings, vpreset=vpreset)
-        deck = build_deck(context, trial, core, 4e-9, 5e-9, 2e-9, vvp)
-        _, seconds = spice.run(deck, folder, f"probe_{int(vpreset * 1000)}")
-        cpu.append(seconds)
+        run_with_retry(lambda step: build_deck(context, trial, core, 4e-9, 5e-9, 2e-9, vvp, step),
+                       folder, f"probe_{int(vpreset * 1000)}", cpu)
         probes[vpreset] = out_frequency(spice.read_table(Path(folder) / "loop.txt"), 1.5e-9)
     (v_low, f_low), (v_high, f_high) = sorted(probes.items())
     if f_high <= f_low:
@@ -156,9 +174,8 @@ def first_pass(context, settings, core, folder, vvp, cpu):
     print(f"preset_vctrl_v = {vlock:.4f}")
 
     trial = dict(settings, vpreset=vlock)
-    deck = build_deck(context, trial, core, 14e-9, 15e-9, 2e-9, vvp)
-    _, seconds = spice.run(deck, folder, "phase")
-    cpu.append(seconds)
+    run_with_retry(lambda step: build_deck(context, trial, core, 14e-9, 15e-9, 2e-9, vvp, step),
+                   folder, "phase", cpu)
     data = spice.read_table(Path(folder) / "loop.txt")
     edges = measure.crossings(data["time"], data["v(fb)"], 0.5 * context["vdd"], "rise")
     edges = edges[edges > 6e-9]
@@ -223,8 +240,10 @@ def main(argv=None):
     settings["vpreset"] = vlock
     ref_first = fb_edge - PHASE_ERROR
     stop = ref_first + args.cycles * REF_PERIOD + 0.5e-9
-    deck = build_deck(context, settings, core, stop, ref_first - 1.5e-9, ref_first, vvp)
-    log, seconds = spice.run(deck, folder, "loop")
+    main_cpu = []
+    log, step = run_with_retry(
+        lambda step: build_deck(context, settings, core, stop, ref_first - 1.5e-9, ref_first, vvp, step),
+        folder, "loop", main_cpu)
     data = spice.read_table(folder / "loop.txt")
     figures, ref_edges, errors = analyse(data, context["vdd"], ref_first)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([ref_edges, errors]),
@@ -235,7 +254,8 @@ def main(argv=None):
     print(f"devices = {devices}")
     print(f"stand_ins = {len(stand_ins)}")
     print(f"probe_cpu_s = {sum(cpu):.1f}")
-    print(f"cpu_s = {seconds:.1f}")
+    print(f"step_cap_ps = {step * 1e12:.3g}")
+    print(f"cpu_s = {sum(main_cpu):.1f}")
     steps = [line for line in log.splitlines() if "tranpoints" in line.lower()]
     if steps:
         print(f"time_points = {steps[-1].split('=')[-1].strip()}")

@@ -18,7 +18,7 @@ MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
 class SimulationError(RuntimeError):
-    pass
+    cpu = 0.0
 
 
 def pdk_root():
@@ -108,17 +108,21 @@ def run(deck, folder, name, expect_done=True):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += result.stdout
-    check_log(text, f"{folder / name}", result.returncode, expect_done)
+    try:
+        check_log(text, f"{folder / name}", result.returncode, expect_done)
+    except SimulationError as error:
+        error.cpu = cpu
+        raise
     return text, cpu
 
 
 def check_log(text, label, returncode=0, expect_done=True):
-    if returncode != 0:
-        raise SimulationError(f"{label}: ngspice exited with {returncode}")
     match = FATAL.search(text)
     if match:
         line = text[max(0, match.start() - 200):match.end() + 200]
         raise SimulationError(f"{label}: {match.group(0)!r} in log:\n{line}")
+    if returncode != 0:
+        raise SimulationError(f"{label}: ngspice exited with {returncode}")
     if expect_done and "bench done" not in text:
         raise SimulationError(f"{label}: the control block did not reach its end")
 
