@@ -25,12 +25,16 @@ RANGE_CASES = (
 SEEDS = range(1, 21)
 
 
+def with_params(context, overrides):
+    """Copy of a context whose header ends with the overrides, which win over the corner's own."""
+    extra = "".join(f".param {key}={value}\n" for key, value in overrides.items())
+    return dict(context, header=context["header"] + extra)
+
+
 def corner_context(name, overrides=None):
     overrides = overrides or {}
     if os.environ.get("SIGNOFF_HEADER"):
-        context = spice.bench_context()
-        context["header"] += "".join(f".param {key}={value}\n" for key, value in overrides.items())
-        return context
+        return with_params(spice.bench_context(), overrides)
     return {
         "corner": name,
         "vdd": spice.corners()[name]["vdd"],
@@ -78,17 +82,22 @@ def table_figures(rows):
     }, delays
 
 
-def range_figures(name, target):
-    """Margins of the end codes against the target; positive means the code reaches past it."""
-    margins = {"high": [], "low": []}
+def range_figures(name, target, base=None):
+    """Margins of the end codes against the target; positive means the code reaches past it.
+
+    The cases are run at the named corner, or on the header of the context `base` when one is given.
+    """
+    delays = []
     cpu = 0.0
     for index, (side, code, overrides) in enumerate(RANGE_CASES):
-        rows, seconds = simulate(corner_context(name, overrides), f"rc_cal_range{index}", code=code)
+        context = with_params(base, overrides) if base else corner_context(name, overrides)
+        rows, seconds = simulate(context, f"rc_cal_range{index}", code=code)
         cpu += seconds
-        margins[side].append(filter_measure.range_margin(rows[code][0], target, side))
+        delays.append((side, rows[code][0]))
+    margins = filter_measure.range_margins(delays, target)
     return {
-        "range_rc15_code0_margin_pct": 100 * min(margins["high"]),
-        "range_rc06_code31_margin_pct": 100 * min(margins["low"]),
+        "range_rc15_code0_margin_pct": 100 * margins["high"],
+        "range_rc06_code31_margin_pct": 100 * margins["low"],
     }, cpu
 
 

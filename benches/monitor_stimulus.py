@@ -100,12 +100,21 @@ RETRIES = []
 
 
 def run(text, folder, name):
-    """Run a deck and return (log, CPU seconds); a failed run stops the bench with an error.
+    """Run a deck and return (log, CPU seconds); a failed run stops the bench with an error."""
+    try:
+        return simulate(text, folder, name)
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        raise SystemExit(1)
+
+
+def simulate(text, folder, name):
+    """Run a deck and return (log, CPU seconds); a run that still fails after the retries raises.
 
     A transient that stops on "timestep too small" is run again under method=gear, and then
     with its step cap halved as well. The solver stops at scattered points with the kit's
     models, and the damped method gets past most of them. Each retry is kept in RETRIES and
-    printed by the bench.
+    printed by the bench. The CPU of failed attempts is counted, in the error's cpu as well.
     """
     cpu = 0.0
     for attempt in range(3):
@@ -113,12 +122,13 @@ def run(text, folder, name):
             log, spent = spice.run(text, folder, name)
             return log, cpu + spent
         except spice.SimulationError as error:
+            cpu += error.cpu
             found = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+)$", text, re.MULTILINE)
             log = Path(folder) / f"{name}.log"
             text_seen = str(error) + (log.read_text(errors="replace") if log.exists() else "")
             if "timestep too small" not in text_seen.lower() or not found or attempt == 2:
-                print(error, file=sys.stderr)
-                raise SystemExit(1)
+                error.cpu = cpu
+                raise
             if attempt == 0:
                 text = text.replace("method=trap", "method=gear")
                 RETRIES.append(f"{folder}/{name} method=gear")

@@ -16,7 +16,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - A resistor trim of 0.69 to 1.56 cannot reach the codes that slow_hot (R·C × 1.44) and fast_cold (R·C × 0.64) need, so the search ends on an end code and calibration fails at two corners.
      - fatal
      - Trim from about 0.55 to 1.8 in 32 codes. The calibration failure is judged from the count error left at the final code, never from reaching an end code.
-     - ``benches/rc_cal_range.cir``: the rc_cal time at the two end codes with R·C at 0.6 and 1.5 of nominal. The cocotb case with R·C at 0.6 and 1.5 does not exist yet (control logic not built).
+     - ``benches/filter_rc_cal.py`` (and the ``review`` bench in signoff): the rc_cal time at the two end codes with R·C at 1.5 and 0.6 of nominal beats the count target by 15.0 and 6.2% at typ, 15.4 and 1.3% at slow_hot, 13.7 and 6.8% at fast_cold. The cocotb case with R·C at 0.6 and 1.5 does not exist yet (control logic not built).
    * - R2
      - The 58° margin was the continuous-time figure. Sampled at 250 MHz, with a 7.5% K_VCO count error and half a trim step of R, the margin falls to 53.4°, and ζ reaches 0.72 at +18% loop gain.
      - fatal
@@ -36,7 +36,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - The monitor's toggle flip-flops can end in antiphase after cal mode or pull-in, so the XOR average sits near vdd minus the true value and the monitor flags at zero error in about half of all starts.
      - serious
      - ``clear`` is released on a falling reference edge and reapplied after every lock, relock, ratio change and exit from cal mode; ``cal`` changes only while ``clear`` is held.
-     - ``benches/monitor_r5.cir``: cleared with fb 100 ps late, the averaged XOR settles at the 100 ps value. The cocotb check of ``clear`` after each event does not exist yet.
+     - ``benches/monitor_r5.cir`` (and the ``review`` bench in signoff): cleared with fb 100 ps late, the averaged XOR settles at 17.7 mV at typ, the 100 ps value. The cocotb check of ``clear`` after each event does not exist yet.
    * - R6
      - The benches as first budgeted needed 422 CPU-minutes, about an hour of wall time, against a 30-minute aim.
      - serious
@@ -46,7 +46,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - In cal mode the averaged XOR is exactly 0 V, while the trim was a threshold that cannot go below 0 V, so for about half of all seeds no trip code exists.
      - serious
      - The trim is a signed offset inside a PMOS-input comparator, cal mode also switches the threshold input to 0 V, and the 50 ps threshold is a fixed 1.25% of vdd.
-     - ``benches/monitor_r7.cir``: at nominal and at fixed seeds of each offset sign, the trip point crosses zero in both directions across the trim. The monitor bench over its seeds does not exist yet.
+     - ``benches/monitor_trim.py`` (and the ``review`` bench in signoff): at nominal and at five fixed seeds with offsets of both signs, code 0 leaves the flag low and code 63 sets it, at three corners. The monitor bench over its seeds does not exist yet.
    * - R8
      - With a first band step of 14%, the best band can miss 4.0 GHz by 7.5% (half a step plus the count error), yet the 6% band-search limit sets ``cal_fail`` on a healthy part whose bands sit at +6.7% and -6.4%.
      - serious
@@ -61,7 +61,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - An even loop of eight inverters has a static state with complementary nodes equal. If the cross-coupling is weak, the ring can power up in it, stay silent and fail calibration on every retry.
      - serious
      - The cross-coupled inverters are sized so that the equal-complement state is unstable at every corner and band.
-     - ``vco`` bench starts every band at both window ends from that state, with no kick, and counts the runs that fail to oscillate.
+     - ``vco`` bench starts bands 0 and 15 at both window ends from that state, with no kick, and counts the runs that fail to oscillate (none at three corners, with wires at one and two times).
    * - R11
      - When the self-test bleed is switched off, the loop takes several cycles to remove the 100 ps offset; with a 45 ps window and 20 ps of static error at the fast corner, four of the next edges miss and loss of lock restarts band search on a healthy clock.
      - serious

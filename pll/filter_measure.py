@@ -127,6 +127,18 @@ def range_margin(delay, target, side):
     raise MeasurementError(f"unknown side {side!r}")
 
 
+def range_margins(delays, target):
+    """Smallest range_margin on each side from (side, delay) pairs. Both sides must be present."""
+    margins = {"high": [], "low": []}
+    for side, delay in delays:
+        margin = range_margin(delay, target, side)
+        margins[side].append(margin)
+    missing = [side for side, values in margins.items() if not values]
+    if missing:
+        raise MeasurementError(f"no case on the {' or '.join(missing)} side")
+    return {side: min(values) for side, values in margins.items()}
+
+
 def worst(values):
     """The value of largest magnitude, sign kept. Fails on an empty or non-finite list."""
     values = np.asarray(values, dtype=float).ravel()
