@@ -127,9 +127,8 @@ echo bench done
 """
 
 
-def run_with_retry(make_deck, folder, name, cpu):
+def run_with_retry(make_deck, folder, name, cpu, step=STEP):
     """Run a deck; when the step control gives up, run it once more with half the step cap."""
-    step = STEP
     for attempt in range(2):
         try:
             log, seconds = spice.run(make_deck(step), folder, name)
@@ -215,6 +214,7 @@ def main(argv=None):
     parser.add_argument("--stand-in", default=os.environ.get("PLL_STAND_INS", ""),
                         help="comma-separated blocks replaced by behavioural stand-ins (bring-up only)")
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--step", type=float, default=STEP, help="step cap of the closed-loop run (s)")
     args = parser.parse_args(argv)
 
     context = spice.bench_context()
@@ -243,7 +243,7 @@ def main(argv=None):
     main_cpu = []
     log, step = run_with_retry(
         lambda step: build_deck(context, settings, core, stop, ref_first - 1.5e-9, ref_first, vvp, step),
-        folder, "loop", main_cpu)
+        folder, "loop", main_cpu, args.step)
     data = spice.read_table(folder / "loop.txt")
     figures, ref_edges, errors = analyse(data, context["vdd"], ref_first)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([ref_edges, errors]),
@@ -256,9 +256,9 @@ def main(argv=None):
     print(f"probe_cpu_s = {sum(cpu):.1f}")
     print(f"step_cap_ps = {step * 1e12:.3g}")
     print(f"cpu_s = {sum(main_cpu):.1f}")
-    steps = [line for line in log.splitlines() if "tranpoints" in line.lower()]
-    if steps:
-        print(f"time_points = {steps[-1].split('=')[-1].strip()}")
+    points = [line for line in log.splitlines() if line.strip().startswith("Transient timepoints")]
+    if points:
+        print(f"time_points = {points[-1].split('=')[-1].strip()}")
     return 0
 
 
