@@ -43,6 +43,15 @@ def corner_header(name, overrides=None):
     return "\n".join(lines) + "\n"
 
 
+SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?)\s+seed\s*=\s*\S+")
+
+
+def without_seed(header):
+    """The header less its seed option: ngspice keeps the first seed it reads, and the
+    benches run their own fixed seeds."""
+    return SEED_OPTION.sub(r"\1", header)
+
+
 def bench_context(default_corner="typ"):
     """Corner, header and cell netlist, from signoff when it runs the bench, else from the tree."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -51,7 +60,7 @@ def bench_context(default_corner="typ"):
         return {
             "corner": os.environ.get("SIGNOFF_CORNER", default_corner),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "header": Path(header).read_text(),
+            "header": without_seed(Path(header).read_text()),
             "netlist": Path(netlist).read_text(),
             "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
             "seed": os.environ.get("SIGNOFF_SEED") or None,

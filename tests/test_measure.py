@@ -84,3 +84,12 @@ def test_garbled_waveforms_fail(time, value):
 def test_a_flat_line_has_no_frequency():
     with pytest.raises(MeasurementError):
         measure.frequency(np.arange(10.0), np.zeros(10), 0.35)
+
+
+def test_signoff_seed_is_taken_out_of_the_header():
+    from pll import spice
+    header = "* typ\n.include models\n.option seed=1 method=trap\n.options seed = 12\n.temp 25\n"
+    cleaned = spice.without_seed(header)
+    assert "seed" not in cleaned
+    assert ".option method=trap" in cleaned.replace("  ", " ")
+    assert ".temp 25" in cleaned and ".include models" in cleaned
