@@ -1,26 +1,17 @@
 #!/usr/bin/env python
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pll import deck, measure, spice
+from pll import deck, measure, netlist, spice
 from pll import divider_measure as divider
 from pll.measure import MeasurementError
 
 # highest ring frequency each corner must divide, with margin
 TARGET_GHZ = {"fast_cold": 8.0, "typ": 6.5, "slow_hot": 5.0, "slow_cold": 5.0, "fast_hot": 8.0}
-
-# crossings of the specification's ranges, run once outside signoff
-CROSSINGS = {
-    "slow_cold": {"process": "ss", "vdd": 0.665, "temp": -40,
-                  "params": {"res_scale": 1.2, "cap_scale": 1.2, "ring_wire_factor": 1.0}},
-    "fast_hot": {"process": "ff", "vdd": 0.665, "temp": 125,
-                 "params": {"res_scale": 0.8, "cap_scale": 0.8, "ring_wire_factor": 1.0}},
-}
 
 POWER_GHZ = 4.0
 LOW_GHZ = 1.0
@@ -33,31 +24,9 @@ MAX_STEP = 5e-12
 
 
 def crossing_context(name):
-    entry = CROSSINGS[name]
-    model = spice.pdk_root() / "asap7" / "models" / "ngspice" / spice.MODELS[entry["process"]]
-    lines = [f"* {name}", f".include {model}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
-    return {"corner": name, "vdd": entry["vdd"], "header": "\n".join(lines) + "\n",
+    entry = spice.CROSSINGS[name]
+    return {"corner": name, "vdd": entry["vdd"], "header": spice.corner_header(name),
             "netlist": spice.cell_netlist("div2 counter"), "seed": None, "params": entry["params"]}
-
-
-def flat_devices(netlist, cell):
-    """Transistors in one instance of cell, subcircuits expanded."""
-    bodies = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        bodies[match.group(1).lower()] = match.group(0).splitlines()[1:-1]
-
-    def count(name):
-        total = 0
-        for line in bodies[name]:
-            first = line[:1].lower()
-            if first == "n":
-                total += 1
-            elif first == "x":
-                total += count(line.split()[-1].lower())
-        return total
-
-    return count(cell)
 
 
 def state_name(state):
@@ -238,7 +207,7 @@ def main(argv=None):
     parser.add_argument("--skip-search", action="store_true", help="leave out the div2 frequency search")
     args = parser.parse_args(argv)
 
-    if args.corner in CROSSINGS:
+    if args.corner in spice.CROSSINGS:
         context = crossing_context(args.corner)
     else:
         if args.corner:
@@ -256,8 +225,8 @@ def main(argv=None):
     failed = False
 
     print(f"corner {corner}, vdd {bench.vdd} V, seed {context.get('seed')}")
-    print(f"devices_div2 = {flat_devices(context['netlist'], 'div2')}")
-    print(f"devices_counter = {flat_devices(context['netlist'], 'counter')}")
+    print(f"devices_div2 = {netlist.transistors(context['netlist'], 'div2')}")
+    print(f"devices_counter = {netlist.transistors(context['netlist'], 'counter')}")
     print(f"target_ghz = {target / 1e9}")
 
     # highest dividing frequency

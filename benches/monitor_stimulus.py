@@ -12,31 +12,15 @@ EDGE = 25e-12
 SOURCE_OHMS = 300
 PERIOD = 4e-9
 
-# crossings of the specification's ranges, run once outside signoff
-CROSSINGS = {
-    "slow_cold": {"process": "ss", "vdd": 0.665, "temp": -40, "res_scale": 1.2, "cap_scale": 1.2},
-    "fast_hot": {"process": "ff", "vdd": 0.665, "temp": 125, "res_scale": 0.8, "cap_scale": 0.8},
-    "slow_passives_fast": {"process": "ss", "vdd": 0.665, "temp": 125, "res_scale": 0.8, "cap_scale": 0.8},
-    "fast_passives_slow": {"process": "ff", "vdd": 0.735, "temp": -40, "res_scale": 1.2, "cap_scale": 1.2},
-}
-
 # rshunt lets the operating point converge, and the low charge tolerance avoids most transient stops
 OPTIONS = ".option rshunt=1e12\n.option method=trap chgtol=1e-17\n"
 
 
-def crossing_header(name):
-    entry = CROSSINGS[name]
-    model = spice.pdk_root() / "asap7" / "models" / "ngspice" / spice.MODELS[entry["process"]]
-    return (f"* {name}\n.include {model}\n.temp {entry['temp']}\n.param vdd={entry['vdd']}\n"
-            f".param res_scale={entry['res_scale']}\n.param cap_scale={entry['cap_scale']}\n"
-            f".param ring_wire_factor=1.0\n")
-
-
 def context(corner):
     """Corner, header and cells from signoff, from the tree, or for a named crossing."""
-    if corner in CROSSINGS:
-        return {"corner": corner, "vdd": CROSSINGS[corner]["vdd"], "header": crossing_header(corner),
-                "netlist": spice.cell_netlist("monitor")}
+    if corner in spice.CROSSINGS:
+        return {"corner": corner, "vdd": spice.CROSSINGS[corner]["vdd"],
+                "header": spice.corner_header(corner), "netlist": spice.cell_netlist("monitor")}
     if "SIGNOFF_NETLIST" in os.environ:
         return spice.bench_context(corner)
     return {"corner": corner, "vdd": spice.corners()[corner]["vdd"],

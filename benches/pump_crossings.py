@@ -1,6 +1,5 @@
 """Phase detector and pump benches at the crossings that the corner table leaves out, run once outside CI."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,33 +10,21 @@ from pll import deck, spice
 from pll.measure import MeasurementError, read_figures
 from pll.pump_measure import SOLVER_SETTINGS, run_with_fallback
 
-# name: (corner whose models are used, temperature, vdd, res_scale and cap_scale)
-CROSSINGS = {
-    "slow_cold": ("slow_hot", -40, 0.665, 1.2),
-    "fast_hot_low_supply": ("fast_cold", 125, 0.665, 0.8),
-    "slow_devices_fast_passives": ("slow_hot", 125, 0.665, 0.8),
-    "fast_devices_slow_passives": ("fast_cold", -40, 0.735, 1.2),
-}
-
 PFD_FIGURES = ["reset_up_ps", "reset_dn_ps", "ref_ahead_30_ps", "fb_ahead_30_ps", "ref_ahead_2_ps",
                "fb_ahead_2_ps", "held_up_v", "held_dn_v", "skew_up_rise_ps", "skew_up_fall_ps",
                "skew_dn_rise_ps", "skew_dn_fall_ps"]
 
 
 def context(name, folder):
-    corner, temp, vdd, scale = CROSSINGS[name]
-    header = spice.corner_header(corner, {"res_scale": scale, "cap_scale": scale})
-    header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
-    header = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header, flags=re.M)
-    return {"corner": name, "vdd": vdd, "header": header, "netlist": spice.cell_netlist(),
-            "folder": folder / name}
+    return {"corner": name, "vdd": spice.CROSSINGS[name]["vdd"], "header": spice.corner_header(name),
+            "netlist": spice.cell_netlist(), "folder": folder / name}
 
 
 def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else spice.ROOT / "build" / "runs" / "pump_crossings"
     total = 0.0
     try:
-        for name in CROSSINGS:
+        for name in spice.CROSSINGS:
             here = context(name, root)
 
             text = (spice.ROOT / "benches" / "pfd.cir").read_text()

@@ -7,18 +7,27 @@ from pathlib import Path
 from pll import spice
 
 
-def assemble(deck_text, header, netlist, params=None):
-    """Put the corner header, shared parameters and cells after the deck's title line."""
+def assemble(deck_text, header, netlist, params=None, seed=None):
+    """Put the corner header, shared parameters and cells after the deck's title line.
+
+    A seed turns mismatch on; it goes ahead of the header because ngspice keeps the first seed.
+    """
     title, _, body = deck_text.partition("\n")
-    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    return (f"{title}\n{header}.include {spice.ANALOG / 'params.inc'}\n{extra}"
-            f"{netlist}\n{body}")
+    params = dict(params or {})
+    seeding = ""
+    if seed is not None:
+        params["mismatch"] = 1
+        seeding = f".option seed={seed}\n"
+    extra = "".join(f".param {key}={value}\n" for key, value in params.items())
+    return (f"{title}\n{seeding}{spice.without_seed(header)}.include {spice.ANALOG / 'params.inc'}\n"
+            f"{extra}{netlist}\n{body}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--corner", default="typ", help="a corner of the limits or a crossing")
+    parser.add_argument("--seed", type=int, help="turn mismatch on with this fixed seed")
     parser.add_argument("--dir", help="run folder (default build/runs/CORNER/DECK)")
     parser.add_argument("--param", action="append", default=[], help="KEY=VALUE after the header")
     parser.add_argument("--at", action="append", default=[], help="corner parameter KEY=VALUE")
@@ -30,7 +39,7 @@ def main(argv=None):
     header = spice.corner_header(args.corner, overrides)
     cells = spice.cell_netlist(deck.read_text())
     folder = Path(args.dir) if args.dir else spice.ROOT / "build" / "runs" / args.corner / deck.stem
-    text = assemble(deck.read_text(), header, cells, params)
+    text = assemble(deck.read_text(), header, cells, params, args.seed)
     try:
         log, cpu = spice.run(text, folder, deck.stem)
     except spice.SimulationError as error:

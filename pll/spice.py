@@ -31,9 +31,30 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+# crossings of the specification's ranges, run once outside signoff before the corners close
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 0.665, "temp": -40,
+                  "params": {"res_scale": 1.2, "cap_scale": 1.2, "ring_wire_factor": 1.0}},
+    "fast_hot": {"process": "ff", "vdd": 0.665, "temp": 125,
+                 "params": {"res_scale": 0.8, "cap_scale": 0.8, "ring_wire_factor": 1.0}},
+    "slow_devices_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125,
+                                   "params": {"res_scale": 0.8, "cap_scale": 0.8, "ring_wire_factor": 1.0}},
+    "fast_devices_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40,
+                                   "params": {"res_scale": 1.2, "cap_scale": 1.2, "ring_wire_factor": 1.0}},
+}
+
+
+def corner_entry(name):
+    """A locked corner, or one of the crossings."""
+    entry = corners().get(name) or CROSSINGS.get(name)
+    if entry is None:
+        raise KeyError(f"no corner or crossing named {name}")
+    return entry
+
+
 def corner_header(name, overrides=None):
     """Header equal in content to the one signoff writes for a command bench."""
-    entry = corners()[name]
+    entry = corner_entry(name)
     params = dict(entry.get("params", {}))
     params.update(overrides or {})
     model = pdk_root() / "asap7" / "models" / "ngspice" / MODELS[entry["process"]]
@@ -68,15 +89,15 @@ def bench_context(default_corner="typ"):
                        if key.startswith("SIGNOFF_") and key.endswith(("_SCALE", "_FACTOR"))},
         }
     name = os.environ.get("PLL_CORNER", default_corner)
-    cells = cell_netlist()
+    entry = corner_entry(name)
     return {
         "corner": name,
-        "vdd": corners()[name]["vdd"],
+        "vdd": entry["vdd"],
         "header": corner_header(name),
-        "netlist": cells,
+        "netlist": cell_netlist(),
         "folder": Path(os.environ.get("PLL_RUN_DIR", ROOT / "build" / "runs" / name)),
         "seed": None,
-        "params": dict(corners()[name].get("params", {})),
+        "params": dict(entry.get("params", {})),
     }
 
 

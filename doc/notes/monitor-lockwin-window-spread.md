@@ -10,4 +10,4 @@ Each clock is delayed by an ideal resistor (scaled by res_scale) driving the gat
 
 ## Runs
 
-The chain was measured in `build/runs/monitor/probe/inv`. The resistor-ramp window was measured with `benches/lockwin.cir` in `build/runs/monitor/lockwin_CORNER` for typ, slow_hot, fast_cold, slow_cold, fast_hot, slow_passives_fast and fast_passives_slow (the 100 kΩ results have since been overwritten by the 106 kΩ runs).
+The chain was measured in `build/runs/monitor/probe/inv`. The resistor-ramp window was measured with `benches/lockwin.cir` in `build/runs/monitor/lockwin_CORNER` for typ, slow_hot, fast_cold, slow_cold, fast_hot, slow_devices_fast_passives and fast_devices_slow_passives (the 100 kΩ results have since been overwritten by the 106 kΩ runs).
