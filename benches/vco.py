@@ -331,6 +331,7 @@ def main():
     for index in range(BANDS):
         figures[f"band_{index:02d}_low_ghz"] = low[index] / 1e9
         figures[f"band_{index:02d}_high_ghz"] = high[index] / 1e9
+        figures[f"band_{index:02d}_tuning_ratio"] = high[index] / low[index]
     figures["cpu_s"] = cpu + cpu_curves + cpu_input
 
     for name, value in figures.items():

@@ -20,7 +20,7 @@ The divide-by-2 is clocked by the output buffer, so the feedback path sees the f
 
 ## Results
 
-Every figure is from the schematic (pre-layout, no extraction) unless marked otherwise. The model is not built yet, so no figure comes from it. Runs named `signoff` are `signoff run signoff/pll.toml` on 2026-12-21; the others are the block benches named, run the same day.
+Every figure is from the schematic (pre-layout, no extraction) unless marked otherwise. The model is not built yet, so no figure comes from it. Runs named `signoff` are `signoff run signoff/pll.toml` in the `.ci/run` of 2026-12-21; the others are the block benches named, run the same day.
 
 | row of the specification | limit | typ | slow_hot | fast_cold | source | run |
 |---|---|---|---|---|---|---|
@@ -104,6 +104,8 @@ The transistor loop run starts from the band and trim codes that the control log
 | slow_hot | 1 | 8 | 9 | 0.276 V |
 | fast_cold | 4 | 9 | 29 | 0.340 V |
 
+The loop was first closed with every block a behavioural stand-in (`benches/stand_ins.sp`, used only for bring-up with `benches/loop.py --stand-in`), and the blocks were then swapped for transistors one group at a time: the filter, the detector and pump, the lock window with the monitor and rc_cal, the dividers, and last the oscillator. Each step locked at typ before the next; the one that did not at first is described in `doc/notes/loop-preset-nodes.md`.
+
 The preset control voltage is found by two short open-loop runs at 0.30 and 0.35 V, and the feedback phase by a third, so the first compared edge carries exactly the intended error. Every node but the filter, the ring and the divide-by-2's dynamic nodes starts at 0 V, because the dividers have no DC operating point.
 
 ## Control logic
@@ -114,13 +116,13 @@ Only the lock detector is built (`rtl/lock_detect.sv`). It is co-simulated throu
 
 | bench | what it runs | CPU a corner (min) |
 |---|---|---|
-| vco | 16 bands at both window ends, the latch-state starts, duty at 4.0 GHz | 1.3 to 1.9, the same again with doubled wires |
-| loop | three short open-loop passes, then 40 reference cycles of the whole transistor deck | 17.0 to 18.1 |
-| review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.2 to 1.6 |
+| vco | 16 bands at both window ends, the latch-state starts, duty at 4.0 GHz | 1.6 to 2.3, the same again with doubled wires |
+| loop | three short open-loop passes, then 40 reference cycles of the whole transistor deck | 18.9 to 19.6 |
+| review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.3 |
 
-These are the times of the signoff run on 2026-12-21 (the review bench from `signoff sim` and its tree runs the same day). The loop's closed-loop part took 908 to 970 s and its probes 108 to 117 s a corner, well inside the 30-minute limit, so the two-run form is not needed. The whole signoff run took 19.5 minutes of wall time on 8 cores.
+These are the times of the `.ci/run` of 2026-12-21 in a fresh clone, which ran the twelve bench runs side by side on 8 cores in 73 CPU-minutes and 22 minutes of wall time (signoff alone 21.7 minutes). The loop's closed-loop part took 16.5 to 17.6 minutes a corner and its probes 2.1 to 2.5, well inside the 30-minute limit, so the two-run form is not needed.
 
-The loop run holds 527 transistors. With the dividers it must start from zero, and at fast_cold a 5 ps step cap ended it with "timestep too small" in the detector's reset, so every loop run uses a 2.5 ps cap and reruns once at half that if the step control still gives up.
+The loop run holds 527 transistors. With the dividers it must start from zero, and at fast_cold a 5 ps step cap ended it with "timestep too small" in the detector's reset, so every loop run uses a 2.5 ps cap and reruns once at half that if the step control still gives up. The cap was checked once at typ against a 1 ps cap (`benches/loop.py --step 1e-12`, outside CI, 36 CPU-minutes): lock at cycle 17.5 in both, static phase error 1.14 ps against 0.95 ps, power equal within 0.1%.
 
 ## Design review
 
