@@ -1,0 +1,179 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from pll import model
+from pll.model import Loop, ParameterError, load_params
+
+KEYS = {"fb_rise", "fb_fall", "state", "ref_ok", "fb_ok", "flag", "done", "done_rise", "error",
+        "vctrl", "f_out"}
+
+
+def controls(**levels):
+    values = dict(en=0, preset=0, psel=1, band=3, icp=8, rtrim=20, bleed=0, ratio=4, start=0,
+                  cal=0, clear=1, trim=32)
+    values.update(levels)
+    return values
+
+
+def locked(params, delay=100e-12, band=3, ratio=4, icp=8):
+    loop = Loop(params)
+    target = (8 + 2 * ratio) / loop.period
+    loop.start_at(loop.control_for(target, band), band, ratio, delay)
+    return loop
+
+
+def run(loop, cycles, **levels):
+    return [loop.step(controls(**levels)) for _ in range(cycles)]
+
+
+def test_gray_cycle_changes_one_bit_per_step_and_wraps():
+    for ratio in range(4, 9):
+        codes = [model.state_code(position, ratio) for position in range(2 * ratio)]
+        assert len(set(codes)) == 2 * ratio
+        for now, after in zip(codes, codes[1:] + codes[:1]):
+            assert bin(now ^ after).count("1") == 1
+        assert codes[0] == 0 and codes[ratio] == 8 | codes[ratio - 1]
+
+
+def test_step_returns_every_key_and_refuses_missing_controls(params):
+    loop = Loop(params)
+    out = loop.step(controls())
+    assert KEYS <= set(out)
+    incomplete = controls()
+    del incomplete["trim"]
+    with pytest.raises(KeyError):
+        loop.step(incomplete)
+    with pytest.raises(ValueError):
+        loop.step(controls(ratio=5))
+
+
+def test_open_loop_feedback_period_is_n_output_cycles(params):
+    for ratio in (0, 4):
+        loop = Loop(params)
+        loop.start_at(0.30, 5, ratio, 1e-9)
+        rises = []
+        for index, out in enumerate(run(loop, 20, ratio=ratio, band=5)):
+            rises += [index * loop.period + time for time in out["fb_rise"]]
+        spacing = np.diff(rises)
+        assert spacing == pytest.approx((8 + 2 * ratio) / loop.frequency(0.30, 5), rel=1e-6)
+
+
+def test_counter_state_reports_the_cycle_and_feedback_rises_on_the_wrap(params):
+    loop = Loop(params)
+    loop.start_at(0.30, 5, 1, 1e-9)
+    states, rises = [], []
+    for index, out in enumerate(run(loop, 12, ratio=1, band=5)):
+        states += [(index * loop.period + time, code) for time, code in out["state"]]
+        rises += [index * loop.period + time for time in out["fb_rise"]]
+    codes = [code for _, code in states]
+    cycle = [model.state_code(position, 5) for position in range(10)]
+    start = cycle.index(codes[0])
+    assert codes == [cycle[(start + k) % 10] for k in range(len(codes))]
+    wraps = [time for time, code in states if code in (cycle[0], cycle[5])]
+    assert wraps == pytest.approx(rises, abs=1e-15)
+
+
+def test_loop_recovers_from_a_100_ps_step(params):
+    loop = locked(params)
+    errors = [out["error"] for out in run(loop, 80, en=1)]
+    assert errors[0] == pytest.approx(100e-12, abs=0.5e-12)
+    assert errors[1] < errors[0]
+    assert min(errors) < -5e-12
+    assert max(abs(e) for e in errors[-10:]) < 2e-12
+
+
+def test_lead_and_lag_move_the_control_voltage_opposite_ways(params):
+    late = locked(params, delay=100e-12)
+    early = locked(params, delay=-100e-12)
+    start = late.nodes[2]
+    late.step(controls(en=1))
+    early.step(controls(en=1))
+    assert late.nodes[2] > start > early.nodes[2]
+
+
+def test_bleed_sets_the_expected_static_error(params):
+    loop = locked(params, delay=0.0)
+    errors = [out["error"] for out in run(loop, 300, en=1, bleed=1)]
+    expected = params["pump"]["bleed"] * loop.period
+    assert np.mean(errors[-20:]) == pytest.approx(expected, rel=0.08)
+
+
+def test_disabled_detector_compares_nothing(params):
+    loop = locked(params)
+    start = loop.nodes[2]
+    out = loop.step(controls(en=0))
+    assert math.isnan(out["error"])
+    assert loop.nodes[2] == pytest.approx(start, abs=1e-9)
+
+
+def test_lock_window_reads_each_side(params):
+    inside = locked(params, delay=30e-12)
+    late = locked(params, delay=90e-12)
+    early = locked(params, delay=-90e-12)
+    out = inside.step(controls())
+    assert (out["ref_ok"], out["fb_ok"]) == (1, 1)
+    out = late.step(controls())
+    assert (out["ref_ok"], out["fb_ok"]) == (0, 1)
+    early.step(controls())
+    out = early.step(controls())
+    assert (out["ref_ok"], out["fb_ok"]) == (1, 0)
+
+
+def test_preset_drives_the_control_to_each_tap(params):
+    for psel in range(3):
+        loop = Loop(params)
+        loop.start_at(0.1, 8, 4, 1e-9)
+        out = run(loop, 10, preset=1, psel=psel)[-1]
+        assert out["vctrl"] == pytest.approx(params["filter"]["taps"][psel], abs=1e-4)
+
+
+def test_rc_cal_done_follows_start_by_its_delay(params):
+    for rtrim in (5, 28):
+        loop = Loop(params)
+        delay = params["rc_cal"]["delay"][rtrim]
+        outs = [loop.step(controls(start=0, rtrim=rtrim))] + run(loop, 80, start=1, rtrim=rtrim)
+        rises = [(index - 1) * loop.period + out["done_rise"] for index, out in enumerate(outs)
+                 if out["done_rise"] is not None]
+        assert rises == [pytest.approx(delay, abs=1e-15)]
+        assert outs[-1]["done"] == 1
+        assert loop.step(controls(start=0, rtrim=rtrim))["done"] == 0
+
+
+def test_monitor_flags_the_bleed_offset_and_not_lock(params):
+    quiet = locked(params, delay=0.0)
+    flags = [out["flag"] for out in run(quiet, 150, en=1, clear=0)]
+    assert flags[-1] == 0
+    offset = locked(params, delay=0.0)
+    flags = [out["flag"] for out in run(offset, 300, en=1, clear=0, bleed=1)]
+    assert flags[-1] == 1
+
+
+def test_monitor_cal_mode_trips_at_its_offset(params):
+    params["monitor"]["offset"] = 5.5 * params["monitor"]["trim_step"]
+    loop = Loop(params)
+    trips = []
+    for trim in range(64):
+        trips.append(run(loop, 6, cal=1, clear=0, trim=trim)[-1]["flag"])
+    assert trips.index(1) == 32 + 5 + 1
+
+
+def test_load_params_fails_on_missing_or_garbled_input(params, tmp_path):
+    path = tmp_path / "set.json"
+    with pytest.raises(ParameterError):
+        load_params(path)
+    path.write_text("{not json")
+    with pytest.raises(ParameterError):
+        load_params(path)
+    del params["pump"]["up"]
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParameterError):
+        load_params(path)
+
+
+def test_falling_band_curve_is_refused(params):
+    params["oscillator"]["frequencies"][4][2] = 1e9
+    with pytest.raises(ParameterError):
+        Loop(params)
