@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typ
 RUNS := build/runs
 
-.PHONY: all setup unit rtl-test signoff test loop vco clean
+.PHONY: all setup unit rtl-test signoff test loop vco params clean
 
 all: test
 
@@ -34,6 +34,12 @@ loop: setup
 
 vco: setup
 	PLL_CORNER=$(CORNER) PLL_RUN_DIR=$(RUNS)/vco/$(CORNER) $(PYTHON) benches/vco.py
+
+# model parameter sets, one corner after the other, each with two simulator processes
+params: setup
+	for corner in typ slow_hot fast_cold; do \
+		$(PYTHON) -m pll.params --corner $$corner tests/cases/$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf build

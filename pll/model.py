@@ -561,7 +561,7 @@ class Loop:
         tap = float(self.taps[min(controls["psel"], 2)]) if controls["preset"] else 0.0
         detector = self.params["detector"]
         offset = float(detector["offset"])
-        timing = np.array([float(detector["reset"]), max(offset, 0.0), max(-offset, 0.0),
+        timing = np.array([float(detector["reset"]), max(-offset, 0.0), max(offset, 0.0),
                            self.divider_delay, 2.0])
         modal = network.modal(self.nodes)
         phase_before = self.state[0]

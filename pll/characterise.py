@@ -1,0 +1,568 @@
+"""Block runs at one corner that give the behavioural model its parameters."""
+
+import math
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from pll import (deck, divider_measure, filter_measure, measure, monitor_measure, oscillator,
+                 pump_measure, spice)
+from pll.measure import MeasurementError
+
+BANDS = 16
+CODES = 32
+CONTROLS = (0.15, 0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
+END_BANDS = (0, BANDS - 1)
+WORKERS = 2
+PRESET_START = 1e-9
+REFERENCE_PERIOD = 4e-9
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def split(items, parts):
+    return [items[index::parts] for index in range(parts) if items[index::parts]]
+
+
+def case_jobs(context, folder, name, cases, workers=WORKERS):
+    """Callables that run the oscillator cases in `workers` simulator processes."""
+    divider = oscillator.has_divider(context["netlist"])
+    return [lambda group=group, index=index: oscillator.simulate(context, folder, f"{name}{index}", group,
+                                                                 divider)
+            for index, group in enumerate(split(cases, workers))]
+
+
+def end_cases(context, controls=CONTROLS):
+    start = oscillator.first_state(context["vdd"])
+    return [oscillator.Case(f"table{band:02d}_{index}", band, control,
+                            oscillator.typical_guess(band, control), oscillator.WIDE, start)
+            for band in END_BANDS for index, control in enumerate(controls)]
+
+
+def inner_cases(folder, ends, table, controls=CONTROLS):
+    """Cases of bands 1 to 14, timed from the measured end bands, which fill in their rows of the table.
+
+    The band capacitance grows linearly with the code, so the period does too.
+    """
+    states = {}
+    for case in ends:
+        index = int(case.name.rsplit("_", 1)[1])
+        table[case.band, index], _, waveform = oscillator.running(folder, case)
+        if case.band == 0:
+            states[index] = oscillator.settled_state(waveform, case.start)
+    cases = []
+    for index, control in enumerate(controls):
+        fast, slow = 1 / table[0, index], 1 / table[-1, index]
+        for band in range(1, BANDS - 1):
+            period = fast + (slow - fast) * band / (BANDS - 1)
+            cases.append(oscillator.Case(f"table{band:02d}_{index}", band, control, 1 / period,
+                                         oscillator.NARROW, states[index]))
+    return cases
+
+
+def fill_table(folder, cases, table):
+    for case in cases:
+        index = int(case.name.rsplit("_", 1)[1])
+        table[case.band, index] = oscillator.running(folder, case)[0]
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise MeasurementError("a band does not rise with the control voltage")
+    return table
+
+
+def band_table(context, folder, controls=CONTROLS, workers=WORKERS):
+    """Frequency of every band at every control voltage, bands 0 and 15 first to time the rest."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = np.zeros((BANDS, len(controls)))
+    ends = end_cases(context, controls)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for future in [pool.submit(job) for job in case_jobs(context, folder, "table_ends", ends, workers)]:
+            future.result()
+        inner = inner_cases(folder, ends, table, controls)
+        for future in [pool.submit(job) for job in case_jobs(context, folder, "table_bands", inner, workers)]:
+            future.result()
+    return fill_table(folder, inner, table)
+
+
+# netlist values
+
+SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+            ("k", 1e3), ("g", 1e9), ("t", 1e12))
+ELEMENT = re.compile(r"^\s*([rc]\w*)\s+\S+\s+\S+\s+\{([^}]+)\}", re.IGNORECASE | re.MULTILINE)
+SHARED = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def spice_number(text):
+    text = text.strip().lower()
+    for suffix, scale in SUFFIXES:
+        if text.endswith(suffix):
+            try:
+                return float(text[:-len(suffix)]) * scale
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"{text!r} is not a SPICE number") from None
+
+
+def evaluate(expression, names):
+    """Value of a product such as 4p*cap_scale."""
+    value = 1.0
+    for factor in expression.split("*"):
+        factor = factor.strip()
+        value *= float(names[factor]) if factor in names else spice_number(factor)
+    return value
+
+
+def subcircuit(netlist, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+    return match.group(0)
+
+
+def ports(netlist, cell):
+    text = subcircuit(netlist, cell)
+    first = text.split("\n")
+    line = first[0]
+    for extra in first[1:]:
+        if not extra.startswith("+"):
+            break
+        line += " " + extra[1:]
+    return [word for word in line.split()[2:] if "=" not in word]
+
+
+def passives(netlist, cell, params):
+    """Ideal resistors and capacitors of one cell, with the corner's scales and wire loads applied."""
+    names = {key.lower(): value for key, value in SHARED.findall((spice.ANALOG / "params.inc").read_text())}
+    names = {key: spice_number(value) for key, value in names.items() if key.startswith("wire")}
+    names.update({key.lower(): float(value) for key, value in params.items()})
+    return {name.lower(): evaluate(expression, names)
+            for name, expression in ELEMENT.findall(subcircuit(netlist, cell))}
+
+
+# stepped control sources
+
+RAMP = 20e-12
+
+
+def held_levels(name, node, levels, starts):
+    """Source holding each level from its start, with a short ramp into every change."""
+    points = [f"0 {levels[0]:.6g}"]
+    for before, after, start in zip(levels[:-1], levels[1:], starts[1:]):
+        if after != before:
+            points.append(f"{start:.6g} {before:.6g} {start + RAMP:.6g} {after:.6g}")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def code_sources(prefix, codes, width, starts, vdd):
+    return [held_levels(f"V{prefix}{bit}", f"{prefix}{bit}", [vdd * ((code >> bit) & 1) for code in codes],
+                        starts) for bit in range(width)]
+
+
+# charge pump
+
+PUMP_NOMINAL = 12
+PUMP_MIDDLE = 0.325
+PUMP_CONTROLS = (0.05, 0.10, 0.20, 0.325, 0.45, 0.55, 0.65)
+CODE_HOLD = 60e-9
+WINDOW_HOLD = 150e-9
+SWITCH_HOLD = 8e-9
+
+
+def pump_sequence(rtrim):
+    steps = []
+    for code in range(CODES):
+        steps.append(dict(label=f"rtrim{code}", hold=CODE_HOLD, icp=PUMP_NOMINAL, rtrim=code,
+                          vctrl=PUMP_MIDDLE, up=1, dn=0, bleed=0))
+    for code in range(CODES):
+        steps.append(dict(label=f"up{code}", hold=CODE_HOLD, icp=code, rtrim=rtrim, vctrl=PUMP_MIDDLE,
+                          up=1, dn=0, bleed=0))
+        steps.append(dict(label=f"dn{code}", hold=SWITCH_HOLD, icp=code, rtrim=rtrim, vctrl=PUMP_MIDDLE,
+                          up=0, dn=1, bleed=0))
+    for index, control in enumerate(PUMP_CONTROLS + (PUMP_MIDDLE,)):
+        steps.append(dict(label=f"idle{index}", hold=WINDOW_HOLD, icp=PUMP_NOMINAL, rtrim=rtrim,
+                          vctrl=control, up=0, dn=0, bleed=0))
+        steps.append(dict(label=f"upv{index}", hold=SWITCH_HOLD, icp=PUMP_NOMINAL, rtrim=rtrim,
+                          vctrl=control, up=1, dn=0, bleed=0))
+        steps.append(dict(label=f"dnv{index}", hold=SWITCH_HOLD, icp=PUMP_NOMINAL, rtrim=rtrim,
+                          vctrl=control, up=0, dn=1, bleed=0))
+    steps.append(dict(label="bleed", hold=SWITCH_HOLD, icp=PUMP_NOMINAL, rtrim=rtrim, vctrl=PUMP_MIDDLE,
+                      up=0, dn=0, bleed=1))
+    return steps
+
+
+def pump_deck(steps, vdd):
+    starts = np.concatenate(([0.0], np.cumsum([step["hold"] for step in steps])[:-1]))
+    stop = starts[-1] + steps[-1]["hold"]
+    sources = code_sources("icp", [step["icp"] for step in steps], 5, starts, vdd)
+    sources += code_sources("rtrim", [step["rtrim"] for step in steps], 5, starts, vdd)
+    for node in ("up", "dn", "bleed"):
+        sources.append(held_levels(f"V{node}", node, [vdd * step[node] for step in steps], starts))
+    sources.append(held_levels("Vupb", "upb", [vdd * (1 - step["up"]) for step in steps], starts))
+    sources.append(held_levels("Vdnb", "dnb", [vdd * (1 - step["dn"]) for step in steps], starts))
+    sources.append(held_levels("Vwindow", "window", [step["vctrl"] for step in steps], starts))
+    text = "\n".join([
+        "pump currents per code at one resistor trim, over the control range, and the bleed",
+        "Vdd vdd 0 {vdd}",
+        *sources,
+        "Vsense window vctrl 0",
+        "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed vctrl vdd 0 cp",
+        ".control",
+        "option method=trap rshunt=1e12 chgtol=1e-16 reltol=1e-4",
+        f"tran 10p {stop:.6g} 0 0.5n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata pump.txt -i(Vsense)",
+        "echo bench done",
+        ".endc",
+        ".end",
+    ])
+    return text, starts
+
+
+def pump_table(context, folder, rtrim):
+    """Up and down current of every icp code at one rtrim code, the share of the current that every
+    rtrim code gives, the currents over the control range against the middle, and the bleed."""
+    steps = pump_sequence(rtrim)
+    text, starts = pump_deck(steps, context["vdd"])
+    pump_measure.run_with_fallback(lambda setting: deck.assemble(
+        text.replace("reltol=1e-4", f"reltol=1e-4 {setting}"), context["header"], context["netlist"]),
+        folder, "pump")
+    table = spice.read_table(Path(folder) / "pump.txt")
+    index = {step["label"]: number for number, step in enumerate(steps)}
+
+    def mean(label):
+        number = index[label]
+        stop = starts[number] + steps[number]["hold"]
+        return pump_measure.settled_mean(table["time"], table["-i(Vsense)"], stop - 0.4 * steps[number]["hold"],
+                                         stop, 0.02e-6, 1e-3)
+
+    shares = np.array([mean(f"rtrim{code}") for code in range(CODES)])
+    up = np.array([mean(f"up{code}") for code in range(CODES)])
+    down = np.array([-mean(f"dn{code}") for code in range(CODES)])
+    for name, values in (("up", up), ("down", down), ("rtrim", shares)):
+        if np.any(values <= 0):
+            raise MeasurementError(f"a pump {name} current is not positive")
+    middle = len(PUMP_CONTROLS)
+    rise = [mean(f"upv{number}") - mean(f"idle{number}") for number in range(middle + 1)]
+    fall = [mean(f"idle{number}") - mean(f"dnv{number}") for number in range(middle + 1)]
+    bleed = mean(f"idle{middle}") - mean("bleed")
+    return {
+        "rtrim": rtrim,
+        "up": up.tolist(),
+        "down": down.tolist(),
+        "rtrim_scale": (shares / shares[rtrim]).tolist(),
+        "controls": [0.0, *PUMP_CONTROLS, float(context["vdd"])],
+        "up_factor": [rise[0] / rise[middle], *(np.array(rise[:middle]) / rise[middle]), 0.0],
+        "down_factor": [0.0, *(np.array(fall[:middle]) / fall[middle]), fall[middle - 1] / fall[middle]],
+        "bleed": bleed / fall[middle],
+        "leakage": 0.0,
+    }
+
+
+# plain block decks
+
+BENCHES = spice.ROOT / "benches"
+
+
+def block_deck(context, folder, name):
+    """One of the block decks in benches/, run as it stands; returns its log."""
+    text = deck.assemble((BENCHES / f"{name}.cir").read_text(), context["header"], context["netlist"])
+    log, _ = spice.run(text, Path(folder), name)
+    return log
+
+
+def filter_trim(context, folder):
+    """Loop filter resistance of every rtrim code at the middle of the window."""
+    block_deck(context, folder, "lpf_trim")
+    values = []
+    for code in range(CODES):
+        table = spice.read_table(Path(folder) / f"lpf_trim_{code}.txt")
+        values.append(float(np.interp(PUMP_MIDDLE, table["v-sweep"], table["resistance"])))
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError("filter resistance does not rise with every rtrim code")
+    return values
+
+
+def filter_preset(context, folder, capacitance):
+    """Settled control voltage at each preset tap, and the source resistance that gives the preset
+    amplifier's time to 1 - 1/e of the step from 0 V on the integrating capacitor."""
+    block_deck(context, folder, "lpf_preset")
+    taps, resistances = [], []
+    for code in range(3):
+        table = spice.read_table(Path(folder) / f"lpf_preset_{code}.txt")
+        time = table["time"]
+        finals = [filter_measure.settled_value(time, table[node], 10e-9) for node in ("v(vctrla)", "v(vctrlb)")]
+        taps.append(float(np.mean(finals)))
+        node = table["v(xlow.c1top)"]
+        mark = measure.crossings(time, node, (1 - math.exp(-1)) * finals[0], "rise")
+        if mark.size == 0:
+            raise MeasurementError(f"preset tap {code} never reaches its level")
+        resistances.append((mark[0] - PRESET_START) / capacitance)
+    return taps, float(np.mean(resistances))
+
+
+def rc_cal_delays(context, folder):
+    log = block_deck(context, folder, "rc_cal")
+    rows = filter_measure.rc_cal_rows(log)
+    return [rows[code][0] for code in range(CODES)]
+
+
+def detector(context, folder):
+    """Reset pulse, and up minus down pulse width with both inputs together, from the pfd deck."""
+    names = ["reset_up_ps", "reset_dn_ps", "ref_ahead_2_ps", "fb_ahead_2_ps", "ref_ahead_30_ps",
+             "fb_ahead_30_ps"]
+    figures = measure.read_figures(block_deck(context, folder, "pfd"), names)
+    gain = (figures["ref_ahead_30_ps"] - figures["fb_ahead_30_ps"]) / 60.0
+    if not 0.8 < gain < 1.2:
+        raise MeasurementError(f"detector gain {gain:.3f} is not near one")
+    return {"reset": 0.5e-12 * (figures["reset_up_ps"] + figures["reset_dn_ps"]),
+            "offset": 0.5e-12 * (figures["ref_ahead_2_ps"] + figures["fb_ahead_2_ps"]),
+            "gain": gain}
+
+
+def lock_window(context, folder):
+    names = ["tau_late_ps_up", "tau_late_ps_down", "tau_early_ps_up", "tau_early_ps_down"]
+    figures = measure.read_figures(block_deck(context, folder, "lockwin"), names)
+    return {"late": 0.5e-12 * (figures["tau_late_ps_up"] + figures["tau_late_ps_down"]),
+            "early": 0.5e-12 * (figures["tau_early_ps_up"] + figures["tau_early_ps_down"])}
+
+
+# dividers
+
+DIVIDER_PERIODS = 5
+DIVIDER_SETTLE = 2
+DIVIDER_EDGE = 15e-12
+
+
+def divider_deck(context, code, frequency):
+    """div2 and counter from 0 V, clocked at the output frequency of the ratio, each port of the
+    counter loaded as in the core."""
+    period = 1.0 / frequency
+    step = min(period / 40, 5e-12)
+    stop = 100e-12 + DIVIDER_PERIODS * REFERENCE_PERIOD
+    names = ports(context["netlist"], "counter")
+    states = [name for name in names if name.startswith("state")]
+    loads = "\n".join(f"C{name} {name} 0 {{(0.3f+wire_block)*cap_scale}}" for name in states)
+    levels = "\n".join(f"Vr{bit} ratio{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
+    wiring = {"clk": "half", "vdd": "vdd", "vss": "0"}
+    return f"""divider delay and feedback duty at ratio code {code}
+Vdd vdd 0 {{vdd}}
+Vin source 0 pulse(0 {{vdd}} 100p {DIVIDER_EDGE} {DIVIDER_EDGE} {period / 2 - DIVIDER_EDGE:.6e} {period:.6e})
+Rin source in {{300*res_scale}}
+Cin in 0 {{wire_block*cap_scale}}
+Xdiv in half halfb vdd 0 div2
+Chalf half 0 {{wire_block*cap_scale}}
+Chalfb halfb 0 {{wire_block*cap_scale}}
+{levels}
+Xcnt {' '.join(wiring.get(name, name) for name in names)} counter
+Cfb fb 0 {{(0.5f+wire_block)*cap_scale}}
+{loads}
+.ic v(xdiv.vd2)={{vdd}} v(xdiv.pre)={{vdd}} v(xdiv.sense)=0
+.option method=trap
+.control
+tran {step:.4g} {stop:.6e} 0 {step:.4g} uic
+set wr_vecnames
+set wr_singlescale
+wrdata divider{code}.txt v(in) v(half) v(fb)
+echo bench done
+.endc
+.end
+"""
+
+
+def divider_timing(context, folder):
+    """Delay from the output edge to the feedback rise, and the counter step at which feedback falls,
+    for every ratio code."""
+    vdd = float(context["vdd"])
+    delays, falls = [], {}
+    for code in range(5):
+        ratio = 4 + code
+        frequency = 2 * ratio / REFERENCE_PERIOD
+        text = deck.assemble(divider_deck(context, code, frequency), context["header"], context["netlist"])
+        spice.run(text, Path(folder), f"divider{code}")
+        table = spice.read_table(Path(folder) / f"divider{code}.txt")
+        time = table["time"]
+        start = 100e-12 + DIVIDER_SETTLE * REFERENCE_PERIOD
+        counts = divider_measure.clocks_per_feedback(time, table["v(half)"], table["v(fb)"], vdd, start)
+        if counts.size == 0 or np.any(counts != ratio):
+            raise MeasurementError(f"ratio code {code} gives {counts.tolist()} clocks per feedback period")
+        delays.extend(divider_measure.edge_delays(time, table["v(in)"], table["v(half)"], table["v(fb)"],
+                                                  vdd, start))
+        clocks = measure.crossings(time, table["v(half)"], vdd / 2, "rise")
+        rises = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
+        drops = measure.crossings(time, table["v(fb)"], vdd / 2, "fall")
+        steps = set()
+        for rise in rises[rises >= start]:
+            later = drops[drops > rise]
+            if later.size == 0:
+                continue
+            first = clocks[clocks < rise][-1]
+            steps.add(int(np.count_nonzero((clocks > first) & (clocks < later[0]))))
+        if len(steps) != 1:
+            raise MeasurementError(f"ratio code {code}: feedback falls after {sorted(steps)} counter steps")
+        falls[str(ratio)] = steps.pop()
+    return {"delay": float(np.mean(delays)), "fall_step": falls}
+
+
+# monitor comparator
+
+TRIM_CODES = 64
+TRIM_DWELL = 16e-9
+SOURCE_OHMS = 300
+
+
+def monitor_deck(vdd):
+    """Both clocks idle and clear held while every trim code is scanned, first in cal mode with
+    the threshold at 0 V, then with the threshold divider in."""
+    half = TRIM_CODES * TRIM_DWELL
+    codes = list(range(TRIM_CODES)) * 2
+    starts = np.arange(len(codes)) * TRIM_DWELL
+    sources = code_sources("trim", codes, 6, starts, vdd)
+    sources.append(held_levels("Vcal", "calsource", [vdd, 0.0], [0.0, half]))
+    lines = ["monitor comparator trip codes in cal mode and against its threshold", "vdd vdd 0 {vdd}"]
+    for name, level in (("ref", "0"), ("fb", "0"), ("clear", "{vdd}")):
+        lines += [f"v{name} {name}source 0 {level}", f"r{name} {name}source {name} {SOURCE_OHMS}",
+                  f"c{name} {name} 0 {{wire_block*cap_scale}}"]
+    lines += [f"rcal calsource cal {SOURCE_OHMS}", "ccal cal 0 {wire_block*cap_scale}", *sources,
+              "xmon ref fb cal clear trim0 trim1 trim2 trim3 trim4 trim5 flag vdd 0 monitor",
+              "cflag flag 0 {(wire_block+0.5f)*cap_scale}",
+              ".option rshunt=1e12 method=trap chgtol=1e-17",
+              ".control", f"tran 10p {2 * half:.6e} 0 0.5n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata trim.txt v(flag) v(xmon.threshold)", "echo bench done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def monitor_trim(context, folder):
+    """Trim step and input offset of the comparator, from its trip codes at 0 V and at its threshold."""
+    vdd = float(context["vdd"])
+    text = deck.assemble(monitor_deck(vdd), context["header"], context["netlist"])
+    spice.run(text, Path(folder), "monitor")
+    table = spice.read_table(Path(folder) / "trim.txt")
+    ends = (np.arange(2 * TRIM_CODES) + 0.95) * TRIM_DWELL
+    flags = monitor_measure.logic_levels(table["time"], table["v(flag)"], ends, vdd)
+    cal = monitor_measure.trip_code(np.arange(TRIM_CODES), flags[:TRIM_CODES])
+    normal = monitor_measure.trip_code(np.arange(TRIM_CODES), flags[TRIM_CODES:])
+    threshold = float(np.mean(monitor_measure.sample(table["time"], table["v(xmon.threshold)"],
+                                                     ends[TRIM_CODES:])))
+    fit = monitor_measure.offset_fit([0.0, threshold], [cal["trip"], normal["trip"]])
+    return {"threshold": threshold, "trim_step": fit["step"], "offset": fit["offset"],
+            "cal_trip": cal["trip"]}
+
+
+def pump_capacitance(context, folder):
+    """Capacitance of the pump output with both switches off, from a 100 MHz AC run."""
+    vdd = float(context["vdd"])
+    levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "bleed": 0}
+    levels.update({f"icp{bit}": (PUMP_NOMINAL >> bit) & 1 for bit in range(5)})
+    levels.update({f"rtrim{bit}": (20 >> bit) & 1 for bit in range(5)})
+    sources = "\n".join(f"V{name} {name} 0 {level * vdd}" for name, level in levels.items())
+    text = f"""pump output capacitance
+Vdd vdd 0 {{vdd}}
+{sources}
+Vout vctrl 0 dc {PUMP_MIDDLE} ac 1
+xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed vctrl vdd 0 cp
+.control
+option rshunt=1e12
+op
+ac lin 1 100meg 100meg
+let cout = -imag(i(vout)) / (2 * pi * 100e6)
+print cout
+echo bench done
+.endc
+.end
+"""
+    log, _ = spice.run(deck.assemble(text, context["header"], context["netlist"]), Path(folder), "pump_cap")
+    return measure.read_figures(log, ["cout"])["cout"]
+
+
+# parameter set
+
+# the logic's resistor-trim target, 83 reference half periods
+RC_TARGET = 166e-9
+
+
+def parameter_set(context, folder, rtrim=None, workers=WORKERS):
+    """Every block at the context's corner, in at most `workers` simulator processes at once.
+
+    The pump is measured at `rtrim`, or when none is given at the code whose rc_cal time lies
+    nearest the logic's target, which the caller must confirm against the logic's own pick.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(context["vdd"])
+    params = context.get("params", {})
+    network = passives(context["netlist"], "lpf", params)
+    core = passives(context["netlist"], "monitor", params)
+    wire = passives("\n".join([".subckt wires", "Cblock a b {wire_block*cap_scale}", ".ends wires"]),
+                    "wires", params)["cblock"]
+    c1 = network["cone"] + network["cwc1"]
+    table = np.zeros((BANDS, len(CONTROLS)))
+    ends = end_cases(context)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        first = [pool.submit(job) for job in case_jobs(context, folder / "table", "table_ends", ends, workers)]
+        delays = pool.submit(rc_cal_delays, context, folder / "rc_cal")
+        blocks = {
+            "resistance": pool.submit(filter_trim, context, folder / "lpf_trim"),
+            "preset": pool.submit(filter_preset, context, folder / "lpf_preset", c1),
+            "detector": pool.submit(detector, context, folder / "pfd"),
+            "window": pool.submit(lock_window, context, folder / "lockwin"),
+            "divider": pool.submit(divider_timing, context, folder / "divider"),
+            "monitor": pool.submit(monitor_trim, context, folder / "monitor"),
+            "v2i": pool.submit(oscillator.input_capacitance, context, folder / "v2i"),
+            "pump_output": pool.submit(pump_capacitance, context, folder / "pump_cap"),
+        }
+        for future in first:
+            future.result()
+        inner = inner_cases(folder / "table", ends, table)
+        rest = [pool.submit(job) for job in case_jobs(context, folder / "table", "table_bands", inner, workers)]
+        delays = delays.result()
+        if rtrim is None:
+            rtrim = int(np.argmin(np.abs(np.array(delays) - RC_TARGET)))
+        blocks["pump"] = pool.submit(pump_table, context, folder / "pump", rtrim)
+        for future in rest:
+            future.result()
+        results = {name: future.result() for name, future in blocks.items()}
+
+    taps, preset_resistance = results["preset"]
+    monitor = results["monitor"]
+    return {
+        "corner": context["corner"],
+        "vdd": vdd,
+        "corner_params": {key: float(value) for key, value in params.items()},
+        "reference_period": REFERENCE_PERIOD,
+        "oscillator": {"controls": list(CONTROLS), "frequencies": fill_table(folder / "table", inner, table).tolist()},
+        "pump": results["pump"],
+        "detector": results["detector"],
+        "filter": {
+            "resistance": results["resistance"],
+            "c1": c1,
+            "c2": network["ctwo"] + wire + results["pump_output"],
+            "r3": network["rthree"],
+            "c3": network["cthree"] + wire + 1e-15 * results["v2i"][0],
+            "taps": taps,
+            "preset_resistance": preset_resistance,
+        },
+        "divider": results["divider"],
+        "lock_window": results["window"],
+        "rc_cal": {"delay": delays},
+        "monitor": {
+            "threshold": monitor["threshold"],
+            "trim_step": monitor["trim_step"],
+            "offset": monitor["offset"],
+            "r1": core["rfilter1"],
+            "c1": core["cfilter1"] + core["cfiltermid"],
+            "r2": core["rfilter2"],
+            "c2": core["cfilter2"] + core["caverage"],
+        },
+    }
