@@ -5,6 +5,7 @@ The coroutines here run inside a cocotb test. `build` and `run_tests` start one 
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import cocotb
@@ -37,7 +38,8 @@ FAIL_BITS = ("rtrim", "band", "pump", "monitor")
 
 
 def picoseconds(seconds):
-    return int(round(seconds * 1e12))
+    """Rounded down, so that an edge just ahead of a reference edge stays ahead of it."""
+    return math.floor(seconds * 1e12)
 
 
 def period_events(cycle, skew_ps=0):
@@ -74,7 +76,8 @@ class Plant:
     are driven at their times in the coming period. `skew` delays the feedback clock into the
     logic against the counter state, as the routed clock tree does.
 
-    Bus access (`write`, `read`) must come from one coroutine at a time.
+    Setting `window` to 0 or 1 holds both lock window outputs there in place of the model's,
+    as a stuck lock window would. Bus access (`write`, `read`) must come from one coroutine at a time.
     """
 
     def __init__(self, dut, loop, skew=0.0):
@@ -85,6 +88,7 @@ class Plant:
         self.clear_edges = []
         self.cal_edges = []
         self.wrap_reads = 0
+        self.window = None
         self.reset_release = None
         self._clock_start = None
         self._fb_rises = []
@@ -109,8 +113,8 @@ class Plant:
             edges.append((self.now(), int(signal.value)))
 
     def falling_edge_time(self, time_ps):
-        """True when time_ps is a falling reference edge."""
-        return (time_ps - self._clock_start) % PERIOD_PS == PERIOD_PS // 2
+        """True when time_ps is a falling reference edge; the clock starts low."""
+        return (time_ps - self._clock_start) % PERIOD_PS == 0
 
     async def _close_loop(self):
         dut = self.dut
@@ -121,6 +125,8 @@ class Plant:
             outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
             controls = {name: outputs[name] for name in CONTROLS}
             cycle = self.loop.step(controls)
+            if self.window is not None:
+                cycle = dict(cycle, ref_ok=self.window, fb_ok=self.window)
 
             # a read on the wrap: the state has crossed into a new feedback period and the
             # delayed feedback edge has not reached the counter yet
@@ -131,7 +137,7 @@ class Plant:
 
             self.trace.append({"time": edge, "rst_n": int(dut.rst_n.value), **outputs,
                                "error": cycle["error"], "vctrl": cycle["vctrl"],
-                               "f_out": cycle["f_out"]})
+                               "f_out": cycle["f_out"], "flag": cycle["flag"], "done": cycle["done"]})
             cocotb.start_soon(self._drive(edge, period_events(cycle, self.skew_ps)))
 
     async def _drive(self, edge, events):
@@ -237,19 +243,20 @@ def build(folder):
     """Compile pll_ctrl for Icarus in `folder`; returns the runner."""
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel="pll_ctrl",
-                 build_args=["-g2012"], build_dir=Path(folder), timescale=("1ps", "1ps"))
+                 build_args=["-g2012"], build_dir=Path(folder), timescale=("1ps", "1ps"), always=True)
     return runner
 
 
 def run_tests(folder, module, tests=None, environment=None, python_path=()):
-    """Run the cocotb test module against pll_ctrl; returns (tests, failures)."""
+    """Run the cocotb test module against pll_ctrl; returns (tests, failures).
+
+    The runner hands the simulator this process's environment and sys.path, which take precedence
+    over its own extra variables, so `environment` and `python_path` are set here.
+    """
     folder = Path(folder)
     runner = build(folder)
-    paths = [str(path) for path in python_path] + [str(ROOT)]
-    if os.environ.get("PYTHONPATH"):
-        paths.append(os.environ["PYTHONPATH"])
-    env = dict(environment or {}, PYTHONPATH=os.pathsep.join(paths))
+    os.environ.update(environment or {})
+    sys.path[:0] = [str(path) for path in python_path if str(path) not in sys.path]
     results = runner.test(test_module=module, hdl_toplevel="pll_ctrl", testcase=tests,
-                          build_dir=folder, test_dir=folder, extra_env=env,
-                          results_xml=str(folder / "results.xml"))
+                          build_dir=folder, test_dir=folder, results_xml=str(folder / "results.xml"))
     return get_results(Path(results))

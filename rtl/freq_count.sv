@@ -9,7 +9,8 @@ module freq_count #(
     input  logic                  fb,
     input  logic [3:0]            state,
     input  logic [2:0]            ratio,
-    input  logic                  mark,
+    input  logic                  window_start,
+    input  logic                  window_end,
     output logic [COUNT_BITS-1:0] count
 );
 
@@ -104,10 +105,12 @@ module freq_count #(
       start_periods <= '0;
       start_offset <= '0;
       count <= '0;
-    end else if (mark) begin
-      start_periods <= periods_fixed;
-      start_offset <= offset;
-      count <= steps > ProductBits'({COUNT_BITS{1'b1}}) ? '1 : COUNT_BITS'(steps);
+    end else begin
+      if (window_start) begin
+        start_periods <= periods_fixed;
+        start_offset <= offset;
+      end
+      if (window_end) count <= steps > ProductBits'({COUNT_BITS{1'b1}}) ? '1 : COUNT_BITS'(steps);
     end
   end
 

@@ -28,17 +28,19 @@ module monitor_cal #(
 
   phase_t phase;
   logic [5:0] rise_code, result;
-  logic [2:0] cycles;
+  logic [3:0] cycles;
   logic failed;
 
   logic hold_done;
   logic [6:0] centre;
 
-  assign hold_done = cycles == 3'(HOLD_CYCLES - 1);
+  assign hold_done = cycles == 4'(HOLD_CYCLES - 1);
   assign centre = ({1'b0, rise_code} + {1'b0, code} + 7'd1) >> 1;
 
   // cal changes only two cycles into a clear request, and the request is dropped two cycles
-  // after it, so the falling-edge clear flop covers every change of cal
+  // after it, so the falling-edge clear flop covers every change of cal. Code 0 is applied with
+  // cal and held 16 cycles before the scan, because the averaging filter may still carry the
+  // phase error of the loop.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
@@ -64,13 +66,12 @@ module monitor_cal #(
 
         ENTER: begin
           cycles <= cycles + 1'b1;
-          if (cycles == 3'd1) cal <= 1'b1;
-          if (cycles == 3'd3) begin
-            clear_request <= 1'b0;
+          if (cycles == 4'd1) begin
+            cal <= 1'b1;
             code <= '0;
-            cycles <= '0;
-            phase <= SCAN_UP;
           end
+          if (cycles == 4'd3) clear_request <= 1'b0;
+          if (cycles == 4'd15) phase <= SCAN_UP;
         end
 
         // upward from code 0 until the flag rises
@@ -118,11 +119,11 @@ module monitor_cal #(
 
         LEAVE: begin
           cycles <= cycles + 1'b1;
-          if (cycles == 3'd1) begin
+          if (cycles == 4'd1) begin
             cal <= 1'b0;
             code <= failed ? NOMINAL : result;
           end
-          if (cycles == 3'd3) begin
+          if (cycles == 4'd3) begin
             clear_request <= 1'b0;
             busy <= 1'b0;
             fail <= failed;

@@ -112,10 +112,11 @@ module pll_ctrl (
   logic detector_run, mask;
 
   // frequency counts
-  logic mark;
+  logic window_start, window_end;
   logic [11:0] count;
 
-  assign mark = (measure == MEASURE_SETTLE || measure == MEASURE_WINDOW) && measure_cycles == '0;
+  assign window_start = measure == MEASURE_SETTLE && measure_cycles == '0;
+  assign window_end = measure == MEASURE_WINDOW && measure_cycles == '0;
 
   freq_count counter (
       .ref_clk(ref_clk),
@@ -123,7 +124,8 @@ module pll_ctrl (
       .fb(fb),
       .state(state),
       .ratio(ratio),
-      .mark(mark),
+      .window_start(window_start),
+      .window_end(window_end),
       .count(count)
   );
 
@@ -158,11 +160,12 @@ module pll_ctrl (
   assign ratio_legal = reg_wdata <= 8'd4;
   assign codes_writable = (seq == SEQ_TRACK || seq == SEQ_FAIL) && !engines_busy;
 
-  // resistor and monitor trims run beside band search
+  // resistor and monitor trims start with the reset state and run beside band search
   logic engines_run;
   logic rtrim_busy, rtrim_fail, monitor_busy, monitor_fail, monitor_clear;
 
   assign engines_busy = rtrim_busy || monitor_busy;
+  assign engines_run = seq == SEQ_RESET && cycles == '0;
 
   rtrim_cal resistor (
       .ref_clk(ref_clk),
@@ -283,7 +286,6 @@ module pll_ctrl (
       clear_hold <= '0;
       detector_run <= 1'b0;
       mask <= 1'b0;
-      engines_run <= 1'b0;
       en <= 1'b0;
       preset <= 1'b1;
       psel <= 2'd1;
@@ -311,7 +313,6 @@ module pll_ctrl (
       write_refused <= 1'b0;
       relocked <= 1'b0;
     end else begin
-      engines_run <= 1'b0;
       cycles <= cycles + 1'b1;
       if (clear_hold != '0) clear_hold <= clear_hold - 1'b1;
 
@@ -328,8 +329,6 @@ module pll_ctrl (
       endcase
 
       case (seq)
-        SEQ_RESET: engines_run <= start_band;
-
         // successive approximation at the middle tap, then the band found and its neighbours
         SEQ_BAND:
         if (measure == MEASURE_RESULT) begin
