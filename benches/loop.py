@@ -2,13 +2,15 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pll import measure, netlist, spice
+from pll import measure, model_runs, netlist, spice
+from pll.model import ParameterError
 
 REF_PERIOD = 4e-9
 CYCLES = 40
@@ -18,14 +20,6 @@ SETTLE_BOUND = 30e-12
 LOCK_HOLD = 16
 # at fast_cold a 5 ps cap ended the run with "timestep too small" inside the phase detector's reset
 STEP = 2.5e-12
-
-# per corner: the band that holds 4.0 GHz (vco bench), the pump code that keeps I_CP times K_VCO at
-# 27 uA times 4 GHz/V, and the resistor code that rc_cal selects
-PRESETS = {
-    "typ": {"band": 3, "icp": 8, "rtrim": 20},
-    "slow_hot": {"band": 1, "icp": 8, "rtrim": 9},
-    "fast_cold": {"band": 4, "icp": 9, "rtrim": 29},
-}
 
 # ring nodes at start: running pattern, so no run begins in the latch state
 RING_KICK = {"p0": "0.45*vdd", "p1": "0.45*vdd", "p2": "0.45*vdd", "p7": "0.45*vdd",
@@ -190,6 +184,7 @@ def analyse(data, vdd, ref_first):
     ref_edges, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], 0.5 * vdd,
                                              start=ref_first - 50e-12)
     static = measure.static_error(errors, SETTLED_CYCLES)
+    largest = float(np.max(np.abs(errors[-SETTLED_CYCLES:])))
     lock_edges = measure.crossings(time, data["v(lock)"], 0.5 * vdd, "rise")
     lock_flag = int(data["v(lock)"][-1] > 0.5 * vdd)
     power = measure.average_power(time, data["i(vdda)"], vdd,
@@ -197,8 +192,8 @@ def analyse(data, vdd, ref_first):
     settled = measure.settled_cycle(errors, SETTLE_BOUND, LOCK_HOLD)
     figures = {
         "lock_flag": lock_flag,
-        "static_phase_error_ps": abs(static) * 1e12,
-        "static_phase_error_signed_ps": static * 1e12,
+        "static_phase_error_ps": largest * 1e12,
+        "static_phase_error_mean_ps": static * 1e12,
         "power_mw": power * 1e3,
         "first_error_ps": errors[0] * 1e12,
         "lock_cycle": (lock_edges[0] - ref_first) / REF_PERIOD if lock_edges.size else -1,
@@ -224,12 +219,22 @@ def main(argv=None):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
     if stand_ins and os.environ.get("SIGNOFF_NETLIST"):
         raise SystemExit("stand-ins are never part of a signed-off run")
-    settings = dict(PRESETS[context["corner"]])
+    folder = Path(context["folder"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    # codes that pll_ctrl picks around the model of this corner's blocks
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params, records, failures = model_runs.calibrated(context, folder / "model", "benches/loop.py")
+    record = records[model_runs.STEP_RATIO_CODE]
+    if failures or not record["locked"]:
+        raise model_runs.RunError(f"the logic did not lock the model at N = 16: {record}")
+    settings = model_runs.codes_of(record)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    characterisation_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for name, value in settings.items():
+        print(f"{name}_code = {value}")
     settings["filter_nodes"] = ["vin", "vctrl", "xcore.xlpf.c1top"]
     settings["ring_kick"] = "pll_vco" not in stand_ins
     settings["divider_state"] = "pll_divider" not in stand_ins
-    folder = Path(context["folder"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     core = core_text(stand_ins)
     vvp = compile_rtl(folder)
 
@@ -249,11 +254,25 @@ def main(argv=None):
     np.savetxt(folder / "phase_errors.txt", np.column_stack([ref_edges, errors]),
                header="ref_edge_s error_s")
 
+    model_errors = model_runs.phase_step(params, record, PHASE_ERROR, errors.size)
+    np.savetxt(folder / "model_phase_errors.txt", model_errors, header="error_s")
+    model_settling, model_overshoot = model_runs.step_figures(model_errors, REF_PERIOD)
+    settling, overshoot = model_runs.step_figures(errors, REF_PERIOD)
+    figures.update({
+        "settling_ns": settling * 1e9,
+        "overshoot_pct": overshoot,
+        "model_settling_ns": model_settling * 1e9,
+        "model_overshoot_pct": model_overshoot,
+        "settling_difference_pct": model_runs.difference_pct(model_settling, settling),
+        "overshoot_difference_pct": model_runs.difference_pct(model_overshoot, overshoot),
+    })
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"devices = {devices}")
     print(f"stand_ins = {len(stand_ins)}")
     print(f"probe_cpu_s = {sum(cpu):.1f}")
+    print(f"characterisation_cpu_s = {characterisation_cpu:.1f}")
     print(f"step_cap_ps = {step * 1e12:.3g}")
     print(f"cpu_s = {sum(main_cpu):.1f}")
     points = [line for line in log.splitlines() if line.strip().startswith("Transient timepoints")]
@@ -265,6 +284,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError) as error:
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, ParameterError,
+            model_runs.RunError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

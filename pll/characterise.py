@@ -75,21 +75,6 @@ def fill_table(folder, cases, table):
     return table
 
 
-def band_table(context, folder, controls=CONTROLS, workers=WORKERS):
-    """Frequency of every band at every control voltage, bands 0 and 15 first to time the rest."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    table = np.zeros((BANDS, len(controls)))
-    ends = end_cases(context, controls)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for future in [pool.submit(job) for job in case_jobs(context, folder, "table_ends", ends, workers)]:
-            future.result()
-        inner = inner_cases(folder, ends, table, controls)
-        for future in [pool.submit(job) for job in case_jobs(context, folder, "table_bands", inner, workers)]:
-            future.result()
-    return fill_table(folder, inner, table)
-
-
 # netlist values
 
 SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
@@ -293,6 +278,16 @@ def filter_trim(context, folder):
     return values
 
 
+def charging_resistance(time, value, final, start, capacitance):
+    """Resistance that charges `capacitance` from 0 V to 1 - 1/e of `final` in the time the
+    waveform takes from `start`."""
+    mark = measure.crossings(time, value, (1 - math.exp(-1)) * final, "rise" if final > 0 else "fall")
+    mark = mark[mark >= start]
+    if mark.size == 0 or not capacitance > 0:
+        raise MeasurementError("the waveform never reaches 1 - 1/e of its final value")
+    return float((mark[0] - start) / capacitance)
+
+
 def filter_preset(context, folder, capacitance):
     """Settled control voltage at each preset tap, and the source resistance that gives the preset
     amplifier's time to 1 - 1/e of the step from 0 V on the integrating capacitor."""
@@ -303,11 +298,8 @@ def filter_preset(context, folder, capacitance):
         time = table["time"]
         finals = [filter_measure.settled_value(time, table[node], 10e-9) for node in ("v(vctrla)", "v(vctrlb)")]
         taps.append(float(np.mean(finals)))
-        node = table["v(xlow.c1top)"]
-        mark = measure.crossings(time, node, (1 - math.exp(-1)) * finals[0], "rise")
-        if mark.size == 0:
-            raise MeasurementError(f"preset tap {code} never reaches its level")
-        resistances.append((mark[0] - PRESET_START) / capacitance)
+        resistances.append(charging_resistance(time, table["v(xlow.c1top)"], finals[0], PRESET_START,
+                                               capacitance))
     return taps, float(np.mean(resistances))
 
 
@@ -317,17 +309,23 @@ def rc_cal_delays(context, folder):
     return [rows[code][0] for code in range(CODES)]
 
 
-def detector(context, folder):
-    """Reset pulse, and up minus down pulse width with both inputs together, from the pfd deck."""
-    names = ["reset_up_ps", "reset_dn_ps", "ref_ahead_2_ps", "fb_ahead_2_ps", "ref_ahead_30_ps",
-             "fb_ahead_30_ps"]
-    figures = measure.read_figures(block_deck(context, folder, "pfd"), names)
+DETECTOR_FIGURES = ["reset_up_ps", "reset_dn_ps", "ref_ahead_2_ps", "fb_ahead_2_ps", "ref_ahead_30_ps",
+                    "fb_ahead_30_ps"]
+
+
+def detector_parameters(figures):
+    """Reset pulse and the up minus down width with both inputs together (s), and the gain of the
+    width difference against the lead, from the pfd deck's figures in ps."""
     gain = (figures["ref_ahead_30_ps"] - figures["fb_ahead_30_ps"]) / 60.0
     if not 0.8 < gain < 1.2:
         raise MeasurementError(f"detector gain {gain:.3f} is not near one")
     return {"reset": 0.5e-12 * (figures["reset_up_ps"] + figures["reset_dn_ps"]),
             "offset": 0.5e-12 * (figures["ref_ahead_2_ps"] + figures["fb_ahead_2_ps"]),
             "gain": gain}
+
+
+def detector(context, folder):
+    return detector_parameters(measure.read_figures(block_deck(context, folder, "pfd"), DETECTOR_FIGURES))
 
 
 def lock_window(context, folder):
@@ -380,6 +378,21 @@ echo bench done
 """
 
 
+def fall_step(clocks, rises, drops, start):
+    """Counter steps from a feedback rise to its fall: the clock edges after the one that raised
+    feedback, up to the fall. Every period after `start` must agree."""
+    steps = set()
+    for rise in rises[rises >= start]:
+        causes = clocks[clocks < rise]
+        later = drops[drops > rise]
+        if causes.size == 0 or later.size == 0:
+            continue
+        steps.add(int(np.count_nonzero((clocks > causes[-1]) & (clocks < later[0]))))
+    if len(steps) != 1:
+        raise MeasurementError(f"feedback falls after {sorted(steps)} counter steps")
+    return steps.pop()
+
+
 def divider_timing(context, folder):
     """Delay from the output edge to the feedback rise, and the counter step at which feedback falls,
     for every ratio code."""
@@ -398,19 +411,9 @@ def divider_timing(context, folder):
             raise MeasurementError(f"ratio code {code} gives {counts.tolist()} clocks per feedback period")
         delays.extend(divider_measure.edge_delays(time, table["v(in)"], table["v(half)"], table["v(fb)"],
                                                   vdd, start))
-        clocks = measure.crossings(time, table["v(half)"], vdd / 2, "rise")
-        rises = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
-        drops = measure.crossings(time, table["v(fb)"], vdd / 2, "fall")
-        steps = set()
-        for rise in rises[rises >= start]:
-            later = drops[drops > rise]
-            if later.size == 0:
-                continue
-            first = clocks[clocks < rise][-1]
-            steps.add(int(np.count_nonzero((clocks > first) & (clocks < later[0]))))
-        if len(steps) != 1:
-            raise MeasurementError(f"ratio code {code}: feedback falls after {sorted(steps)} counter steps")
-        falls[str(ratio)] = steps.pop()
+        falls[str(ratio)] = fall_step(measure.crossings(time, table["v(half)"], vdd / 2, "rise"),
+                                      measure.crossings(time, table["v(fb)"], vdd / 2, "rise"),
+                                      measure.crossings(time, table["v(fb)"], vdd / 2, "fall"), start)
     return {"delay": float(np.mean(delays)), "fall_step": falls}
 
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-CPU = re.compile(r"^(probe_cpu_s|cpu_s)\s*=\s*(\S+)\s*$", re.MULTILINE)
+CPU = re.compile(r"^(probe_cpu_s|characterisation_cpu_s|cpu_s)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class ReportError(ValueError):
@@ -12,7 +12,7 @@ class ReportError(ValueError):
 
 
 def bench_cpu(log_text):
-    """Seconds of simulator CPU that one bench run printed, its probe runs included."""
+    """Seconds of simulator CPU that one bench run printed, its probe and characterisation runs included."""
     found = {}
     for name, value in CPU.findall(log_text):
         try:
@@ -21,7 +21,7 @@ def bench_cpu(log_text):
             raise ReportError(f"{name} = {value!r} is not a number") from None
     if "cpu_s" not in found:
         raise ReportError("the run printed no cpu_s")
-    return found["cpu_s"] + found.get("probe_cpu_s", 0.0)
+    return found["cpu_s"] + found.get("probe_cpu_s", 0.0) + found.get("characterisation_cpu_s", 0.0)
 
 
 def collect(folder):

@@ -7,6 +7,7 @@ from pll.cpu_report import ReportError
 def test_probe_runs_add_to_the_main_run():
     assert cpu_report.bench_cpu("x = 1\nprobe_cpu_s = 30.5\ncpu_s = 600\n") == pytest.approx(630.5)
     assert cpu_report.bench_cpu("cpu_s = 42\n") == pytest.approx(42)
+    assert cpu_report.bench_cpu("characterisation_cpu_s = 300\ncpu_s = 42\n") == pytest.approx(342)
 
 
 @pytest.mark.parametrize("text", ["", "probe_cpu_s = 3\n", "cpu_s = fast\n"])

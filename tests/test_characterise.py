@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from pll import characterise, model_runs
+from pll.measure import MeasurementError
+
+CELL = """.subckt demo a b c
++ vdd vss
+Rone a b {20k*res_scale}
+Cone b vss {4p*cap_scale}
+Cwire c vss {wire_local*cap_scale}
+N1 a b vss vss nmos_rvt l=20n nfin=1
+.ends demo
+"""
+
+
+def test_spice_numbers_and_suffixes():
+    assert characterise.spice_number("4p") == pytest.approx(4e-12)
+    assert characterise.spice_number("1.58meg") == pytest.approx(1.58e6)
+    assert characterise.spice_number("20k") == pytest.approx(2e4)
+    assert characterise.spice_number("0.15f") == pytest.approx(1.5e-16)
+    assert characterise.spice_number("2.5") == 2.5
+    with pytest.raises(MeasurementError):
+        characterise.spice_number("4q")
+
+
+def test_passives_take_the_corner_scales_and_wire_loads():
+    values = characterise.passives(CELL, "demo", {"res_scale": 1.2, "cap_scale": 0.8})
+    assert values == pytest.approx({"rone": 24e3, "cone": 3.2e-12, "cwire": 0.12e-15})
+    with pytest.raises(MeasurementError):
+        characterise.passives(CELL, "absent", {})
+
+
+def test_ports_follow_continuation_lines():
+    assert characterise.ports(CELL, "demo") == ["a", "b", "c", "vdd", "vss"]
+
+
+def test_held_levels_step_only_where_the_level_changes():
+    line = characterise.held_levels("Vx", "x", [0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9])
+    assert line == "Vx x 0 pwl(0 0 1e-09 0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0)"
+
+
+def test_charging_resistance_of_a_known_exponential():
+    time = np.linspace(0, 40e-9, 40001)
+    tau = 3e-9
+    wave = np.where(time < 1e-9, 0.0, 0.3 * (1 - np.exp(-(time - 1e-9) / tau)))
+    resistance = characterise.charging_resistance(time, wave, 0.3, 1e-9, 4e-12)
+    assert resistance == pytest.approx(tau / 4e-12, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        characterise.charging_resistance(time, wave, 0.6, 1e-9, 4e-12)
+
+
+def test_detector_offset_keeps_its_sign_and_a_swapped_lead_fails():
+    figures = {"reset_up_ps": 52.0, "reset_dn_ps": 54.0, "ref_ahead_2_ps": 1.3, "fb_ahead_2_ps": -2.9,
+               "ref_ahead_30_ps": 29.3, "fb_ahead_30_ps": -31.3}
+    result = characterise.detector_parameters(figures)
+    assert result["reset"] == pytest.approx(53e-12)
+    assert result["offset"] == pytest.approx(-0.8e-12)
+    assert result["gain"] == pytest.approx(1.01)
+    swapped = dict(figures, ref_ahead_30_ps=-31.3, fb_ahead_30_ps=29.3)
+    with pytest.raises(MeasurementError):
+        characterise.detector_parameters(swapped)
+
+
+def test_fall_step_counts_the_clocks_after_the_rise():
+    clocks = np.arange(40) * 0.5e-9
+    rises = clocks[::5] + 50e-12
+    drops = clocks[2::5] + 60e-12
+    assert characterise.fall_step(clocks, rises, drops, 0.0) == 2
+    uneven = np.sort(np.concatenate([drops[:4], clocks[23::5] + 60e-12]))
+    with pytest.raises(MeasurementError):
+        characterise.fall_step(clocks, rises, uneven, 0.0)
+
+
+def test_settling_time_of_a_ringing_step():
+    period = 4e-9
+    steps = np.arange(200)
+    values = 1.0 - np.exp(-steps / 20) * np.cos(steps / 8)
+    settled = model_runs.settling_time(values, 0.0, 1.0, 0.02, period)
+    outside = np.nonzero(np.abs(values - 1.0) > 0.02)[0][-1]
+    assert settled == pytest.approx((outside + 1) * period)
+    assert model_runs.settling_time(-values, 0.0, -1.0, 0.02, period) == pytest.approx(settled)
+    with pytest.raises(MeasurementError):
+        model_runs.settling_time(values[:40], 0.0, 1.0, 0.02, period)
+
+
+def test_worst_picks_the_smallest_margin_in_either_order():
+    assert model_runs.worst({8: 57.0, 16: 56.0}, low=55) == 16
+    assert model_runs.worst({16: 56.0, 8: 57.0}, low=55) == 16
+    assert model_runs.worst({8: 15.0, 16: 8.5}, low=8, high=16) == 16
+    assert model_runs.worst({16: 9.5, 8: 15.5}, low=8, high=16) == 8
+    with pytest.raises(MeasurementError):
+        model_runs.worst({})
+
+
+def ringing(step, decay=6.0, turn=4.0, cycles=40):
+    index = np.arange(cycles)
+    return step * np.exp(-index / decay) * np.cos(index / turn)
+
+
+def test_step_figures_of_a_known_ringing_response():
+    period = 4e-9
+    errors = ringing(100e-12)
+    settled, overshoot = model_runs.step_figures(errors, period)
+    last = np.nonzero(np.abs(errors) > 10e-12)[0][-1]
+    assert last * period < settled < (last + 1) * period
+    assert overshoot == pytest.approx(100 * np.max(-errors) / 100e-12)
+    late, late_overshoot = model_runs.step_figures(-errors, period)
+    assert (late, late_overshoot) == pytest.approx((settled, overshoot))
+    slow, _ = model_runs.step_figures(ringing(100e-12, decay=12.0), period)
+    assert slow > settled + 2 * period
+
+
+def test_step_figures_fail_on_an_unsettled_or_garbled_record():
+    with pytest.raises(MeasurementError):
+        model_runs.step_figures(ringing(100e-12, cycles=5), 4e-9)
+    with pytest.raises(MeasurementError):
+        model_runs.step_figures([100e-12, math.nan, 1e-12, 0.0], 4e-9)
+
+
+def test_difference_is_relative_to_the_transistors():
+    assert model_runs.difference_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert model_runs.difference_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    with pytest.raises(MeasurementError):
+        model_runs.difference_pct(1.0, 0.0)

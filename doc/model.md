@@ -1,6 +1,21 @@
 # Behavioural model
 
-The model in `pll/model.py` steps the loop once per reference period. Its parameters come from block benches run at the same corner, and the control logic closes around it through cocotb, so cold start and calibration run the real RTL.
+The model in `pll/model.py` steps the loop once per reference period. Its parameters come from block runs at the same corner (`pll/characterise.py`), never from a loop transient, so its agreement with the transistor loop is a real check. The control logic closes around it through cocotb (`pll/plant.py`), so cold start and calibration run the real RTL.
+
+## The loop in one period
+
+Inside a period the model is event driven. The pump current is constant between events, and the filter is integrated exactly across each interval from its modes. The oscillator phase is the integral of the band's frequency at the control voltage, taken by three-point Gauss quadrature on steps of at most 25 ps, and an oscillator edge time is solved from it by Newton iteration. The divide-by-2 turns every second oscillator cycle into a counter step, which reaches the counter state and the feedback clock after the divider delay.
+
+| block | behaviour |
+|---|---|
+| pfd | tristate. A reference edge sets up and a feedback rise sets down, when the detector is enabled both at the edge and after it. Once both are set, both reset after the reset pulse. A negative offset delays the up set, a positive one the down set. While disabled both are held reset. |
+| cp | up and down current of the icp code, measured at one rtrim code and scaled by the share of current that each rtrim code gives. Each current is multiplied by its factor at the vin of the moment the pump state changes. The bleed sinks its share of the down current for as long as it is on. |
+| lpf | nodes vin (C2 with the pump output and its wire), c1top (C1) and vctrl (C3 with the V-to-I input and its wire), R between vin and c1top at the rtrim code, R3 between vin and vctrl. The preset drives c1top to the tap level through the preset resistance. |
+| v2i, ring, bandbank | frequency of the band at the control voltage, a shape-preserving cubic through the measured points, continued at the end slopes beyond them. |
+| div2, counter | at ratio r the state runs through the 2r codes of the control logic's counter cycle. Feedback rises on the steps into positions 0 and r and falls `fall_step` steps later. A new ratio enters its cycle at the code that the counter holds, or at position 0 when the code is not in it. |
+| lockwin | each clock, delayed by the window, samples the other. ref_ok is the feedback level `late` after the reference edge, and fb_ok the reference level `early` after the last feedback rise that the lock detector sees on the falling edge. |
+| rc_cal | done rises the rtrim code's delay after start rises and falls with start. |
+| monitor | the reference and feedback toggle flip-flops (both on the reference in cal mode), their XOR averaged over the period and filtered by the two RC poles, and the comparator against the threshold (0 V in cal mode) shifted by (trim − 32) trim steps less the offset. A release of clear is taken to happen on the falling edge before the step that first sees clear low, so a feedback edge in that half period is counted. |
 
 ## Interface
 
@@ -30,3 +45,74 @@ cycle = loop.step(controls)
 The counter state follows the cycle given in the control logic's description, so the logic sees the same codes from the model as from the transistors.
 
 `Loop.start_at(control, band, ratio_code, fb_delay)` sets every filter node to one voltage and places the counter so that a feedback rise comes `fb_delay` after the next reference edge, which is the initial condition of the transistor loop run. `Loop.period` holds the reference period and can be changed between steps.
+
+## Parameter set
+
+A parameter set is a JSON file, checked by `load_params`, which fails on a missing or garbled entry. Times are in seconds, currents in amperes and voltages in volts.
+
+| key | meaning | block run |
+|---|---|---|
+| corner, vdd, corner_params | corner, supply and the corner's scales | header |
+| made_by | command, run folder and CPU seconds of the characterisation | |
+| oscillator.controls, .frequencies | 16 bands at seven control voltages from 0.15 to 0.50 V | V-to-I, ring, band bank and buffer loaded by div2, one case each |
+| pump.up, .down | currents of the 32 icp codes at the control's middle (0.325 V) | pump stepped through its codes |
+| pump.rtrim, .rtrim_scale | rtrim code of the run above, and the up current of every rtrim code against it (icp 12) | same run |
+| pump.controls, .up_factor, .down_factor | current against vin at icp 12, relative to the middle | same run, 0.05 to 0.65 V |
+| pump.bleed, .leakage | bleed as a share of the down current, and a fixed filter current | same run |
+| detector.reset, .offset, .gain | reset pulse, up minus down width with both edges together, width difference against lead | `benches/pfd.cir` |
+| filter.resistance | R of every rtrim code at 0.325 V | `benches/lpf_trim.cir` |
+| filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
+| filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |
+| divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | div2 and counter at 2N × 250 MHz |
+| lock_window.late, .early | window edges, each the mean of both sweep directions | `benches/lockwin.cir` |
+| rc_cal.delay | start to done for every rtrim code | `benches/rc_cal.cir` |
+| monitor.threshold, .trim_step, .offset | comparator threshold, trim step and input offset from its trip codes in cal mode and against the threshold | monitor with idle clocks, every trim code twice |
+| monitor.r1, .c1, .r2, .c2 | averaging filter | netlist |
+
+`make params` writes `tests/cases/typ.json`, `slow_hot.json` and `fast_cold.json` with `python -m pll.params --corner CORNER OUT.json`, one corner after the other with two simulator processes each. The pump is measured at the rtrim code whose rc_cal time lies nearest the logic's target of 166 ns. The model bench measures it again when the logic picks another code.
+
+## Loop figures
+
+The pump delivers a charge I·Δt once per reference period, so the loop gain from the time error of one edge pair to that of the next is the alias sum
+
+L(z) = Σₖ L(s + j·k·2π/T), with z = exp(s·T) and L(s) = I·K_VCO·Z(s)·exp(−s·t_d) / (N·s),
+
+where I is the mean of the up and down current, K_VCO the slope of the band's curve at the control voltage of N × 250 MHz, Z the filter's transimpedance from vin to vctrl and t_d the divider delay. `pll/loop_gain.py` writes L(s) in partial fractions, which gives the sum in closed form.
+
+| figure | definition |
+|---|---|
+| bandwidth | frequency at which \|L(e^{jωT})\| first falls through one |
+| phase margin | 180° plus the phase of L(e^{jωT}) at that frequency |
+| damping | ζ = −Re(s)/\|s\| of the slowest complex pair of closed-loop poles, s = ln(z)/T, the roots of 1 + L(z) = 0 |
+
+At the design point (I·K_VCO of 27 µA × 4 GHz/V at N = 16) the sampled loop reads 10.1 MHz and 58.1° against 9.8 MHz and 61.4° for the continuous loop. Its damping reads 0.70, above the 0.67 of the formula ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)), because sampling moves the closed-loop poles of the type-2 loop towards more damping as the bandwidth rises against the reference (0.711 for an ideal second-order loop of ζ = 0.67 and f_n = 6.5 MHz).
+
+## Step responses
+
+A reference frequency step of +0.1% is applied in lock at N = 16 with the logic's codes. `frequency_step_settling_ns` is the time from the step to the end of the last reference period whose output frequency, averaged over that period, lies more than 2% of the step from its final value (N times the new reference).
+
+The phase step starts the loop with every filter node at the control voltage of 4.0 GHz and the feedback edge 100 ps behind the reference at the first compared edge, as in the transistor loop run. Its settling time runs from that edge to where |error| last falls through 10 ps (10% of the step), interpolated linearly between edges, and its overshoot is the largest error of the opposite sign as a percentage of the first error. The loop bench compares the model and the transistors on both:
+
+| figure | definition |
+|---|---|
+| settling_difference_pct | 100 × \|settling time of the model − that of the transistors\| / that of the transistors |
+| overshoot_difference_pct | 100 × \|overshoot of the model − that of the transistors\| / that of the transistors |
+
+## Model bench
+
+`benches/model.py` characterises every block at its corner, closes `pll_ctrl` around the model for a cold start at each ratio, and reads the loop figures at the codes that the logic picked. Figures printed once per ratio are judged at every ratio.
+
+| figure | meaning |
+|---|---|
+| lock_time_us | release of reset to the lock flag, per ratio |
+| bandwidth_mhz, phase_margin_deg, damping | sampled loop at the logic's band, icp and rtrim codes, per ratio |
+| worst_phase_margin_ratio, worst_bandwidth_ratio | the ratio N nearest its limits |
+| frequency_step_settling_ns | see above |
+| ratio_errors | ratios N = 8 to 16 that the transistor dividers miss with band 0 at its top |
+| nN_band, nN_icp, nN_rtrim, nN_monitor_trim | codes that the logic picked at ratio N |
+| nN_rc_residual_half_periods | rc_cal time at the chosen rtrim minus the target, in reference half periods |
+| nN_vctrl_v, nN_vctrl_window_margin_v | settled control voltage and its distance from the nearer window edge |
+
+## What the model leaves out
+
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay, and the divider delay does not change with frequency or ratio. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
