@@ -40,6 +40,8 @@ params: setup
 	for corner in typ slow_hot fast_cold; do \
 		$(PYTHON) -m pll.params --corner $$corner tests/cases/$$corner.json || exit 1; \
 	done
+	$(PYTHON) tools/plot_tuning.py doc/plots/tuning.png tests/cases/typ.json tests/cases/slow_hot.json \
+		tests/cases/fast_cold.json
 
 clean:
 	rm -rf build

@@ -62,6 +62,7 @@ def main():
             (f"n{ratio}_kvco_ghz_per_v", loop["kvco"] / 1e9),
             (f"n{ratio}_icp_ua", loop["current"] * 1e6),
             (f"n{ratio}_continuous_phase_margin_deg", loop["continuous_phase_margin"]),
+            (f"n{ratio}_continuous_damping", loop["continuous_damping"]),
             ("lock_time_us", record["lock_time"] * 1e6),
             ("bandwidth_mhz", loop["bandwidth"] / 1e6),
             ("phase_margin_deg", loop["phase_margin"]),

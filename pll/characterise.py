@@ -225,11 +225,12 @@ def pump_table(context, folder, rtrim):
     table = spice.read_table(Path(folder) / "pump.txt")
     index = {step["label"]: number for number, step in enumerate(steps)}
 
-    def mean(label):
+    # near the rails the currents settle slowly, and they only shape the model's headroom
+    def mean(label, relative=1e-3):
         number = index[label]
         stop = starts[number] + steps[number]["hold"]
         return pump_measure.settled_mean(table["time"], table["-i(Vsense)"], stop - 0.4 * steps[number]["hold"],
-                                         stop, 0.02e-6, 1e-3)
+                                         stop, 0.02e-6, relative)
 
     shares = np.array([mean(f"rtrim{code}") for code in range(CODES)])
     up = np.array([mean(f"up{code}") for code in range(CODES)])
@@ -238,8 +239,8 @@ def pump_table(context, folder, rtrim):
         if np.any(values <= 0):
             raise MeasurementError(f"a pump {name} current is not positive")
     middle = len(PUMP_CONTROLS)
-    rise = [mean(f"upv{number}") - mean(f"idle{number}") for number in range(middle + 1)]
-    fall = [mean(f"idle{number}") - mean(f"dnv{number}") for number in range(middle + 1)]
+    rise = [mean(f"upv{number}", 0.02) - mean(f"idle{number}", 0.02) for number in range(middle + 1)]
+    fall = [mean(f"idle{number}", 0.02) - mean(f"dnv{number}", 0.02) for number in range(middle + 1)]
     bleed = mean(f"idle{middle}") - mean("bleed")
     return {
         "rtrim": rtrim,

@@ -125,9 +125,22 @@ def _unity(function, low, high, points=4000):
 
 
 def continuous_figures(gain, low=1e3, high=1e10):
+    """The same figures of the continuous loop, its damping from the slowest complex pair of
+    closed-loop poles. The delay is left out of the damping."""
     crossing = _unity(lambda f: gain.continuous(2j * np.pi * f), low, high)
+    denominator = polynomial.polyfromroots([0.0, 0.0, *gain.poles])
+    numerator = polynomial.polymul([gain.double, gain.single], polynomial.polyfromroots(gain.poles))
+    for index, residue in enumerate(gain.residues):
+        others = polynomial.polyfromroots(np.delete(gain.poles, index))
+        numerator = polynomial.polyadd(numerator, polynomial.polymul([0.0, 0.0, residue], others))
+    roots = polynomial.polyroots(polynomial.polyadd(denominator, numerator))
+    pairs = roots[roots.imag > 0]
+    if pairs.size == 0:
+        raise LoopGainError("the continuous closed loop has no complex pair")
+    slowest = pairs[np.argmin(np.abs(pairs))]
     return {"bandwidth": crossing,
-            "phase_margin": _margin(complex(gain.continuous(2j * np.pi * crossing)))}
+            "phase_margin": _margin(complex(gain.continuous(2j * np.pi * crossing))),
+            "damping": float(-slowest.real / abs(slowest))}
 
 
 def damping_of(roots, period):

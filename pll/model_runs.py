@@ -76,7 +76,9 @@ def loop_figures(params, record, code):
     """Sampled-loop bandwidth (Hz), phase margin (degrees) and damping at the logic's codes."""
     gain, point = loop_gain.design_gain(params, record["band"], record["icp"], record["rtrim"], code)
     figures = loop_gain.sampled_figures(gain, float(params["reference_period"]))
-    figures["continuous_phase_margin"] = loop_gain.continuous_figures(gain)["phase_margin"]
+    continuous = loop_gain.continuous_figures(gain)
+    figures["continuous_phase_margin"] = continuous["phase_margin"]
+    figures["continuous_damping"] = continuous["damping"]
     figures.update(point)
     return figures
 

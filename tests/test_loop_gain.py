@@ -27,6 +27,7 @@ def test_known_continuous_loop_gives_its_bandwidth_and_margin():
     figures = loop_gain.continuous_figures(gain)
     assert figures["bandwidth"] == pytest.approx(omega / (2 * math.pi), rel=1e-6)
     assert figures["phase_margin"] == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-4)
+    assert figures["damping"] == pytest.approx(0.67, rel=1e-9)
 
 
 def test_sampled_loop_tends_to_the_continuous_one_at_a_fast_reference():
@@ -74,7 +75,9 @@ def test_design_point_of_the_architecture(params):
     figures = loop_gain.sampled_figures(filtered(params), PERIOD)
     assert figures["bandwidth"] == pytest.approx(10e6, rel=0.05)
     assert figures["phase_margin"] == pytest.approx(58, abs=1.5)
-    assert loop_gain.continuous_figures(filtered(params))["phase_margin"] == pytest.approx(61, abs=1.5)
+    continuous = loop_gain.continuous_figures(filtered(params))
+    assert continuous["phase_margin"] == pytest.approx(61, abs=1.5)
+    assert continuous["damping"] == pytest.approx(0.67, abs=0.02)
 
 
 def test_more_current_widens_the_loop_and_a_larger_ratio_narrows_it(params):
