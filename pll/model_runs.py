@@ -1,7 +1,10 @@
 """Characterisation, the logic's cold starts around the model, and the model's step responses."""
 
+import contextlib
 import json
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -27,14 +30,35 @@ class RunError(RuntimeError):
     pass
 
 
+@contextlib.contextmanager
+def output_to(path):
+    """Send this process's standard output, and that of the processes it starts, to a file.
+
+    The simulator writes its log to the inherited descriptor, which would mix it into the
+    bench's figures.
+    """
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with open(path, "w") as log:
+        os.dup2(log.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+
+
 def cold_starts(params_path, folder):
     """Records of pll_ctrl's cold start around the model at every ratio code, keyed by code."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "cold_starts.json"
     results.unlink(missing_ok=True)
-    tests, failures = plant.run_tests(folder / "sim", "pll.cold_start",
-                                      environment={"PLL_MODEL_PARAMS": str(Path(params_path).resolve()),
-                                                   "PLL_MODEL_RESULTS": str(results)})
+    with output_to(folder / "cocotb.log"):
+        tests, failures = plant.run_tests(folder / "sim", "pll.cold_start",
+                                          environment={"PLL_MODEL_PARAMS": str(Path(params_path).resolve()),
+                                                       "PLL_MODEL_RESULTS": str(results)})
     if not results.exists():
         raise RunError("the cold starts wrote no results")
     records = {int(code): record for code, record in json.loads(results.read_text()).items()}
