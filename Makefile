@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typ
 RUNS := build/runs
 
-.PHONY: all setup unit rtl-test signoff test loop vco params clean
+.PHONY: all setup unit rtl-test signoff test loop vco params model-crossings clean
 
 all: test
 
@@ -42,6 +42,14 @@ params: setup
 	done
 	$(PYTHON) tools/plot_tuning.py doc/plots/tuning.png tests/cases/typ.json tests/cases/slow_hot.json \
 		tests/cases/fast_cold.json
+
+# the model bench once at each crossing of the specification's ranges, outside signoff
+model-crossings: setup
+	mkdir -p $(RUNS)/model
+	for corner in slow_cold fast_hot slow_devices_fast_passives fast_devices_slow_passives; do \
+		PLL_CORNER=$$corner PLL_RUN_DIR=$(RUNS)/model/$$corner $(PYTHON) benches/model.py \
+			> $(RUNS)/model/$$corner.log 2>&1 || echo "model bench failed at $$corner"; \
+	done
 
 clean:
 	rm -rf build

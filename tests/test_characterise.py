@@ -125,3 +125,23 @@ def test_difference_is_relative_to_the_transistors():
     assert model_runs.difference_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
     with pytest.raises(MeasurementError):
         model_runs.difference_pct(1.0, 0.0)
+
+
+def test_model_step_responses_at_the_design_point(params):
+    record = {"band": 3, "icp": 8, "rtrim": 20, "trim": 32}
+    errors = model_runs.phase_step(params, record, 100e-12, 40)
+    assert errors[0] == pytest.approx(100e-12, abs=0.5e-12)
+    settled, overshoot = model_runs.step_figures(errors, 4e-9)
+    assert 40e-9 < settled < 150e-9
+    assert 10 < overshoot < 40
+    settling = model_runs.frequency_step(params, record)
+    assert 40e-9 < settling < 400e-9
+
+
+def test_loop_figures_at_the_logic_codes(params):
+    record = {"band": 3, "icp": 8, "rtrim": 20}
+    figures = model_runs.loop_figures(params, record, 4)
+    assert figures["bandwidth"] == pytest.approx(10e6, rel=0.1)
+    assert figures["phase_margin"] > 55
+    weaker = model_runs.loop_figures(params, dict(record, icp=0), 4)
+    assert weaker["bandwidth"] < 0.8 * figures["bandwidth"]

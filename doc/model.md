@@ -85,7 +85,7 @@ where I is the mean of the up and down current, K_VCO the slope of the band's cu
 | phase margin | 180° plus the phase of L(e^{jωT}) at that frequency |
 | damping | ζ = −Re(s)/\|s\| of the slowest complex pair of closed-loop poles, s = ln(z)/T, the roots of 1 + L(z) = 0 |
 
-At the design point (I·K_VCO of 27 µA × 4 GHz/V at N = 16) the sampled loop reads 10.1 MHz and 58.1° against 9.8 MHz and 61.4° for the continuous loop. Its damping reads 0.70, above the 0.67 of the formula ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)), because sampling moves the closed-loop poles of the type-2 loop towards more damping as the bandwidth rises against the reference (0.711 for an ideal second-order loop of ζ = 0.67 and f_n = 6.5 MHz).
+With the typ parameter set at the codes that the logic picks for N = 16, the sampled loop reads 10.1 MHz and 58.1° against 9.8 MHz and 61.4° for the continuous loop. Its damping reads 0.70 against 0.67 for the continuous closed loop, which is also what the formula ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)) gives. Note that sampling moves the closed-loop poles of a type-2 loop towards more damping as the bandwidth rises against the reference: an ideal second-order loop of ζ = 0.67 and f_n = 6.5 MHz reads 0.711 when sampled at 250 MHz.
 
 ## Step responses
 
