@@ -18,9 +18,9 @@ cw_p6 p6 vss {wire_block*cap_scale*ring_wire_factor}
 cw_p7 p7 vss {wire_block*cap_scale*ring_wire_factor}
 .ends pll_vco
 
-.subckt pll_divider in ratio0 ratio1 ratio2 fb state0 state1 state2 vdd vss
+.subckt pll_divider in ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd vss
 xdiv2 in half halfb vdd vss div2
-xcount half ratio0 ratio1 ratio2 fb state0 state1 state2 vdd vss counter
+xcount half ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd vss counter
 
 cw_half half vss {wire_block*cap_scale}
 cw_halfb halfb vss {wire_block*cap_scale}
@@ -29,12 +29,12 @@ cw_halfb halfb vss {wire_block*cap_scale}
 .subckt pll_core ref en
 + icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed preset psel0 psel1
 + band0 band1 band2 band3 ratio0 ratio1 ratio2 cal clear trim0 trim1 trim2 trim3 trim4 trim5 start
-+ out fb vin vctrl ref_ok fb_ok flag done state0 state1 state2 vdd vss
++ out fb vin vctrl ref_ok fb_ok flag done state0 state1 state2 state3 vdd vss
 xpfd ref fb en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed vin vdd vss cp
 xlpf vin vctrl rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 preset psel0 psel1 vdd vss lpf
 xvco vctrl band0 band1 band2 band3 out vdd vss pll_vco
-xdivider out ratio0 ratio1 ratio2 fb state0 state1 state2 vdd vss pll_divider
+xdivider out ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd vss pll_divider
 xwin ref fb ref_ok fb_ok vdd vss lockwin
 xmon ref fb cal clear trim0 trim1 trim2 trim3 trim4 trim5 flag vdd vss monitor
 xcal rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 start done vdd vss rc_cal

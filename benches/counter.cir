@@ -12,15 +12,19 @@ Cclkb clkb 0 {wire_block*cap_scale}
 Vr0 ratio0 0 {code0*vdd}
 Vr1 ratio1 0 {code1*vdd}
 Vr2 ratio2 0 {code2*vdd}
-Xcnt clk ratio0 ratio1 ratio2 fb state0 state1 state2 vdd 0 counter
+Xcnt clk ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd 0 counter
 Cfb fb 0 {(0.5f+wire_block)*cap_scale}
 Cstate0 state0 0 {(0.3f+wire_block)*cap_scale}
 Cstate1 state1 0 {(0.3f+wire_block)*cap_scale}
 Cstate2 state2 0 {(0.3f+wire_block)*cap_scale}
+Cstate3 state3 0 {(0.3f+wire_block)*cap_scale}
 
-* no operating point exists for the dynamic nodes, so every run starts from state 000
+* no operating point exists for the dynamic nodes, so every run starts from state 0000
 .ic v(xdiv.vd2)={vdd} v(xdiv.pre)={vdd} v(xdiv.sense)=0 v(clk)=0 v(clkb)={vdd}
-+ v(state0)=0 v(state1)=0 v(state2)=0 v(xcnt.slave0)={vdd} v(xcnt.slave1)={vdd} v(xcnt.slave2)={vdd}
++ v(state0)=0 v(state1)=0 v(state2)=0 v(state3)=0 v(xcnt.state3b)={vdd}
++ v(xcnt.slave0)={vdd} v(xcnt.slave1)={vdd} v(xcnt.slave2)={vdd} v(xcnt.slave3)={vdd} v(xcnt.slave3b)=0
++ v(xcnt.parity)=0 v(xcnt.slavep)={vdd} v(xcnt.turnreg)=0 v(xcnt.slavet)={vdd}
++ v(xcnt.lag)={vdd} v(xcnt.slavel)=0 v(xcnt.lagb)=0 v(xcnt.slavelb)={vdd}
 .option method=trap
 .tran 2.5p 8.2n 0 2.5p uic
 

@@ -12,11 +12,12 @@ Cclkb clkb 0 {wire_block*cap_scale}
 Vr0 ratio0 0 0
 Vr1 ratio1 0 0
 Vr2 ratio2 0 {vdd}
-Xcnt clk ratio0 ratio1 ratio2 fb state0 state1 state2 vdd 0 counter
+Xcnt clk ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd 0 counter
 Cfb fb 0 {(0.5f+wire_block)*cap_scale}
 Cstate0 state0 0 {(0.3f+wire_block)*cap_scale}
 Cstate1 state1 0 {(0.3f+wire_block)*cap_scale}
 Cstate2 state2 0 {(0.3f+wire_block)*cap_scale}
+Cstate3 state3 0 {(0.3f+wire_block)*cap_scale}
 
 * no operating point exists for the dynamic nodes, so the run starts from a forced state
 .ic v(xdiv.vd2)={vdd} v(xdiv.pre)={vdd} v(xdiv.sense)=0 v(clk)=0 v(clkb)={vdd}

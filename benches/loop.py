@@ -78,7 +78,7 @@ def build_deck(context, settings, core, stop, enable_at, ref_first, vvp, step=ST
     ports = ("ref en icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed preset"
              " psel0 psel1 band0 band1 band2 band3 ratio0 ratio1 ratio2 cal clear"
              " trim0 trim1 trim2 trim3 trim4 trim5 start out fb vin vctrl ref_ok fb_ok flag done"
-             " state0 state1 state2 vdda 0")
+             " state0 state1 state2 state3 vdda 0")
     ics = " ".join(f"v({node})={vpreset:.4f}" for node in settings["filter_nodes"])
     if settings["ring_kick"]:
         ics += "\n.ic " + " ".join(f"v(xcore.xvco.{node})={{{level}}}" for node, level in RING_KICK.items())

@@ -47,7 +47,7 @@ rphase phase vss 1e15
 bout out vss v={vdd*(0.5 + 0.5*tanh(8*sin(2*pi*v(phase, vss))))}
 .ends pll_vco_stand_in
 
-.subckt pll_divider_stand_in in ratio0 ratio1 ratio2 fb state0 state1 state2 vdd vss
+.subckt pll_divider_stand_in in ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd vss
 aadc [in] [din] pll_divider_stand_in_adc
 .model pll_divider_stand_in_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
 adiv din dfb pll_divider_stand_in_div
@@ -57,6 +57,7 @@ adac [dfb] [fb] pll_divider_stand_in_dac
 rstate0 state0 vss 1meg
 rstate1 state1 vss 1meg
 rstate2 state2 vss 1meg
+rstate3 state3 vss 1meg
 .ends pll_divider_stand_in
 
 .subckt lockwin_stand_in ref fb ref_ok fb_ok vdd vss

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from pll import measure, netlist, spice
+from pll import divider_run, measure, netlist, spice
 from pll import vco_measure as vco
 from pll.measure import MeasurementError
 
@@ -320,9 +320,16 @@ def main():
         figures["vctrl_target_run"] = target.control
         figures.update(target_figures(folder, target, context["vdd"]))
         figures["v2i_input_ff"], cpu_input = input_capacitance(context, folder)
+
+        # band 0 with the control at the supply rail through the dividers at every ratio
+        top = divider_run.top_ratio_errors(context, folder)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
+    for line in top["lines"]:
+        print(f"top of band 0, {line}")
+    figures["top_ratio_errors"] = len(top["missed"])
+    figures["top_ratio_f_out_ghz"] = top["f_out_ghz"]
 
     for cell in CELLS:
         figures[f"transistors_{cell}"] = netlist.transistors(context["netlist"], cell)
@@ -332,7 +339,7 @@ def main():
         figures[f"band_{index:02d}_low_ghz"] = low[index] / 1e9
         figures[f"band_{index:02d}_high_ghz"] = high[index] / 1e9
         figures[f"band_{index:02d}_tuning_ratio"] = high[index] / low[index]
-    figures["cpu_s"] = cpu + cpu_curves + cpu_input
+    figures["cpu_s"] = cpu + cpu_curves + cpu_input + top["cpu_s"]
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

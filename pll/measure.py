@@ -48,8 +48,8 @@ def frequency(time, value, level, periods=None, start=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def duty(time, value, level, start=0.0):
-    """High time over period, from whole periods that begin on a rising edge after `start`."""
+def duties(time, value, level, start=0.0):
+    """High time over period of each whole period that begins on a rising edge after `start`."""
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
     rises = rises[rises >= start]
@@ -61,7 +61,12 @@ def duty(time, value, level, start=0.0):
         if fall.size != 1:
             raise MeasurementError("a period does not hold exactly one falling edge")
         highs.append((fall[0] - first) / (second - first))
-    return float(np.mean(highs))
+    return np.array(highs)
+
+
+def duty(time, value, level, start=0.0):
+    """Mean of the duties of the whole periods after `start`."""
+    return float(np.mean(duties(time, value, level, start)))
 
 
 def phase_errors(time, reference, feedback, level, start=0.0):

@@ -93,3 +93,15 @@ def test_signoff_seed_is_taken_out_of_the_header():
     assert "seed" not in cleaned
     assert ".option method=trap" in cleaned.replace("  ", " ")
     assert ".temp 25" in cleaned and ".include models" in cleaned
+
+
+def test_duties_of_alternating_periods():
+    # high 300 ps of every 1 ns, then 500 ps of the next
+    time = np.arange(0.0, 8.2e-9, 1e-12)
+    phase = np.mod(time - 0.1e-9, 2e-9)
+    value = 0.7 * ((phase < 0.3e-9) | ((phase >= 1e-9) & (phase < 1.5e-9))) * (time > 0.1e-9)
+    duties = measure.duties(time, value, 0.35)
+    assert np.allclose(duties[::2], 0.3, atol=2e-3) and np.allclose(duties[1::2], 0.5, atol=2e-3)
+    assert measure.duty(time, value, 0.35) == pytest.approx(0.4, abs=2e-3)
+    with pytest.raises(MeasurementError):
+        measure.duties(time[:500], value[:500], 0.35)
