@@ -21,12 +21,6 @@ def cpu_since(start):
     return time.process_time() - start + children.ru_utime + children.ru_stime
 
 
-def top_ratio_errors(context, folder):
-    """Ratios that the transistor dividers miss with the oscillator at its top, from the divider runs."""
-    from pll import divider_run
-    return divider_run.missed_ratios(context, folder)
-
-
 def main():
     start = time.process_time()
     context = spice.bench_context()
@@ -77,10 +71,11 @@ def main():
         settling = model_runs.frequency_step(params, records[model_runs.STEP_RATIO_CODE])
         figures.append(("frequency_step_settling_ns", settling * 1e9))
 
-    try:
-        figures.append(("ratio_errors", len(top_ratio_errors(context, folder / "divider_top"))))
-    except ImportError as error:
-        errors.append(f"the divider run at the oscillator's top is not available: {error}")
+    # transistor dividers behind band 0 at the top of its control, from the characterisation
+    top = params["divider"]["top_run"]
+    for line in top["lines"]:
+        print(f"top of band 0, {line}")
+    figures += [("ratio_errors", len(top["missed"])), ("top_ratio_f_out_ghz", top["f_out_ghz"])]
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")

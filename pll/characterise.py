@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import (deck, divider_measure, filter_measure, measure, monitor_measure, oscillator,
-                 pump_measure, spice)
+from pll import (deck, divider_measure, divider_run, filter_measure, measure, monitor_measure,
+                 oscillator, pump_measure, spice)
 from pll.measure import MeasurementError
 
 BANDS = 16
@@ -111,17 +111,6 @@ def subcircuit(netlist, cell):
     if match is None:
         raise MeasurementError(f"subcircuit {cell} is not in the netlist")
     return match.group(0)
-
-
-def ports(netlist, cell):
-    text = subcircuit(netlist, cell)
-    first = text.split("\n")
-    line = first[0]
-    for extra in first[1:]:
-        if not extra.startswith("+"):
-            break
-        line += " " + extra[1:]
-    return [word for word in line.split()[2:] if "=" not in word]
 
 
 def passives(netlist, cell, params):
@@ -347,45 +336,35 @@ def lock_window(context, folder):
 
 # dividers
 
-DIVIDER_PERIODS = 5
-DIVIDER_SETTLE = 2
-DIVIDER_EDGE = 15e-12
-
-
-def divider_deck(context, code, frequency):
-    """div2 and counter from 0 V, clocked at the output frequency of the ratio, each port of the
-    counter loaded as in the core."""
-    period = 1.0 / frequency
-    step = min(period / 40, 5e-12)
-    stop = 100e-12 + DIVIDER_PERIODS * REFERENCE_PERIOD
-    names = ports(context["netlist"], "counter")
-    states = [name for name in names if name.startswith("state")]
-    loads = "\n".join(f"C{name} {name} 0 {{(0.3f+wire_block)*cap_scale}}" for name in states)
-    levels = "\n".join(f"Vr{bit} ratio{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
-    wiring = {"clk": "half", "vdd": "vdd", "vss": "0"}
-    return f"""divider delay and feedback duty at ratio code {code}
-Vdd vdd 0 {{vdd}}
-Vin source 0 pulse(0 {{vdd}} 100p {DIVIDER_EDGE} {DIVIDER_EDGE} {period / 2 - DIVIDER_EDGE:.6e} {period:.6e})
-Rin source in {{300*res_scale}}
-Cin in 0 {{wire_block*cap_scale}}
-Xdiv in half halfb vdd 0 div2
-Chalf half 0 {{wire_block*cap_scale}}
-Chalfb halfb 0 {{wire_block*cap_scale}}
-{levels}
-Xcnt {' '.join(wiring.get(name, name) for name in names)} counter
-Cfb fb 0 {{(0.5f+wire_block)*cap_scale}}
-{loads}
-.ic v(xdiv.vd2)={{vdd}} v(xdiv.pre)={{vdd}} v(xdiv.sense)=0
-.option method=trap
-.control
-tran {step:.4g} {stop:.6e} 0 {step:.4g} uic
-set wr_vecnames
-set wr_singlescale
-wrdata divider{code}.txt v(in) v(half) v(fb)
-echo bench done
-.endc
-.end
-"""
+def divider_timing(context, folder):
+    """Delay from the output edge to the feedback rise and the counter steps from feedback rise
+    to fall for every ratio, read from the run of the dividers behind band 0 at the top of its
+    control, whose missed ratios are kept beside them."""
+    folder = Path(folder)
+    top = divider_run.top_ratio_errors(context, folder)
+    vdd = float(context["vdd"])
+    clock = measure.read_figures((folder / "top_ratios.log").read_text(errors="replace"),
+                                 ["counter_clock"])["counter_clock"]
+    table = {name.lower(): values for name, values in spice.read_table(folder / "top_ratios.txt").items()}
+    time = table["time"]
+    starts, stop = divider_run.schedule(clock)
+    bounds = list(starts.values()) + [stop]
+    delays, falls = [], {}
+    for (code, start), end in zip(starts.items(), bounds[1:]):
+        ratio = 4 + code
+        if 2 * ratio in top["missed"]:
+            continue
+        inside = (time >= start) & (time <= end)
+        settled = start + divider_run.settle_clocks(code) * clock
+        waves = [table[name][inside] for name in ("v(out)", "v(xdivider.half)", "v(fb)")]
+        delays.extend(divider_measure.edge_delays(time[inside], *waves, vdd, settled))
+        falls[str(ratio)] = fall_step(measure.crossings(time[inside], waves[1], vdd / 2, "rise"),
+                                      measure.crossings(time[inside], waves[2], vdd / 2, "rise"),
+                                      measure.crossings(time[inside], waves[2], vdd / 2, "fall"), settled)
+    if not delays:
+        raise MeasurementError("the dividers missed every ratio at the top of band 0")
+    return {"delay": float(np.mean(delays)), "fall_step": falls,
+            "top_run": {"missed": top["missed"], "f_out_ghz": top["f_out_ghz"], "lines": top["lines"]}}
 
 
 def fall_step(clocks, rises, drops, start):
@@ -401,30 +380,6 @@ def fall_step(clocks, rises, drops, start):
     if len(steps) != 1:
         raise MeasurementError(f"feedback falls after {sorted(steps)} counter steps")
     return steps.pop()
-
-
-def divider_timing(context, folder):
-    """Delay from the output edge to the feedback rise, and the counter step at which feedback falls,
-    for every ratio code."""
-    vdd = float(context["vdd"])
-    delays, falls = [], {}
-    for code in range(5):
-        ratio = 4 + code
-        frequency = 2 * ratio / REFERENCE_PERIOD
-        text = deck.assemble(divider_deck(context, code, frequency), context["header"], context["netlist"])
-        spice.run(text, Path(folder), f"divider{code}")
-        table = spice.read_table(Path(folder) / f"divider{code}.txt")
-        time = table["time"]
-        start = 100e-12 + DIVIDER_SETTLE * REFERENCE_PERIOD
-        counts = divider_measure.clocks_per_feedback(time, table["v(half)"], table["v(fb)"], vdd, start)
-        if counts.size == 0 or np.any(counts != ratio):
-            raise MeasurementError(f"ratio code {code} gives {counts.tolist()} clocks per feedback period")
-        delays.extend(divider_measure.edge_delays(time, table["v(in)"], table["v(half)"], table["v(fb)"],
-                                                  vdd, start))
-        falls[str(ratio)] = fall_step(measure.crossings(time, table["v(half)"], vdd / 2, "rise"),
-                                      measure.crossings(time, table["v(fb)"], vdd / 2, "rise"),
-                                      measure.crossings(time, table["v(fb)"], vdd / 2, "fall"), start)
-    return {"delay": float(np.mean(delays)), "fall_step": falls}
 
 
 # monitor comparator

@@ -33,10 +33,6 @@ def test_passives_take_the_corner_scales_and_wire_loads():
         characterise.passives(CELL, "absent", {})
 
 
-def test_ports_follow_continuation_lines():
-    assert characterise.ports(CELL, "demo") == ["a", "b", "c", "vdd", "vss"]
-
-
 def test_held_levels_step_only_where_the_level_changes():
     line = characterise.held_levels("Vx", "x", [0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9])
     assert line == "Vx x 0 pwl(0 0 1e-09 0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0)"

@@ -63,7 +63,8 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | filter.resistance | R of every rtrim code at 0.325 V | `benches/lpf_trim.cir` |
 | filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
 | filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |
-| divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | div2 and counter at 2N × 250 MHz |
+| divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | band 0 at the top of its control through outbuf, div2 and the counter, stepping every ratio (`pll/divider_run.py`) |
+| divider.top_run | ratios that this run misses, its output frequency and a line per ratio | same run |
 | lock_window.late, .early | window edges, each the mean of both sweep directions | `benches/lockwin.cir` |
 | rc_cal.delay | start to done for every rtrim code | `benches/rc_cal.cir` |
 | monitor.threshold, .trim_step, .offset | comparator threshold, trim step and input offset from its trip codes in cal mode and against the threshold | monitor with idle clocks, every trim code twice |
@@ -108,11 +109,11 @@ The phase step starts the loop with every filter node at the control voltage of 
 | bandwidth_mhz, phase_margin_deg, damping | sampled loop at the logic's band, icp and rtrim codes, per ratio |
 | worst_phase_margin_ratio, worst_bandwidth_ratio | the ratio N nearest its limits |
 | frequency_step_settling_ns | see above |
-| ratio_errors | ratios N = 8 to 16 that the transistor dividers miss with band 0 at its top |
+| ratio_errors, top_ratio_f_out_ghz | ratios N = 8 to 16 that the transistor dividers miss with band 0 at the top of its control, and the output frequency of that run |
 | nN_band, nN_icp, nN_rtrim, nN_monitor_trim | codes that the logic picked at ratio N |
 | nN_rc_residual_half_periods | rc_cal time at the chosen rtrim minus the target, in reference half periods |
 | nN_vctrl_v, nN_vctrl_window_margin_v | settled control voltage and its distance from the nearer window edge |
 
 ## What the model leaves out
 
-The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay, and the divider delay does not change with frequency or ratio. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
