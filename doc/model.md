@@ -60,7 +60,7 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | pump.controls, .up_factor, .down_factor | current against vin at icp 12, relative to the middle | same run, 0.05 to 0.65 V |
 | pump.bleed, .leakage | bleed as a share of the down current, and a fixed filter current | same run |
 | detector.reset, .offset, .gain | reset pulse, up minus down width with both edges together, width difference against lead | `benches/pfd.cir` |
-| filter.resistance | R of every rtrim code at 0.325 V | `benches/lpf_trim.cir` |
+| filter.resistance | R of every rtrim code with 10 mV across it at 0.325 V | trim network stepped through its codes in one transient |
 | filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
 | filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |
 | divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | band 0 at the top of its control through outbuf, div2 and the counter, stepping every ratio (`pll/divider_run.py`) |
