@@ -88,8 +88,8 @@ Rzero bx bzero {20k*res_scale}
 Cmiller bzero dump {100f*cap_scale}
 Cdump dump vss {50f*cap_scale}
 
-* self-test bleed, one fortieth of the down sink
-Nnbleed bmid vbn vss vss nmos_slvt l=40n nfin=1 delvtrand={dvt(1,40n)} $ one fin against forty
+* self-test bleed, 2.5% of the up current; the spread that remains comes from the 40-fin mirrors
+Nnbleed bmid vbn vss vss nmos_slvt l=480n nfin=10 delvtrand={dvt(10,480n)} $ area for a 2% spread of its own
 Nnbsw vctrl bleed bmid vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ carries under two microamps
 
 * starting guess for the operating point near mid window, so that the solver lands on the

@@ -1,18 +1,18 @@
-"""Phase detector and pump benches at the crossings that the corner table leaves out, run once outside CI."""
+"""Phase detector and pump benches at the crossings that the corner table leaves out, run once
+outside CI, each at the codes that the control logic picks there."""
 
 import sys
 from pathlib import Path
 
-import pump_currents
-import pump_static
-
-from pll import deck, spice
+from pll import codes, deck, spice
 from pll.measure import MeasurementError, read_figures
 from pll.pump_measure import SOLVER_SETTINGS, run_with_fallback
+from pll.pump_runs import WINDOW, current_figures, current_sequence, run_stepped, run_static_case
 
+RATIO = 16
 PFD_FIGURES = ["reset_up_ps", "reset_dn_ps", "ref_ahead_30_ps", "fb_ahead_30_ps", "ref_ahead_2_ps",
                "fb_ahead_2_ps", "held_up_v", "held_dn_v", "skew_up_rise_ps", "skew_up_fall_ps",
-               "skew_dn_rise_ps", "skew_dn_fall_ps"]
+               "skew_dn_rise_ps", "skew_dn_fall_ps", "fb_slow_charge_fc", "fb_fast_charge_fc"]
 
 
 def context(name, folder):
@@ -39,13 +39,21 @@ def main():
             for figure, value in read_figures(log, PFD_FIGURES).items():
                 print(f"{name}.{figure} = {value:.6g}")
 
-            figures, cpu = pump_currents.run(here)
+            chosen, rc_cal, oscillator = codes.from_transistors(here, here["folder"] / "codes", RATIO)
+            total += rc_cal.cpu + oscillator.cpu
+            icp, rtrim = chosen.icp.code, chosen.rtrim.code
+            print(f"{name}.rtrim = {rtrim}")
+            print(f"{name}.band = {chosen.band.code}")
+            print(f"{name}.icp = {icp}")
+
+            steps = current_sequence(icp, rtrim)
+            table, cpu, _ = run_stepped(here, steps, "pump_currents")
             total += cpu
-            for figure, value in figures.items():
+            for figure, value in current_figures(table, steps, here["vdd"], icp, rtrim).items():
                 print(f"{name}.{figure} = {value:.6g}")
 
-            for vctrl in pump_static.WINDOW:
-                error, cpu, attempts = pump_static.run_case(here, vctrl)
+            for vctrl in WINDOW:
+                error, cpu, attempts = run_static_case(here, vctrl, (icp, rtrim))
                 total += cpu
                 print(f"{name}.static_phase_error_nominal_ps_vc{round(vctrl * 1000)} = {error * 1e12:.4g}")
                 print(f"{name}.operating_point_attempts_vc{round(vctrl * 1000)} = {attempts}")

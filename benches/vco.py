@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from pll import measure, netlist, spice
+from pll import block_runs, measure, netlist, spice
 from pll import vco_measure as vco
 from pll.measure import MeasurementError
 
@@ -33,10 +33,6 @@ TYPICAL_TUNING = 1.3
 TYPICAL_BAND_STEP = 0.12
 WIDE = (0.75, 1.35)
 NARROW = (0.9, 1.1)
-
-# dynamic nodes of div2, held while the operating point is found
-DIVIDER_STATE = {"xdiv.vd2": "{vdd}", "xdiv.pre": "{vdd}", "xdiv.sense": "0",
-                 "half": "0", "halfb": "{vdd}"}
 
 
 class Case:
@@ -77,15 +73,8 @@ def has_divider(text):
 
 
 def circuit(context, divider, seed=None):
-    if divider:
-        load = "xdiv out half halfb supply_divider 0 div2\n"
-        load += "Chalf half 0 {wire_block*cap_scale}\nChalfb halfb 0 {wire_block*cap_scale}\n"
-        state = ".ic " + " ".join(f"v({node})={value}" for node, value in DIVIDER_STATE.items())
-    else:
-        load = "Cdivider out 0 {0.5f*cap_scale}\n"
-        state = ""
-    wires = "".join(f"Cwire_{net} {net} 0 {{wire_block*cap_scale*ring_wire_factor}}\n"
-                    for net in ["iring"] + [f"p{k}" for k in range(8)])
+    netlist, state = block_runs.oscillator_netlist("{control}", divider, "supply_core",
+                                                   "supply_buffer", "supply_divider")
     mismatch = f".param mismatch=1\n.option seed={seed}\n" if seed is not None else ""
     return f"""{context['header']}.include {spice.ANALOG / 'params.inc'}
 {mismatch}{context['netlist']}
@@ -99,18 +88,7 @@ Vband1 band1 0 {{band1*vdd}}
 Vband2 band2 0 {{band2*vdd}}
 Vband3 band3 0 {{band3*vdd}}
 
-* control voltage through the filter's third-pole resistor
-Vcontrol filter 0 {{control}}
-Rthird filter vctrl {{20k*res_scale}}
-Cwire_vctrl vctrl 0 {{wire_block*cap_scale}}
-
-xv2i vctrl iring supply_core 0 v2i
-xring iring p0 p1 p2 p3 p4 p5 p6 p7 supply_core 0 ring
-xbank p0 p1 p2 p3 p4 p5 p6 p7 band0 band1 band2 band3 supply_core 0 bandbank
-xbuf p0 p4 out supply_buffer 0 outbuf
-Cout out 0 {{20f*cap_scale}}
-{load}
-{wires}
+{netlist}
 * held for the operating point, then released: static=0 starts the ring running,
 * static=1 in its latch state with complementary nodes equal
 .ic v(p0)={{level}} v(p2)={{level}} v(p3)=0 v(p5)=0

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -114,8 +115,16 @@ def cell_netlist(deck_text=None):
 
 
 def spiceinit(folder):
+    """Write the folder's .spiceinit. Runs side by side share a folder, so the file is replaced
+    whole and never truncated under a starting ngspice."""
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    text = f"set num_threads=1\nosdi {osdi}\n"
+    path = Path(folder) / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 FATAL = re.compile(r"(^Error|error:|aborted|timestep too small|"

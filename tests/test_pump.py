@@ -1,14 +1,11 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pll import pump_measure, spice
+from pll import pump_measure, pump_runs, spice
 from pll.measure import MeasurementError
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import pump_currents  # noqa: E402
 
 PERIOD = 4e-9
 
@@ -146,11 +143,11 @@ def test_zero_crossing_rejects_a_reversed_pump_and_garbled_input():
         pump_measure.zero_crossing(leads, 27e-6 * leads[:2])
 
 
-def stepped_table(steps, starts, vdd=0.7, up_gain=1.01):
+def stepped_table(steps, vdd=0.7, up_gain=1.01):
     """Waveforms that hold one known value through each state of the pump current bench."""
     columns = {name: [] for name in ("time", "-i(Vsense)", "v(vctrl)", "v(xcp.dump)",
                                      "v(xcp.setr)", "i(Vdd)", "@r.xcp.rbase[i]")}
-    for step, start in zip(steps, starts):
+    for step, start in zip(steps, pump_runs.starts_of(steps)):
         nominal = 27e-6 * (11 + step["icp"]) / 23
         if step["up"] and not step["dn"]:
             output = nominal * up_gain
@@ -176,22 +173,54 @@ def stepped_table(steps, starts, vdd=0.7, up_gain=1.01):
     return table
 
 
-def test_pump_current_bench_reads_known_states():
-    steps = pump_currents.sequence()
-    _, starts = pump_currents.build(steps, 0.7)
-    figures = pump_currents.measure(stepped_table(steps, starts), steps, starts, 0.7)
-    assert figures["rbias_ratio_code0"] == pytest.approx(25 / 45, rel=1e-6)
-    assert figures["rbias_ratio_code31"] == pytest.approx(25 / 14, rel=1e-6)
-    assert figures["icp_nominal_ua"] == pytest.approx(27 * 1.01, rel=1e-6)
+@pytest.mark.parametrize("icp, rtrim", [(8, 20), (9, 9), (12, 29)])
+def test_pump_current_bench_reads_known_states(icp, rtrim):
+    steps = pump_runs.current_sequence(icp, rtrim)
+    figures = pump_runs.current_figures(stepped_table(steps), steps, 0.7, icp, rtrim)
+    assert figures["rbias_ratio_code0"] == pytest.approx((45 - rtrim) / 45, rel=1e-6)
+    assert figures["rbias_ratio_code31"] == pytest.approx((45 - rtrim) / 14, rel=1e-6)
+    assert figures["icp_ua"] == pytest.approx(27 * 1.01 * (11 + icp) / 23, rel=1e-6)
+    assert figures["icp_design_code_ua"] == pytest.approx(27 * 1.01, rel=1e-6)
     assert figures["icp_ratio_code0"] == pytest.approx(11 / 23, rel=1e-6)
     assert figures["icp_monotonic_errors"] == 0
     assert figures["mismatch_worst_pct"] == pytest.approx(100 * 0.01 / 1.005, rel=1e-4)
     assert figures["dump_offset_worst_mv"] == pytest.approx(3.0, rel=1e-6)
-    assert figures["bleed_worst_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["bleed_pct_vc325"] == pytest.approx(2.5 / 1.01, rel=1e-6)
+    assert figures["bleed_worst_error_pct"] == pytest.approx(2.5 / 1.01 - 2.5, rel=1e-4)
     assert figures["power_uw"] == pytest.approx(70.0, rel=1e-6)
 
-    weak_up = pump_currents.measure(stepped_table(steps, starts, up_gain=0.99), steps, starts, 0.7)
+    weak_up = pump_runs.current_figures(stepped_table(steps, up_gain=0.99), steps, 0.7, icp, rtrim)
     assert weak_up["mismatch_worst_pct"] == pytest.approx(-100 * 0.01 / 0.995, rel=1e-4)
+    assert weak_up["bleed_pct_vc325"] == pytest.approx(2.5 / 0.99, rel=1e-6)
+
+
+def test_bleed_share_is_taken_against_the_up_current():
+    steps = pump_runs.bleed_sequence(8, 20)
+    shares = pump_runs.bleed_shares(pump_runs.Readings(stepped_table(steps, up_gain=2.0), steps))
+    assert set(shares) == {"vc200", "vc325", "vc450"}
+    assert all(share == pytest.approx(1.25, rel=1e-6) for share in shares.values())
+
+
+def test_a_missing_state_fails():
+    steps = pump_runs.bleed_sequence(8, 20)
+    table = stepped_table(steps)
+    with pytest.raises(MeasurementError):
+        pump_runs.bleed_shares(pump_runs.Readings(table, steps[:-1]))
+    short = {name: column[: column.size // 2] for name, column in table.items()}
+    with pytest.raises(MeasurementError):
+        pump_runs.bleed_shares(pump_runs.Readings(short, steps))
+
+
+def test_detector_deck_carries_the_codes_and_the_edges():
+    references, feedbacks = pump_runs.static_edges()
+    text = pump_runs.detector_deck(0.7, (9, 20), references, feedbacks, "* load", "case", 14e-9,
+                                   "i(Vsense)")
+    assert "Vicp0 icp0 0 {vdd}" in text and "Vicp3 icp3 0 {vdd}" in text
+    assert "Vicp1 icp1 0 0" in text and "Vicp4 icp4 0 0" in text
+    assert "Vrtrim2 rtrim2 0 {vdd}" in text and "Vrtrim4 rtrim4 0 {vdd}" in text
+    assert "Vrtrim0 rtrim0 0 0" in text
+    assert feedbacks[1] - references[1] == pytest.approx(pump_runs.LEADS[1])
+    assert "Vfbsrc fbsrc 0 pwl(0 0.7 1e-09 0.7 1.025e-09 0 3e-09 0 3.025e-09 0.7 4.98e-09 0.7" in text
 
 
 def fake_runs(monkeypatch, outcomes):
@@ -232,3 +261,86 @@ def test_no_operating_point_with_any_setting_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         pump_measure.run_with_fallback(lambda setting: setting, tmp_path, "case")
     assert len(calls) == len(pump_measure.SOLVER_SETTINGS)
+
+
+def ripple_wave(amplitude, drift=0.0, harmonic=0.0, step=1e-12):
+    time = np.arange(0.0, 30e-9, step)
+    value = (0.33 + drift * time + amplitude * np.sin(2 * np.pi * time / PERIOD + 0.4)
+             + harmonic * np.sin(4 * np.pi * time / PERIOD))
+    return time, value
+
+
+def test_ripple_amplitude_of_a_known_tone():
+    time, value = ripple_wave(1e-3)
+    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(1e-3, rel=1e-3)
+    time, value = ripple_wave(0.5e-3)
+    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_ripple_ignores_drift_and_the_second_harmonic():
+    time, value = ripple_wave(0.2e-3, drift=1e4, harmonic=2e-3)
+    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(0.2e-3, rel=2e-2)
+
+
+def test_ripple_outside_the_waveform_or_garbled_fails():
+    time, value = ripple_wave(1e-3)
+    with pytest.raises(MeasurementError):
+        pump_measure.ripple_amplitude(time, value, PERIOD, 20e-9, 4)
+    with pytest.raises(MeasurementError):
+        pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 0)
+    value[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4)
+
+
+def test_spur_of_narrow_band_fm():
+    # 4 GHz/V and 1 mV at 250 MHz: beta = 0.016, sidebands at beta / 2 = 0.008
+    assert pump_measure.spur_dbc(4e9, 1e-3, 250e6) == pytest.approx(20 * np.log10(0.008))
+    assert pump_measure.spur_dbc(4e9, 2e-3, 250e6) == pytest.approx(
+        pump_measure.spur_dbc(4e9, 1e-3, 250e6) + 20 * np.log10(2))
+    for arguments in ((-4e9, 1e-3, 250e6), (4e9, 0.0, 250e6), (4e9, 1e-3, np.nan)):
+        with pytest.raises(MeasurementError):
+            pump_measure.spur_dbc(*arguments)
+
+
+def load_tool(name):
+    path = spice.ROOT / "tools" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_detector_deck_matches_its_generator():
+    cases = load_tool("pfd_cases")
+    text = cases.DECK.read_text()
+    assert cases.written(text) == text
+
+
+def test_long_offsets_and_frequency_runs_are_placed_as_named():
+    cases = load_tool("pfd_cases")
+    long = {name: (ref, fb, high) for name, ref, fb, high, _, _ in cases.long_cases()}
+    assert len(long) == 12
+    ref, fb, high = long["fb_early_3500_duty406"]
+    assert ref - fb == pytest.approx(3.5e-9) and high == pytest.approx(1.624e-9)
+    ref, fb, high = long["fb_late_1800_duty500"]
+    assert fb - ref == pytest.approx(1.8e-9) and high == pytest.approx(2e-9)
+    refs, fbs, windows = cases.frequency_runs(100e-9)
+    slow = [edge for edge in fbs if edge < 140e-9]
+    fast = [edge for edge in fbs if 140e-9 <= edge < 180e-9]
+    assert np.diff(slow) == pytest.approx(4e-9 * 10 / 9)
+    assert np.diff(fast) == pytest.approx(4e-9 * 10 / 11)
+    assert [name for name, _, _ in windows] == ["fb_slow", "fb_fast"]
+    assert windows[0][2] - windows[0][1] == pytest.approx(40e-9)
+
+
+def test_spiceinit_is_written_once_and_whole(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    spice.spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    first = path.stat().st_mtime_ns
+    text = path.read_text()
+    assert text.startswith("set num_threads=1\n") and "bsimcmg.osdi" in text
+    spice.spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == first
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
