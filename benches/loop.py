@@ -221,6 +221,7 @@ def main(argv=None):
         raise SystemExit("stand-ins are never part of a signed-off run")
     folder = Path(context["folder"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
     # codes that pll_ctrl picks around the model of this corner's blocks
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     params, records, failures = model_runs.calibrated(context, folder / "model", "benches/loop.py")
@@ -232,6 +233,7 @@ def main(argv=None):
     characterisation_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     for name, value in settings.items():
         print(f"{name}_code = {value}")
+
     settings["filter_nodes"] = ["vin", "vctrl", "xcore.xlpf.c1top"]
     settings["ring_kick"] = "pll_vco" not in stand_ins
     settings["divider_state"] = "pll_divider" not in stand_ins
