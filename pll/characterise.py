@@ -16,6 +16,7 @@ BANDS = 16
 CODES = 32
 CONTROLS = (0.15, 0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
 END_BANDS = (0, BANDS - 1)
+TABLE_PERIODS = 3
 WORKERS = 2
 PRESET_START = 1e-9
 REFERENCE_PERIOD = 4e-9
@@ -41,7 +42,8 @@ def case_jobs(context, folder, name, cases, workers=WORKERS):
 def end_cases(context, controls=CONTROLS):
     start = oscillator.first_state(context["vdd"])
     return [oscillator.Case(f"table{band:02d}_{index}", band, control,
-                            oscillator.typical_guess(band, control), oscillator.WIDE, start)
+                            oscillator.typical_guess(band, control), oscillator.WIDE, start,
+                            periods=TABLE_PERIODS)
             for band in END_BANDS for index, control in enumerate(controls)]
 
 
@@ -62,7 +64,7 @@ def inner_cases(folder, ends, table, controls=CONTROLS):
         for band in range(1, BANDS - 1):
             period = fast + (slow - fast) * band / (BANDS - 1)
             cases.append(oscillator.Case(f"table{band:02d}_{index}", band, control, 1 / period,
-                                         oscillator.NARROW, states[index]))
+                                         oscillator.NARROW, states[index], periods=TABLE_PERIODS))
     return cases
 
 

@@ -116,4 +116,4 @@ The phase step starts the loop with every filter node at the control voltage of 
 
 ## What the model leaves out
 
-The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. After the 100 ps phase step the transistor loop and the model agree closely while the reference leads, and once the feedback leads the transistor loop swings 1 to 4 ps further, which is most of the difference in overshoot between them. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
