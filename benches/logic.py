@@ -7,10 +7,13 @@ import sys
 import time
 from pathlib import Path
 
-from pll import plant
-
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
+
+# this tree's package ahead of the installed one, so that a patched copy of the tree runs its own RTL
+sys.path.insert(0, str(ROOT))
+from pll import plant  # noqa: E402
+
 CORNERS = ("typ", "slow_hot", "fast_cold")
 REQUIRED = ("reset_unknown_outputs", "calibration_failure_flagged")
 

@@ -27,9 +27,10 @@ HOLD_CYCLES = 160
 RC_TARGET = 166e-9
 
 # the routed feedback clock against the counter state, and the static errors that put the
-# counter's wrap just ahead of the reference edge (R9) or near the window edge (R11)
+# counter's wrap on either side of the reference edge (R9) or near the window edge (R11)
 CLOCK_TREE_SKEW = 150e-12
-EARLY_FEEDBACK = -20e-12
+WRAP_OFFSET = 25e-12
+WRAP_STEPS = 16
 NARROW_WINDOW = 45e-12
 STATIC_ERROR = 30e-12
 
@@ -79,7 +80,7 @@ async def started(dut, params, skew=0.0):
 
 def check_clear(plant, problems):
     problems += measure.clear_problems(plant.clear_edges, plant.cal_edges, plant.trace,
-                                       plant.falling_edge_time, PERIOD_PS)
+                                       plant.falling_edge_time, PERIOD_PS, plant.reset_times)
 
 
 def check_lock(result, label, problems):
@@ -209,27 +210,29 @@ async def band_midway(dut, problems):
 
 @case
 async def wrap_reads(dut, problems):
-    params = parameter_set("typ")
-    params["detector"]["offset"] = EARLY_FEEDBACK
-    plant = await started(dut, variant("early_feedback", params), skew=CLOCK_TREE_SKEW)
+    """The static error is moved between feedback early and late by the detector offset, so
+    that one end of a count window can fall on the wrap and the other not."""
+    plant = await started(dut, parameter_set("typ"), skew=CLOCK_TREE_SKEW)
     result = await plant.cold_start(4, LOCK_LIMIT)
     check_lock(result, "wrap", problems)
     if not result["locked"]:
         return
-    await plant.cycles(64)
+    offsets = plant.loop.params["detector"]
     before = plant.wrap_reads
     counts = []
-    for _ in range(8):
-        await plant.cycles(36)
+    for step in range(WRAP_STEPS):
+        offsets["offset"] = WRAP_OFFSET if step % 2 else -WRAP_OFFSET
+        await plant.cycles(45)
         counts.append(await plant.count())
     reads = plant.wrap_reads - before
-    record(wrap_reads=reads, wrap_counts=counts)
-    if reads < 100:
-        problems.append(f"only {reads} reads fell on the wrap")
-    if any(count != 256 for count in counts):
-        problems.append(f"counts on the wrap {counts}, expected 256 each")
-    if int(plant.dut.locked.value) == 0:
-        problems.append("lock lost with reads on the wrap")
+    status = await plant.status()
+    record(wrap_reads=reads)
+    if not WRAP_STEPS * 10 < reads < WRAP_STEPS * 40:
+        problems.append(f"{reads} of {WRAP_STEPS * 48} reads fell on the wrap, not about half")
+    if any(abs(count - 256) > 1 for count in counts):
+        problems.append(f"counts with reads on the wrap {counts}, expected 256 within a step")
+    if status["relocked"] or not status["locked"]:
+        problems.append(f"lock lost with reads on the wrap: {status}")
 
 
 # R4, R11: self-test in a narrow window with static error

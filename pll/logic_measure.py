@@ -57,17 +57,21 @@ def clear_events(trace):
     return events
 
 
-def clear_problems(clear_edges, cal_edges, trace, falling, period):
+def clear_problems(clear_edges, cal_edges, trace, falling, period, resets=()):
     """Breaches of R5: clear must change on falling reference edges only, cal only while clear is
     held, and after every event of `clear_events` clear must be released later than the event by a
     pulse that is already high or starts within CLEAR_REACH periods.
 
     `falling(time)` tells whether a time is a falling reference edge. Edges are (time, value) in
     order, and the trace holds one record per rising edge with the time and the logic's outputs.
+    An asynchronous reset sets clear and drops cal at once, so edges at the `resets` times are exempt.
     """
+    resets = set(resets)
     problems = [f"clear changed at {time} ps, not on a falling edge"
-                for time, _ in clear_edges if not falling(time)]
+                for time, _ in clear_edges if not falling(time) and time not in resets]
     for time, value in cal_edges:
+        if time in resets:
+            continue
         if not (level_at(clear_edges, time - 1) and level_at(clear_edges, time)):
             problems.append(f"cal changed to {value} at {time} ps with clear low")
 

@@ -90,6 +90,7 @@ class Plant:
         self.wrap_reads = 0
         self.window = None
         self.reset_release = None
+        self.reset_times = []
         self._clock_start = None
         self._fb_rises = []
 
@@ -158,6 +159,7 @@ class Plant:
         """Hold rst_n low for `cycles` periods and release it on a falling edge."""
         await self._falling()
         self.dut.rst_n.value = 0
+        self.reset_times.append(self.now())
         await self.cycles(cycles)
         await self._falling()
         self.dut.rst_n.value = 1

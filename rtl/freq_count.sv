@@ -86,7 +86,7 @@ module freq_count #(
   always_comb begin
     periods_fixed = periods;
     if (parity_wrong) begin
-      if ({offset, 1'b0} < half_cycle) periods_fixed = periods + 1'b1;
+      if ({offset, 1'b0} < {1'b0, half_cycle}) periods_fixed = periods + 1'b1;
       else periods_fixed = periods - 1'b1;
     end
   end

@@ -32,10 +32,8 @@ module monitor_cal #(
   logic failed;
 
   logic hold_done;
-  logic [6:0] centre;
 
   assign hold_done = cycles == 4'(HOLD_CYCLES - 1);
-  assign centre = ({1'b0, rise_code} + {1'b0, code} + 7'd1) >> 1;
 
   // cal changes only two cycles into a clear request, and the request is dropped two cycles
   // after it, so the falling-edge clear flop covers every change of cal. Code 0 is applied with
@@ -102,7 +100,7 @@ module monitor_cal #(
               failed <= 1'b1;
               phase <= EXIT;
             end else if (!flag_sync) begin
-              result <= centre[5:0];
+              result <= 6'((7'(rise_code) + 7'(code) + 7'd1) >> 1);
               phase <= EXIT;
             end else if (code == '0) begin
               failed <= 1'b1;

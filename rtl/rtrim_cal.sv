@@ -18,7 +18,7 @@ module rtrim_cal #(
     output logic       fail
 );
 
-  localparam logic [7:0] Timeout = 8'd129;
+  localparam logic [6:0] Timeout = 7'd127;
 
   typedef enum logic [1:0] {
     IDLE,
@@ -29,7 +29,8 @@ module rtrim_cal #(
   phase_t phase;
   logic [2:0] step;
   logic [4:0] found;
-  logic [7:0] cycles, low_count;
+  logic [6:0] cycles;
+  logic [7:0] low_count;
 
   // done is taken on both edges, so the count resolves half periods
   logic done_rise_meta, done_rise_sync, done_fall_meta, done_fall_sync;
@@ -52,17 +53,17 @@ module rtrim_cal #(
   end
 
   // half periods from the rise of start to the first edge that saw done high; at cycle m the
-  // rising-edge sample is from half period 2m - 4 and the falling-edge sample from 2m - 3
+  // rising-edge sample is from half period 2m - 4 and the falling-edge sample from 2m - 3.
+  // No done by cycle 127 reads as 255.
   logic seen;
-  logic [8:0] half_periods;
-  logic [7:0] measured, kept, error_low, error_high;
+  logic [7:0] measured, error_low, error_high;
+  logic [4:0] kept;
 
   assign seen = done_rise_sync || done_fall_sync;
+  assign measured = !seen ? 8'hff : cycles < 7'd2 ? 8'd0
+                  : {cycles, 1'b0} - (done_rise_sync ? 8'd4 : 8'd3);
 
-  assign half_periods = {cycles, 1'b0} - (done_rise_sync ? 9'd4 : 9'd3);
-  assign measured = !seen ? 8'hff : cycles < 8'd2 ? 8'd0 : half_periods[7:0];
-
-  assign kept = measured <= TARGET ? {3'b0, code} : {3'b0, found};
+  assign kept = measured <= TARGET ? code : found;
   assign error_low = low_count > TARGET ? low_count - TARGET : TARGET - low_count;
   assign error_high = measured > TARGET ? measured - TARGET : TARGET - measured;
 
@@ -91,9 +92,9 @@ module rtrim_cal #(
         IDLE: if (write) code <= write_code;
 
         DISCHARGE: begin
-          if (cycles == 8'(DISCHARGE_CYCLES - 1)) begin
+          if (cycles == 7'(DISCHARGE_CYCLES - 1)) begin
             start <= 1'b1;
-            cycles <= 8'd1;
+            cycles <= 7'd1;
             phase <= CHARGE;
           end else cycles <= cycles + 1'b1;
         end
@@ -106,12 +107,12 @@ module rtrim_cal #(
 
             // successive approximation from the MSB
             if (step < 3'd4) begin
-              found <= kept[4:0];
-              code <= kept[4:0] | (5'b01000 >> step);
+              found <= kept;
+              code <= kept | (5'b01000 >> step);
               step <= step + 1'b1;
             end else if (step == 3'd4) begin
-              found <= kept[4:0];
-              code <= kept[4:0];
+              found <= kept;
+              code <= kept;
               step <= 3'd5;
 
             // the code found against the one above it
