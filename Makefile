@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typ
 RUNS := build/runs
 
-.PHONY: all setup unit rtl-test signoff test loop vco params clean
+.PHONY: all setup unit rtl-test signoff test loop vco params logic clean
 
 all: test
 
@@ -34,6 +34,9 @@ loop: setup
 
 vco: setup
 	PLL_CORNER=$(CORNER) PLL_RUN_DIR=$(RUNS)/vco/$(CORNER) $(PYTHON) benches/vco.py
+
+logic: setup
+	PLL_RUN_DIR=$(RUNS)/logic $(PYTHON) benches/logic.py
 
 # model parameter sets, one corner after the other, each with two simulator processes
 params: setup

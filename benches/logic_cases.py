@@ -101,10 +101,6 @@ async def hold(plant, cycles, label, problems):
         problems.append(f"{label}: count {count} in lock, expected {target}")
 
 
-async def sequence(plant):
-    return await plant.read(ADDRESS["sequence"])
-
-
 # reset
 
 @case
@@ -187,6 +183,7 @@ async def rc_spread(dut, problems):
             problems.append(f"R·C x{factor}: rtrim {code}, nearest code to the target {best}")
     if not codes[1.5] < codes[1.0] < codes[0.6]:
         problems.append(f"rtrim codes {codes} do not fall as R·C rises")
+    check_clear(plant, problems)
     record(rtrim_code_rc06=codes[0.6], rtrim_code_rc15=codes[1.5])
 
 
@@ -204,6 +201,7 @@ async def band_midway(dut, problems):
         problems.append(f"midway: band {result['band']}, expected band 1 at -6.4%")
     if result["locked"]:
         await hold(plant, HOLD_CYCLES, "midway", problems)
+    check_clear(plant, problems)
 
 
 # R9: counter reads on the wrap with the clock tree skew
@@ -233,6 +231,7 @@ async def wrap_reads(dut, problems):
         problems.append(f"counts with reads on the wrap {counts}, expected 256 within a step")
     if status["relocked"] or not status["locked"]:
         problems.append(f"lock lost with reads on the wrap: {status}")
+    check_clear(plant, problems)
 
 
 # R4, R11: self-test in a narrow window with static error
@@ -384,6 +383,7 @@ async def illegal_ratio(dut, problems):
     if (await plant.status())["ratio_refused"]:
         problems.append("the refused-ratio flag does not clear")
     await hold(plant, HOLD_CYCLES, "illegal ratio", problems)
+    check_clear(plant, problems)
 
 
 @case
@@ -409,6 +409,7 @@ async def writes_during_calibration(dut, problems):
     await plant.write(ADDRESS["trim"], 40)
     if await plant.read(ADDRESS["trim"]) != 40 or (await plant.status())["write_refused"]:
         problems.append("trim write in lock not taken")
+    check_clear(plant, problems)
 
 
 async def failing(dut, name, params, cause, problems):
@@ -429,6 +430,7 @@ async def failing(dut, name, params, cause, problems):
     await plant.cycles(4)
     if await plant.settle_lock(LOCK_LIMIT) is None:
         problems.append(f"{name}: no lock after a restart on a good plant")
+    check_clear(plant, problems)
     return flagged
 
 
