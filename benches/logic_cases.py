@@ -197,8 +197,9 @@ async def band_midway(dut, problems):
     check_lock(result, "midway", problems)
     if result["cal_fail"]:
         problems.append(f"midway: cal_fail {result['fail']}")
-    if result["band"] != 1:
-        problems.append(f"midway: band {result['band']}, expected band 1 at -6.4%")
+    # the two errors differ by less than one step of a 32-cycle count, so either band may be kept
+    if result["band"] not in (0, 1):
+        problems.append(f"midway: band {result['band']}, expected band 0 or 1")
     if result["locked"]:
         await hold(plant, HOLD_CYCLES, "midway", problems)
     check_clear(plant, problems)

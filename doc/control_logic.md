@@ -71,7 +71,7 @@ A read whose count parity disagrees with state[3] has caught a feedback edge in 
 | track | loss of lock after 4 misses in 16 cycles or a count error, then relock from band search | |
 | self-test | bleed on with loss of lock masked and the lock flag held, monitor read, bleed off, monitor cleared | |
 
-The resistor and monitor trims start with the reset step. After pump trim the preset returns to the middle tap, and acquisition waits until both trims have finished and the tap has settled for 8 cycles. A cold start at N = 16 on the design parameter set of the model's unit tests locks 1.88 µs after the release of `rst_n`. The times in the table come from that run.
+The resistor and monitor trims start with the reset step. After pump trim the preset returns to the middle tap, and acquisition waits until both trims have finished and the tap has settled for 8 cycles. In the logic bench on the model's parameter sets (RTL and model, not transistors), a cold start at N = 16 with the typ set locks 1.84 µs after the release of `rst_n`, and the longest over the five ratios and three corner sets is 1.93 µs. The times in the table come from the typ run at N = 16.
 
 ### Resistor trim
 
@@ -79,7 +79,7 @@ The logic holds `start` low for 4 cycles to discharge the replica, raises it, an
 
 ### Band search
 
-With the preset on the middle tap, successive approximation runs from the most significant bit of band: a trial bit is kept while the count still reaches the target 16·N, because a higher band is slower. The band found and both its neighbours are counted again and the nearest to the target is kept. A best count more than 8% from the target sets `cal_fail` (R8).
+With the preset on the middle tap, successive approximation runs from the most significant bit of band: a trial bit is kept while the count still reaches the target 16·N, because a higher band is slower. The band found and both its neighbours are counted again and the nearest to the target is kept, the lower band on a tie. A best count more than 8% from the target sets `cal_fail` (R8).
 
 ### Pump trim
 
@@ -179,7 +179,7 @@ The `logic` bench (`benches/logic.py`) runs `pll_ctrl` in Icarus under cocotb, c
 | reset | inputs held low, no feedback clock | no output unknown while `rst_n` is low, before the first clock, or in the 64 cycles after release |
 | cold start | each corner's set, N = 8 to 16 | lock without `cal_fail`, then 160 cycles in lock and a count within one step of 16·N |
 | R1 | R·C at 0.6, 1.0 and 1.5 of nominal (rc_cal, loop resistor and pump bias) | lock, rtrim within one code of the code nearest 166 ns, codes falling as R·C rises |
-| R8 | bands 0 and 1 at +6.7% and −6.4% of 4.0 GHz at the middle tap | lock in band 1 without `cal_fail` |
+| R8 | bands 0 and 1 at +6.7% and −6.4% of 4.0 GHz at the middle tap | lock in band 0 or 1 without `cal_fail` (their errors differ by less than one count) |
 | R9 | feedback clock 150 ps behind the state bits, static error moved between −25 and +25 ps | no relock, every count within one step of 256, about half the reads on the wrap |
 | R4, R11 | lock window 45 ps, static error 30 ps, self-test | lock flag held throughout, no relock, monitor flag read high, at least 4 misses with the bleed and 4 in the 16 cycles after it |
 | R5 | every case above | `clear` changes on falling edges only, `cal` only while `clear` is high, and a clear follows every lock, relock, ratio change and exit from cal mode |
