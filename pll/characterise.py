@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import (deck, divider_measure, filter_measure, measure, monitor_measure, oscillator,
-                 pump_measure, spice)
+from pll import (deck, divider_measure, divider_run, filter_measure, measure, monitor_measure,
+                 oscillator, pump_measure, spice)
 from pll.measure import MeasurementError
 
 BANDS = 16
@@ -113,17 +113,6 @@ def subcircuit(netlist, cell):
     return match.group(0)
 
 
-def ports(netlist, cell):
-    text = subcircuit(netlist, cell)
-    first = text.split("\n")
-    line = first[0]
-    for extra in first[1:]:
-        if not extra.startswith("+"):
-            break
-        line += " " + extra[1:]
-    return [word for word in line.split()[2:] if "=" not in word]
-
-
 def passives(netlist, cell, params):
     """Ideal resistors and capacitors of one cell, with the corner's scales and wire loads applied."""
     names = {key.lower(): value for key, value in SHARED.findall((spice.ANALOG / "params.inc").read_text())}
@@ -143,7 +132,7 @@ def held_levels(name, node, levels, starts):
     points = [f"0 {levels[0]:.6g}"]
     for before, after, start in zip(levels[:-1], levels[1:], starts[1:]):
         if after != before:
-            points.append(f"{start:.6g} {before:.6g} {start + RAMP:.6g} {after:.6g}")
+            points.append(f"{start:.9g} {before:.6g} {start + RAMP:.9g} {after:.6g}")
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
@@ -160,6 +149,8 @@ PUMP_CONTROLS = (0.05, 0.10, 0.20, 0.325, 0.45, 0.55, 0.65)
 CODE_HOLD = 60e-9
 WINDOW_HOLD = 150e-9
 SWITCH_HOLD = 8e-9
+# the sink's source node settles slowly at the lowest codes
+DOWN_HOLD = 24e-9
 
 
 def pump_sequence(rtrim):
@@ -170,7 +161,7 @@ def pump_sequence(rtrim):
     for code in range(CODES):
         steps.append(dict(label=f"up{code}", hold=CODE_HOLD, icp=code, rtrim=rtrim, vctrl=PUMP_MIDDLE,
                           up=1, dn=0, bleed=0))
-        steps.append(dict(label=f"dn{code}", hold=SWITCH_HOLD, icp=code, rtrim=rtrim, vctrl=PUMP_MIDDLE,
+        steps.append(dict(label=f"dn{code}", hold=DOWN_HOLD, icp=code, rtrim=rtrim, vctrl=PUMP_MIDDLE,
                           up=0, dn=1, bleed=0))
     for index, control in enumerate(PUMP_CONTROLS + (PUMP_MIDDLE,)):
         steps.append(dict(label=f"idle{index}", hold=WINDOW_HOLD, icp=PUMP_NOMINAL, rtrim=rtrim,
@@ -202,7 +193,7 @@ def pump_deck(steps, vdd):
         "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed vctrl vdd 0 cp",
         ".control",
         "option method=trap rshunt=1e12 chgtol=1e-16 reltol=1e-4",
-        f"tran 10p {stop:.6g} 0 0.5n",
+        f"tran 10p {stop:.9g} 0 0.5n",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -228,16 +219,23 @@ def pump_table(context, folder, rtrim):
     # near the rails the currents settle slowly, and they only shape the model's headroom
     def mean(label, relative=1e-3):
         number = index[label]
-        stop = starts[number] + steps[number]["hold"]
-        return pump_measure.settled_mean(table["time"], table["-i(Vsense)"], stop - 0.4 * steps[number]["hold"],
-                                         stop, 0.02e-6, relative)
+        stop = min(starts[number] + steps[number]["hold"], table["time"][-1])
+        start = stop - 0.4 * steps[number]["hold"]
+        if relative is None:
+            return pump_measure.window_mean(table["time"], table["-i(Vsense)"], start, stop)
+        return pump_measure.settled_mean(table["time"], table["-i(Vsense)"], start, stop, 0.02e-6, relative)
 
     shares = np.array([mean(f"rtrim{code}") for code in range(CODES)])
-    up = np.array([mean(f"up{code}") for code in range(CODES)])
-    down = np.array([-mean(f"dn{code}") for code in range(CODES)])
+    # a pump that drifts within its hold at some code is the pump bench's concern; the model
+    # takes the late mean, and only a current that fails to rise with the code is refused
+    up = np.array([mean(f"up{code}", None) for code in range(CODES)])
+    down = np.array([-mean(f"dn{code}", None) for code in range(CODES)])
     for name, values in (("up", up), ("down", down), ("rtrim", shares)):
         if np.any(values <= 0):
             raise MeasurementError(f"a pump {name} current is not positive")
+    for name, values in (("up", up), ("down", down), ("rtrim", -shares)):
+        if pump_measure.monotonic_errors(values):
+            raise MeasurementError(f"pump {name} current does not follow its code")
     middle = len(PUMP_CONTROLS)
     rise = [mean(f"upv{number}", 0.02) - mean(f"idle{number}", 0.02) for number in range(middle + 1)]
     fall = [mean(f"idle{number}", 0.02) - mean(f"dnv{number}", 0.02) for number in range(middle + 1)]
@@ -267,13 +265,36 @@ def block_deck(context, folder, name):
     return log
 
 
+TRIM_HOLD = 2e-9
+
+
 def filter_trim(context, folder):
-    """Loop filter resistance of every rtrim code at the middle of the window."""
-    block_deck(context, folder, "lpf_trim")
+    """Loop filter resistance of every rtrim code with 10 mV across it at the middle of the window.
+
+    The codes are stepped in one transient, because separate operating points of the trim
+    network's inverters can land on a wrong state (codes 29 and 31 at the fast-devices,
+    slow-passives crossing).
+    """
+    vdd = float(context["vdd"])
+    codes = list(range(CODES))
+    starts = np.arange(CODES) * TRIM_HOLD
+    stop = CODES * TRIM_HOLD
+    lines = ["loop filter resistance of every rtrim code, stepped in one transient", "vsup vdd 0 {vdd}",
+             "vdrop top mid 10m", f"vmid mid 0 {PUMP_MIDDLE}", "emid bottom 0 mid 0 1",
+             *code_sources("b", codes, 5, starts, vdd),
+             "xnet top bottom b0 b1 b2 b3 b4 vdd 0 lpf_trim",
+             ".option method=trap rshunt=1e12",
+             ".control", f"tran 2p {stop:.9g} 0 20p", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", "wrdata trim.txt i(vdrop)", "echo bench done", ".endc", ".end"]
+    text = deck.assemble("\n".join(lines), context["header"], context["netlist"])
+    spice.run(text, Path(folder), "lpf_trim")
+    table = spice.read_table(Path(folder) / "trim.txt")
     values = []
-    for code in range(CODES):
-        table = spice.read_table(Path(folder) / f"lpf_trim_{code}.txt")
-        values.append(float(np.interp(PUMP_MIDDLE, table["v-sweep"], table["resistance"])))
+    for start in starts:
+        end = min(start + TRIM_HOLD, table["time"][-1])
+        current = pump_measure.settled_mean(table["time"], -table["i(vdrop)"], end - 0.4 * TRIM_HOLD, end,
+                                            1e-12, 1e-4)
+        values.append(0.01 / current)
     if np.any(np.diff(values) <= 0):
         raise MeasurementError("filter resistance does not rise with every rtrim code")
     return values
@@ -338,45 +359,35 @@ def lock_window(context, folder):
 
 # dividers
 
-DIVIDER_PERIODS = 5
-DIVIDER_SETTLE = 2
-DIVIDER_EDGE = 15e-12
-
-
-def divider_deck(context, code, frequency):
-    """div2 and counter from 0 V, clocked at the output frequency of the ratio, each port of the
-    counter loaded as in the core."""
-    period = 1.0 / frequency
-    step = min(period / 40, 5e-12)
-    stop = 100e-12 + DIVIDER_PERIODS * REFERENCE_PERIOD
-    names = ports(context["netlist"], "counter")
-    states = [name for name in names if name.startswith("state")]
-    loads = "\n".join(f"C{name} {name} 0 {{(0.3f+wire_block)*cap_scale}}" for name in states)
-    levels = "\n".join(f"Vr{bit} ratio{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
-    wiring = {"clk": "half", "vdd": "vdd", "vss": "0"}
-    return f"""divider delay and feedback duty at ratio code {code}
-Vdd vdd 0 {{vdd}}
-Vin source 0 pulse(0 {{vdd}} 100p {DIVIDER_EDGE} {DIVIDER_EDGE} {period / 2 - DIVIDER_EDGE:.6e} {period:.6e})
-Rin source in {{300*res_scale}}
-Cin in 0 {{wire_block*cap_scale}}
-Xdiv in half halfb vdd 0 div2
-Chalf half 0 {{wire_block*cap_scale}}
-Chalfb halfb 0 {{wire_block*cap_scale}}
-{levels}
-Xcnt {' '.join(wiring.get(name, name) for name in names)} counter
-Cfb fb 0 {{(0.5f+wire_block)*cap_scale}}
-{loads}
-.ic v(xdiv.vd2)={{vdd}} v(xdiv.pre)={{vdd}} v(xdiv.sense)=0
-.option method=trap
-.control
-tran {step:.4g} {stop:.6e} 0 {step:.4g} uic
-set wr_vecnames
-set wr_singlescale
-wrdata divider{code}.txt v(in) v(half) v(fb)
-echo bench done
-.endc
-.end
-"""
+def divider_timing(context, folder):
+    """Delay from the output edge to the feedback rise and the counter steps from feedback rise
+    to fall for every ratio, read from the run of the dividers behind band 0 at the top of its
+    control, whose missed ratios are kept beside them."""
+    folder = Path(folder)
+    top = divider_run.top_ratio_errors(context, folder)
+    vdd = float(context["vdd"])
+    clock = measure.read_figures((folder / "top_ratios.log").read_text(errors="replace"),
+                                 ["counter_clock"])["counter_clock"]
+    table = {name.lower(): values for name, values in spice.read_table(folder / "top_ratios.txt").items()}
+    time = table["time"]
+    starts, stop = divider_run.schedule(clock)
+    bounds = list(starts.values()) + [stop]
+    delays, falls = [], {}
+    for (code, start), end in zip(starts.items(), bounds[1:]):
+        ratio = 4 + code
+        if 2 * ratio in top["missed"]:
+            continue
+        inside = (time >= start) & (time <= end)
+        settled = start + divider_run.settle_clocks(code) * clock
+        waves = [table[name][inside] for name in ("v(out)", "v(xdivider.half)", "v(fb)")]
+        delays.extend(divider_measure.edge_delays(time[inside], *waves, vdd, settled))
+        falls[str(ratio)] = fall_step(measure.crossings(time[inside], waves[1], vdd / 2, "rise"),
+                                      measure.crossings(time[inside], waves[2], vdd / 2, "rise"),
+                                      measure.crossings(time[inside], waves[2], vdd / 2, "fall"), settled)
+    if not delays:
+        raise MeasurementError("the dividers missed every ratio at the top of band 0")
+    return {"delay": float(np.mean(delays)), "fall_step": falls,
+            "top_run": {"missed": top["missed"], "f_out_ghz": top["f_out_ghz"], "lines": top["lines"]}}
 
 
 def fall_step(clocks, rises, drops, start):
@@ -392,30 +403,6 @@ def fall_step(clocks, rises, drops, start):
     if len(steps) != 1:
         raise MeasurementError(f"feedback falls after {sorted(steps)} counter steps")
     return steps.pop()
-
-
-def divider_timing(context, folder):
-    """Delay from the output edge to the feedback rise, and the counter step at which feedback falls,
-    for every ratio code."""
-    vdd = float(context["vdd"])
-    delays, falls = [], {}
-    for code in range(5):
-        ratio = 4 + code
-        frequency = 2 * ratio / REFERENCE_PERIOD
-        text = deck.assemble(divider_deck(context, code, frequency), context["header"], context["netlist"])
-        spice.run(text, Path(folder), f"divider{code}")
-        table = spice.read_table(Path(folder) / f"divider{code}.txt")
-        time = table["time"]
-        start = 100e-12 + DIVIDER_SETTLE * REFERENCE_PERIOD
-        counts = divider_measure.clocks_per_feedback(time, table["v(half)"], table["v(fb)"], vdd, start)
-        if counts.size == 0 or np.any(counts != ratio):
-            raise MeasurementError(f"ratio code {code} gives {counts.tolist()} clocks per feedback period")
-        delays.extend(divider_measure.edge_delays(time, table["v(in)"], table["v(half)"], table["v(fb)"],
-                                                  vdd, start))
-        falls[str(ratio)] = fall_step(measure.crossings(time, table["v(half)"], vdd / 2, "rise"),
-                                      measure.crossings(time, table["v(fb)"], vdd / 2, "rise"),
-                                      measure.crossings(time, table["v(fb)"], vdd / 2, "fall"), start)
-    return {"delay": float(np.mean(delays)), "fall_step": falls}
 
 
 # monitor comparator

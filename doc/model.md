@@ -60,10 +60,11 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | pump.controls, .up_factor, .down_factor | current against vin at icp 12, relative to the middle | same run, 0.05 to 0.65 V |
 | pump.bleed, .leakage | bleed as a share of the down current, and a fixed filter current | same run |
 | detector.reset, .offset, .gain | reset pulse, up minus down width with both edges together, width difference against lead | `benches/pfd.cir` |
-| filter.resistance | R of every rtrim code at 0.325 V | `benches/lpf_trim.cir` |
+| filter.resistance | R of every rtrim code with 10 mV across it at 0.325 V | trim network stepped through its codes in one transient |
 | filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
 | filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |
-| divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | div2 and counter at 2N × 250 MHz |
+| divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | band 0 at the top of its control through outbuf, div2 and the counter, stepping every ratio (`pll/divider_run.py`) |
+| divider.top_run | ratios that this run misses, its output frequency and a line per ratio | same run |
 | lock_window.late, .early | window edges, each the mean of both sweep directions | `benches/lockwin.cir` |
 | rc_cal.delay | start to done for every rtrim code | `benches/rc_cal.cir` |
 | monitor.threshold, .trim_step, .offset | comparator threshold, trim step and input offset from its trip codes in cal mode and against the threshold | monitor with idle clocks, every trim code twice |
@@ -85,7 +86,7 @@ where I is the mean of the up and down current, K_VCO the slope of the band's cu
 | phase margin | 180° plus the phase of L(e^{jωT}) at that frequency |
 | damping | ζ = −Re(s)/\|s\| of the slowest complex pair of closed-loop poles, s = ln(z)/T, the roots of 1 + L(z) = 0 |
 
-At the design point (I·K_VCO of 27 µA × 4 GHz/V at N = 16) the sampled loop reads 10.1 MHz and 58.1° against 9.8 MHz and 61.4° for the continuous loop. Its damping reads 0.70, above the 0.67 of the formula ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)), because sampling moves the closed-loop poles of the type-2 loop towards more damping as the bandwidth rises against the reference (0.711 for an ideal second-order loop of ζ = 0.67 and f_n = 6.5 MHz).
+With the typ parameter set at the codes that the logic picks for N = 16, the sampled loop reads 10.1 MHz and 58.1° against 9.8 MHz and 61.4° for the continuous loop. Its damping reads 0.70 against 0.67 for the continuous closed loop, which is also what the formula ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)) gives. Note that sampling moves the closed-loop poles of a type-2 loop towards more damping as the bandwidth rises against the reference: an ideal second-order loop of ζ = 0.67 and f_n = 6.5 MHz reads 0.711 when sampled at 250 MHz.
 
 ## Step responses
 
@@ -108,11 +109,11 @@ The phase step starts the loop with every filter node at the control voltage of 
 | bandwidth_mhz, phase_margin_deg, damping | sampled loop at the logic's band, icp and rtrim codes, per ratio |
 | worst_phase_margin_ratio, worst_bandwidth_ratio | the ratio N nearest its limits |
 | frequency_step_settling_ns | see above |
-| ratio_errors | ratios N = 8 to 16 that the transistor dividers miss with band 0 at its top |
+| ratio_errors, top_ratio_f_out_ghz | ratios N = 8 to 16 that the transistor dividers miss with band 0 at the top of its control, and the output frequency of that run |
 | nN_band, nN_icp, nN_rtrim, nN_monitor_trim | codes that the logic picked at ratio N |
 | nN_rc_residual_half_periods | rc_cal time at the chosen rtrim minus the target, in reference half periods |
 | nN_vctrl_v, nN_vctrl_window_margin_v | settled control voltage and its distance from the nearer window edge |
 
 ## What the model leaves out
 
-The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay, and the divider delay does not change with frequency or ratio. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
