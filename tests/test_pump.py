@@ -344,3 +344,17 @@ def test_spiceinit_is_written_once_and_whole(tmp_path, monkeypatch):
     spice.spiceinit(tmp_path)
     assert path.stat().st_mtime_ns == first
     assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_deck_parameters_given_to_the_runner_win_over_its_own():
+    from pll import deck
+
+    text = deck.override(".subckt cell a\n.ends cell\ntitle\n.param icp_code=12\nV1 a 0 {icp_code}\n"
+                         ".control\nop\n.endc\n.end\n", {"icp_code": 8})
+    lines = text.splitlines()
+    assert lines.index(".param icp_code=8") > lines.index(".param icp_code=12")
+    assert lines.index(".param icp_code=8") < lines.index(".control")
+    assert deck.override("title\n.end\n", {"a": 1}).splitlines() == ["title", ".param a=1", ".end"]
+    assert deck.override("title\n.end\n", {}) == "title\n.end\n"
+    with pytest.raises(ValueError):
+        deck.override("title\nV1 a 0 1\n", {"a": 1})

@@ -47,7 +47,7 @@ Results from `benches/pfd.cir` at icp code 12 and rtrim code 20 (schematic, runs
 | mean charge per cycle, feedback 10% fast (fC) | −48.9 | −39.0 | −64.6 |
 | largest output skew (ps) | 2.4 | 3.2 | 2.3 |
 
-The reset pulse stays between 42.3 and 68.2 ps at the four crossings as well (`build/scratch/short`, the first 28 ns of the deck).
+At the four crossings of `benches/pump_crossings.py` (`build/runs/pump_crossings`) the reset pulse lies between 46.8 and 62.0 ps, the two frequency figures keep their signs (+36.0 to +48.9 fC and −37.5 to −60.1 fC), and the static error without mismatch stays within 2.3 ps, each at the codes that the logic picks there.
 
 ## Calibration codes
 
