@@ -27,9 +27,9 @@ Every long-offset case starts from a cleared detector. The earlier clock rises, 
 | `held_up_v`, `held_dn_v` | highest level of up and dn while `en` is low |
 | `skew_up_rise_ps` and the three like it | crossing time of an output minus that of its complement |
 | `pfd_power_uw` | detector supply power over the first five cycles |
-| `fb_early_O_duty D_up_ps`, `..._dn_ps` | up and down widths with the feedback early by O ps at duty D per mille (500 or 406) |
-| `fb_late_O_duty D_up_ps`, `..._dn_ps` | the same with the feedback late |
-| `fb_early_O_duty D_charge_fc`, `fb_late_..._charge_fc` | net pump charge of that case |
+| `fb_early_<O>_duty<D>_up_ps`, `..._dn_ps` | up and down widths with the feedback early by O ps at a duty of D per mille (500 or 406) |
+| `fb_late_<O>_duty<D>_up_ps`, `..._dn_ps` | the same with the feedback late |
+| `fb_early_<O>_duty<D>_charge_fc`, `fb_late_..._charge_fc` | net pump charge of that case |
 | `fb_slow_charge_fc`, `fb_fast_charge_fc` | mean net pump charge per reference cycle over the beat |
 
 For the offsets O of 1800, 2500 and 3500 ps, the width of the leading output is O plus the reset pulse and the other output is the reset pulse alone. The net charge must take the sign of the reference lead, and the two frequency figures must be positive (feedback slow) and negative (feedback fast).
