@@ -6,8 +6,8 @@ In the first version of the four-bit counter the feedback was a pass-gate mux on
 
 ## Fix
 
-A fifth flop (`lag`) loads state3 on every step except the first floor(r/2) − 1 steps after a state3 step, so it follows state3 floor(r/2) steps late. fb is state3 xor lag, taken through one pass-gate mux whose selects come from state3's two slaves and whose data are the two outputs of lag. Both edges now leave a flop through the same mux and inverter, and the duty is 49.2 to 49.8% at even ratios and 39.5 to 43.9% at odd ratios from 6.5 to 10 GHz at every corner.
+An extra flop (`lag`) holds on the steps into positions 1 to floor(r/2) − 1 of each half of the cycle and loads state3 on every other step, so it follows state3 floor(r/2) steps late. fb is state3 xor lag, taken through one pass-gate mux whose selects come from state3's two slaves and whose data are the two outputs of lag. Both edges now leave a flop through the same mux and inverter. The duty is 49.3 to 49.7% at even ratios, 39.4 to 39.5% at N = 10 and 42.4 to 42.5% at N = 14 at the bench's target frequencies (typ 8.0, slow_hot 6.5, fast_cold 9.0 GHz).
 
 ## Runs
 
-The late fall is in `build/explore/b1` (typ, 6.5 GHz) and `build/explore/sh75` (slow_hot, 7.5 GHz). The lag version is in `build/explore/sh75b`, `build/explore/sh85c` and `build/explore/fc10`.
+The late fall is in `build/explore/b1` (typ, 6.5 GHz) and `build/explore/sh75` (slow_hot, 7.5 GHz). The lag version is in `build/explore/sh75b`, and the final counter in `build/runs/divider/typ`, `slow_hot` and `fast_cold`.
