@@ -40,36 +40,27 @@ Cqtop qtop vss {wire_local*cap_scale}
 .ends monitor_toggle
 
 .subckt monitor ref fb cal clear trim0 trim1 trim2 trim3 trim4 trim5 flag vdd vss
-* mode inversions
-Npcalb calb cal vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives two pass gates
-Nncalb calb cal vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives two pass gates
-Npclearb clearb clear vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives two nand inputs
-Nnclearb clearb clear vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives two nand inputs
+* clear and cal both hold the flops, so the xor stays low through the cal scan
+Npclear1 clearmid clear vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ stacked pull-up of the nor
+Npclear2 holdb cal clearmid vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ stacked pull-up of the nor
+Nnclear1 holdb clear vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ minimum nor
+Nnclear2 holdb cal vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ minimum nor
+Nphold hold holdb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ four gates in the two flops
+Nnhold hold holdb vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ four gates in the two flops
 
-* clock selection
-* the ref path carries an always-on and an always-off pass gate, so both selected nodes and both
-* input pins see the same load as the fb path with its two-input selector
-Nprefon refsel vss ref vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ same as the fb selector
-Nnrefon refsel vdd ref vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ same as the fb selector
-Nprefoff refsel vdd fb vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ off, matches the load
-Nnrefoff refsel vss fb vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ off, matches the load
-Npfbfb fbsel cal fb vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ passes fb outside cal
-Nnfbfb fbsel calb fb vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ passes fb outside cal
-Npfbref fbsel calb ref vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ passes ref in cal
-Nnfbref fbsel cal ref vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ passes ref in cal
-
-Npref1 refclkb refsel vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
-Nnref1 refclkb refsel vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
-Npref2 refclk refclkb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates and an inverter
-Nnref2 refclk refclkb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates and an inverter
-Npfb1 fbclkb fbsel vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
-Nnfb1 fbclkb fbsel vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
-Npfb2 fbclk fbclkb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates and an inverter
-Nnfb2 fbclk fbclkb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates and an inverter
+* clock inputs, the same on both sides
+Npref1 refclkb ref vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
+Nnref1 refclkb ref vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
+Npref2 refclk refclkb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates
+Nnref2 refclk refclkb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates
+Npfb1 fbclkb fb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
+Nnfb1 fbclkb fb vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ restores the edge
+Npfb2 fbclk fbclkb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates
+Nnfb2 fbclk fbclkb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ four pass gates
 
 * toggle flops
-xtoggleref refclk refclkb clear clearb qref qrefb vdd vss monitor_toggle
-xtogglefb fbclk fbclkb clear clearb qfb qfbb vdd vss monitor_toggle
+xtoggleref refclk refclkb hold holdb qref qrefb vdd vss monitor_toggle
+xtogglefb fbclk fbclkb hold holdb qfb qfbb vdd vss monitor_toggle
 
 * xor, high between a ref edge and the matching fb edge
 Npxor1 xormid qref vdd vdd pmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ rise as fast as the fall
@@ -78,8 +69,8 @@ Npxor3 xor qrefb xormid vdd pmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ rise 
 Npxor4 xor qfbb xormid vdd pmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ rise as fast as the fall
 Nnxor1 xor qref xorfoot1 vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
 Nnxor2 xorfoot1 qfb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
-Nnxor3 xor qrefb xorfoot2 vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
-Nnxor4 xorfoot2 qfbb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
+Nnxor3 xor qfbb xorfoot2 vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
+Nnxor4 xorfoot2 qrefb vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two in series to match the pull-up
 
 * two-pole average
 Rfilter1 xor filtermid {200k*res_scale}
@@ -93,36 +84,51 @@ Rtop dividertop threshold {1.58meg*res_scale}
 Rbottom threshold vss {20k*res_scale}
 Cthreshold threshold vss {25f*cap_scale}
 
-* bias, all current sources at one length so the trim step follows the input pair's current
+* bias, every matched current source at 400 nm and sixteen fins a trim unit, so the units match
+* to a few percent and the trim step follows the input pair's current
 Rbias bias vss {1.25meg*res_scale}
-* the second stage's source swings its drain rail to rail, and without this capacitor its
-* gate-drain coupling moves every current on the bias line while the comparator switches
+* the second stage's source swings its drain rail to rail, and its gate-drain coupling would move
+* every current on the bias line while the comparator switches, so it is kept short and the line
+* is held by this capacitor
 Cbiashold bias vdd {200f*cap_scale}
-Npbias bias bias vdd vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ eight trim units of current
-Nptail tail bias vdd vdd pmos_rvt l=100n nfin=160 delvtrand={dvt(160,100n)} $ 80 trim units a side
+Npbias bias bias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units of current
+Nptail tail bias vdd vdd pmos_rvt l=400n nfin=2560 delvtrand={dvt(2560,400n)} $ 80 trim units a side
 
 * pmos input pair, both inputs near vss
 Npinput firstb average tail vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ area for about 4 mv of offset
 Npthreshold first threshold tail vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ area for about 4 mv of offset
-Nnloadb firstb firstb vss vss nmos_slvt l=100n nfin=12 delvtrand={dvt(12,100n)} $ low gate voltage keeps the pair saturated
-Nnload first firstb vss vss nmos_slvt l=100n nfin=12 delvtrand={dvt(12,100n)} $ low gate voltage keeps the pair saturated
+Nnloadb firstb firstb vss vss nmos_slvt l=400n nfin=192 delvtrand={dvt(192,400n)} $ wide for a low gate voltage that leaves the pair headroom
+Nnload first firstb vss vss nmos_slvt l=400n nfin=192 delvtrand={dvt(192,400n)} $ wide for a low gate voltage that leaves the pair headroom
 
 * signed trim: code 32 is zero, each unit into first moves the trip point down by one step
-* an unselected unit is dumped to vss, so its drain stays near first and a code change
-* injects little charge
-Npfixed firstb bias vdd vdd pmos_rvt l=100n nfin=32 delvtrand={dvt(32,100n)} $ half scale of the trim
-Nptrim0 trimsource0 bias vdd vdd pmos_rvt l=100n nfin=1 delvtrand={dvt(1,100n)} $ one trim unit
-Nptrim1 trimsource1 bias vdd vdd pmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ two trim units
-Nptrim2 trimsource2 bias vdd vdd pmos_rvt l=100n nfin=4 delvtrand={dvt(4,100n)} $ four trim units
-Nptrim3 trimsource3 bias vdd vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ eight trim units
-Nptrim4 trimsource4 bias vdd vdd pmos_rvt l=100n nfin=16 delvtrand={dvt(16,100n)} $ sixteen trim units
-Nptrim5 trimsource5 bias vdd vdd pmos_rvt l=100n nfin=32 delvtrand={dvt(32,100n)} $ thirty-two trim units
-Npdump0 vss trim0 trimsource0 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
-Npdump1 vss trim1 trimsource1 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
-Npdump2 vss trim2 trimsource2 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
-Npdump3 vss trim3 trimsource3 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
-Npdump4 vss trim4 trimsource4 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
-Npdump5 vss trim5 trimsource5 vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ keeps an unselected unit flowing
+* an unselected unit flows into a diode at the first stage's own voltage, so its drain stays
+* put when its bit changes and a code change injects little charge into first
+Npfixed firstb bias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ half scale of the trim
+Nptrim0 trimsource0 bias vdd vdd pmos_rvt l=400n nfin=16 delvtrand={dvt(16,400n)} $ one trim unit
+Nptrim1 trimsource1 bias vdd vdd pmos_rvt l=400n nfin=32 delvtrand={dvt(32,400n)} $ two trim units
+Nptrim2 trimsource2 bias vdd vdd pmos_rvt l=400n nfin=64 delvtrand={dvt(64,400n)} $ four trim units
+Nptrim3 trimsource3 bias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units
+Nptrim4 trimsource4 bias vdd vdd pmos_rvt l=400n nfin=256 delvtrand={dvt(256,400n)} $ sixteen trim units
+Nptrim5 trimsource5 bias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ thirty-two trim units
+Nnspill spill spill vss vss nmos_slvt l=400n nfin=48 delvtrand={dvt(48,400n)} $ current density of the loads at mid code
+Nptrimb0 trimb0 trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb0 trimb0 trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nptrimb1 trimb1 trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb1 trimb1 trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nptrimb2 trimb2 trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nptrimb3 trimb3 trim3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb3 trimb3 trim3 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nptrimb4 trimb4 trim4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb4 trimb4 trim4 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nptrimb5 trimb5 trim5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nntrimb5 trimb5 trim5 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
+Nnspill0 trimsource0 trimb0 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+Nnspill1 trimsource1 trimb1 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+Nnspill2 trimsource2 trimb2 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+Nnspill3 trimsource3 trimb3 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+Nnspill4 trimsource4 trimb4 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+Nnspill5 trimsource5 trimb5 spill vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 Nntrim0 trimsource0 trim0 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 Nntrim1 trimsource1 trim1 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 Nntrim2 trimsource2 trim2 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
@@ -130,16 +136,21 @@ Nntrim3 trimsource3 trim3 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)}
 Nntrim4 trimsource4 trim4 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 Nntrim5 trimsource5 trim5 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 
+* half a unit into first in cal mode only: the cal scan then keeps the code nearest the null
+* rather than the first code past it, so the trip is not biased half a step low
+Nphalf halfsource bias vdd vdd pmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ half a trim unit
+Npdumphalf vss cal halfsource vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ dumps the half unit outside cal
+Nnhalf halfsource cal first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
+
 * second stage and output
-Nnsecond second first vss vss nmos_slvt l=100n nfin=5 delvtrand={dvt(5,100n)} $ sinks the source below at balance
-Npsecond second bias vdd vdd pmos_rvt l=100n nfin=48 delvtrand={dvt(48,100n)} $ half the tail current
+Nnsecond second first vss vss nmos_slvt l=100n nfin=20 delvtrand={dvt(20,100n)} $ sinks the source below near balance
+Npsecond second bias vdd vdd pmos_rvt l=100n nfin=192 delvtrand={dvt(192,100n)} $ about 48 units, short for a small drain
 Npflag flag second vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one logic input of load
 Nnflag flag second vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one logic input of load
 
-Ccalb calb vss {wire_local*cap_scale}
-Cclearb clearb vss {wire_local*cap_scale}
-Crefsel refsel vss {wire_local*cap_scale}
-Cfbsel fbsel vss {wire_local*cap_scale}
+Cclearmid clearmid vss {wire_local*cap_scale}
+Choldb holdb vss {wire_local*cap_scale}
+Chold hold vss {wire_local*cap_scale}
 Crefclkb refclkb vss {wire_local*cap_scale}
 Crefclk refclk vss {wire_local*cap_scale}
 Cfbclkb fbclkb vss {wire_local*cap_scale}
@@ -166,5 +177,13 @@ Ctrimsource2 trimsource2 vss {wire_local*cap_scale}
 Ctrimsource3 trimsource3 vss {wire_local*cap_scale}
 Ctrimsource4 trimsource4 vss {wire_local*cap_scale}
 Ctrimsource5 trimsource5 vss {wire_local*cap_scale}
+Cspill spill vss {wire_local*cap_scale}
+Ctrimb0 trimb0 vss {wire_local*cap_scale}
+Ctrimb1 trimb1 vss {wire_local*cap_scale}
+Ctrimb2 trimb2 vss {wire_local*cap_scale}
+Ctrimb3 trimb3 vss {wire_local*cap_scale}
+Ctrimb4 trimb4 vss {wire_local*cap_scale}
+Ctrimb5 trimb5 vss {wire_local*cap_scale}
+Chalfsource halfsource vss {wire_local*cap_scale}
 Csecond second vss {wire_local*cap_scale}
 .ends monitor

@@ -1,5 +1,5 @@
 monitor cleared with fb 100 ps late: clear released on a falling ref edge, xor average must settle in phase
-.option rshunt=1e12
+.option rshunt=1e10
 .option method=trap chgtol=1e-17
 
 vdd vdd 0 {vdd}

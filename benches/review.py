@@ -3,12 +3,11 @@
 import sys
 from pathlib import Path
 
-import filter_rc_cal
-import monitor_stimulus as stimulus
-import monitor_trim
 from pll import deck, spice
+from pll import monitor_deck as decks
 from pll import monitor_measure as monitor
-from pll.measure import MeasurementError, read_figures
+from pll.measure import MeasurementError
+from pll.rc_cal_deck import range_figures
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -18,66 +17,38 @@ TARGET = 165.5e-9
 # fb lag set by monitor_r5.cir
 R5_LAG = 100e-12
 
-# seeds 3 and 5 give comparator offsets of opposite sign
-R7_CASES = {"nominal": None, "seed3": 3, "seed5": 5}
+# seeds 2 and 3 give comparator offsets of opposite sign at every corner
+R7_CASES = {"nominal": None, "seed2": 2, "seed3": 3}
 
 
-def trim_range(context):
+def trim_range(context, runner):
     """R1: the end codes against the target with R·C at 1.5 and 0.6 of nominal.
 
     The passive scales replace the corner's own and are not multiplied by them, because 0.6 to 1.5
     already spans the corners' 0.64 and 1.44. The corner still sets transistors, supply and temperature.
     """
     base = dict(context, folder=Path(context["folder"]) / "r1")
-    found, cpu = filter_rc_cal.range_figures(context["corner"], TARGET, base=base)
+    found, cpu = range_figures(context["corner"], TARGET, base=base)
     figures = {"r1_rc15_code0_margin_pct": found["range_rc15_code0_margin_pct"],
                "r1_rc06_code31_margin_pct": found["range_rc06_code31_margin_pct"]}
     return figures, cpu, []
 
 
-def parity_figures(log, vdd):
-    """In-phase decision and error from the average that monitor_r5.cir prints."""
-    values = read_figures(log, ["r5_xor_mv", "r5_error_ps"])
-    average = 1e-3 * values["r5_xor_mv"]
-    return {"r5_in_phase": int(monitor.in_phase(average, R5_LAG, vdd)),
-            "r5_xor_error_ps": values["r5_error_ps"]}
-
-
-def monitor_parity(context):
+def monitor_parity(context, runner):
     """R5: clear released on a falling ref edge with fb 100 ps late."""
     text = deck.assemble((BENCHES / "monitor_r5.cir").read_text(), context["header"], context["netlist"])
-    log, cpu = stimulus.simulate(text, Path(context["folder"]) / "r5", "monitor_r5")
-    return parity_figures(log, context["vdd"]), cpu, []
+    log, cpu = runner.simulate(text, Path(context["folder"]) / "r5", "monitor_r5")
+    return monitor.parity_figures(log, R5_LAG, context["vdd"]), cpu, []
 
 
-def cal_trip(table, vdd):
-    """Trip code and crossing of the cal-mode half of a trim scan."""
-    missing = {"time", "v(flag)", "v(xmon.threshold)"} - set(table)
-    if missing:
-        raise MeasurementError(f"the scan table has no {sorted(missing)}")
-    (flags, _), _ = monitor_trim.scan_trips(table, vdd)
-    return monitor.trip_code(monitor_trim.CODES, flags)
-
-
-def crossing_figures(trips):
-    """Figures from the trip of every case; a case without a trip (None) does not cross."""
-    if not trips:
-        raise MeasurementError("no trim scan to judge")
-    figures = {"r7_crosses_all": int(all(trip is not None and trip["crosses"] for trip in trips.values()))}
-    for label, trip in trips.items():
-        if trip is not None:
-            figures[f"r7_trip_code_{label}"] = trip["trip"]
-    return figures
-
-
-def trim_crossings(context):
-    """R7: the cal-mode trim scan at nominal and at seeds of each offset sign."""
+def trim_crossings(context, runner):
+    """R7: the upward half of the logic's cal scan at nominal and at seeds of each offset sign."""
     trips, errors, cpu = {}, [], 0.0
     for label, seed in R7_CASES.items():
         folder = Path(context["folder"]) / "r7" / label
-        text = stimulus.assemble(monitor_trim.scan_deck(context), context, seed)
+        text, codes, reads = decks.cal_scan_deck(context)
         try:
-            _, spent = stimulus.simulate(text, folder, "scan")
+            _, spent = runner.simulate(decks.assemble(text, context, seed), folder, "cal")
         except spice.SimulationError as error:
             error.cpu += cpu
             raise
@@ -85,19 +56,22 @@ def trim_crossings(context):
 
         # a flag that never rises leaves no trip code, which fails the run after the others print
         try:
-            trips[label] = cal_trip(spice.read_table(folder / "scan.txt"), context["vdd"])
+            table = spice.read_table(folder / "cal.txt")
+            (up_codes, up_flags), _ = decks.cal_scan_flags(table, codes, reads, context["vdd"])
+            trips[label] = monitor.trip_code(up_codes, up_flags)
         except (spice.SimulationError, MeasurementError) as error:
             trips[label] = None
             errors.append(f"r7 {label}: {error}")
-    return crossing_figures(trips), cpu, errors
+    return monitor.crossing_figures(trips), cpu, errors
 
 
 def main():
     context = spice.bench_context()
+    runner = decks.Runner()
     figures, errors, cpu = {}, [], 0.0
     for check in (trim_range, monitor_parity, trim_crossings):
         try:
-            found, spent, problems = check(context)
+            found, spent, problems = check(context, runner)
         except spice.SimulationError as error:
             cpu += error.cpu
             errors.append(f"{check.__name__}: {error}")
@@ -111,9 +85,9 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for retry in stimulus.RETRIES:
+    for retry in runner.retries:
         print(f"retried {retry}")
-    print(f"retries = {len(stimulus.RETRIES)}")
+    print(f"retries = {len(runner.retries)}")
     print(f"cpu_s = {cpu:.1f}")
     for error in errors:
         print(f"error: {error}", file=sys.stderr)

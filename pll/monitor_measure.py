@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from pll.measure import MeasurementError, _arrays
+from pll.measure import MeasurementError, _arrays, crossings, read_figures
 
 TRIM_BITS = 6
 TRIM_ZERO = 32
@@ -33,18 +33,23 @@ def logic_levels(time, value, at, vdd):
     return (sample(time, value, at) > vdd / 2).astype(int)
 
 
-def trip_code(codes, flags):
-    """Lowest code at which the flag is high, from a scan of codes and flag states.
-
-    Returns the trip code, whether the lowest and highest codes give opposite states with
-    the flag low at the bottom, and whether the flag rises exactly once along the scan.
-    """
+def scan_arrays(codes, flags):
     codes = np.asarray(codes)
     flags = np.asarray(flags)
     if codes.ndim != 1 or codes.shape != flags.shape or codes.size < 2:
         raise MeasurementError("codes and flags must be equal 1-D arrays of two or more")
     if not np.all(np.isin(flags, (0, 1))):
         raise MeasurementError("flags must be 0 or 1")
+    return codes, flags
+
+
+def trip_code(codes, flags):
+    """Lowest code at which the flag is high, from a scan of codes and flag states.
+
+    Returns the trip code, whether the lowest and highest codes give opposite states with
+    the flag low at the bottom, and whether the flag rises exactly once along the scan.
+    """
+    codes, flags = scan_arrays(codes, flags)
     if np.any(np.diff(codes) <= 0):
         raise MeasurementError("codes must rise along the scan")
     high = np.nonzero(flags == 1)[0]
@@ -134,3 +139,139 @@ def in_phase(average, offset, vdd, period=4e-9):
         raise MeasurementError("average, offset and supply must be finite")
     expected = expected_average(offset, vdd, period)
     return abs(average - expected) < abs(average - (vdd - expected))
+
+
+def centred_code(up_codes, up_flags, down_codes, down_flags):
+    """Trim code kept by the logic's rule from an upward and a downward scan.
+
+    The upward scan gives F, the first code whose flag reads high, and the downward scan Q, the
+    first code whose flag reads low. The code kept is (F + Q + 1) // 2. A scan without its change
+    is the logic's calibration failure.
+    """
+    scans = []
+    for codes, flags, step in ((up_codes, up_flags, 1), (down_codes, down_flags, -1)):
+        codes, flags = scan_arrays(codes, flags)
+        if np.any(np.diff(codes) != step):
+            raise MeasurementError("the upward scan must rise and the downward scan fall by one code")
+        scans.append((codes, flags))
+    (up_codes, up_flags), (down_codes, down_flags) = scans
+    high = np.nonzero(up_flags == 1)[0]
+    low = np.nonzero(down_flags == 0)[0]
+    if high.size == 0 or low.size == 0:
+        raise MeasurementError("a scan ends without a change, which the logic flags as cal_fail")
+    first_flag = int(up_codes[high[0]])
+    first_quiet = int(down_codes[low[0]])
+    return {"first_flag": first_flag, "first_quiet": first_quiet, "kept": (first_flag + first_quiet + 1) // 2}
+
+
+def flag_state(time, flag, start, stop, vdd):
+    """1 when the flag stays above half the supply from start to stop, 0 when it stays below,
+    None when it crosses in between."""
+    time, flag = _arrays(time, flag)
+    if not vdd > 0:
+        raise MeasurementError("supply must be positive")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three points in the window")
+    values = np.concatenate([np.interp([start, stop], time, flag), flag[inside]])
+    if np.all(values > vdd / 2):
+        return 1
+    if np.all(values < vdd / 2):
+        return 0
+    return None
+
+
+FLAG_AT = 70e-12
+QUIET_AT = 30e-12
+
+
+def case_counts(cases):
+    """Missed flags (offsets of 70 ps or more that do not stay flagged) and false flags (offsets of
+    30 ps or less that do not stay quiet), from (offset, state) pairs."""
+    if not cases:
+        raise MeasurementError("no cases to count")
+    missed = false = 0
+    for offset, state in cases:
+        if state not in (0, 1, None):
+            raise MeasurementError(f"flag state {state!r} is not 0, 1 or None")
+        size = abs(offset)
+        if size >= FLAG_AT - 1e-15:
+            missed += state != 1
+        elif size <= QUIET_AT + 1e-15:
+            false += state != 0
+        else:
+            raise MeasurementError(f"offset {offset!r} is neither a flag case nor a quiet case")
+    return {"missed": missed, "false": false}
+
+
+def first_crossing(time, value, level, edge, start, stop):
+    """Time of the first crossing of level between start and stop, or None."""
+    time, value = _arrays(time, value)
+    if not start < stop:
+        raise MeasurementError("the window is empty")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("fewer than two points in the window")
+    found = crossings(time[inside], value[inside], level, edge)
+    return float(found[0]) if found.size else None
+
+
+def trip_point(rising_average, falling_average, low, high):
+    """Offset at which the flag changes, from the average at the rising and at the falling flag.
+
+    Each of low and high is an (offset, settled average) pair that brackets the trip. Taking the
+    mean of the two crossings cancels the comparator's delay and the ripple on the average.
+    """
+    (low_offset, low_average), (high_offset, high_average) = low, high
+    values = (rising_average, falling_average, low_offset, low_average, high_offset, high_average)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("averages and offsets must be finite")
+    if not high_average > low_average or not high_offset > low_offset:
+        raise MeasurementError("the settled averages do not rise with the offset")
+    middle = (rising_average + falling_average) / 2
+    return low_offset + (high_offset - low_offset) * (middle - low_average) / (high_average - low_average)
+
+
+def trim_steps(currents, thresholds):
+    """Input-referred size of each trim step, from the current of the held first stage.
+
+    currents maps each code to its currents at the two threshold voltages. The current rises by one
+    trim unit a code, and falls as the threshold input rises by the first stage's transconductance.
+    Returns {code: step from code to code + 1} in volts for consecutive codes, and the
+    transconductance.
+    """
+    low, high = thresholds
+    if not high > low:
+        raise MeasurementError("the second threshold must lie above the first")
+    codes = sorted(currents)
+    if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])):
+        raise MeasurementError("need two consecutive codes or more")
+    table = np.array([currents[code] for code in codes], dtype=float)
+    if table.shape != (len(codes), 2) or not np.all(np.isfinite(table)):
+        raise MeasurementError("each code needs a finite current at both thresholds")
+    slopes = (table[:, 0] - table[:, 1]) / (high - low)
+    if not np.all(slopes > 0):
+        raise MeasurementError("the current does not fall as the threshold input rises")
+    transconductance = float(np.mean(slopes))
+    steps = np.diff(table[:, 0]) / transconductance
+    return {code: float(step) for code, step in zip(codes[:-1], steps)}, transconductance
+
+
+def parity_figures(log, lag, vdd):
+    """In-phase decision and error from the average that the R5 deck prints for fb late by lag."""
+    values = read_figures(log, ["r5_xor_mv", "r5_error_ps"])
+    average = 1e-3 * values["r5_xor_mv"]
+    return {"r5_in_phase": int(in_phase(average, lag, vdd)), "r5_xor_error_ps": values["r5_error_ps"]}
+
+
+def crossing_figures(trips):
+    """R7 figures from the upward scan of every case; a case without a trip (None) does not cross."""
+    if not trips:
+        raise MeasurementError("no trim scan to judge")
+    figures = {"r7_crosses_all": int(all(trip is not None and trip["crosses"] for trip in trips.values()))}
+    for label, trip in trips.items():
+        if trip is not None:
+            figures[f"r7_trip_code_{label}"] = trip["trip"]
+    return figures

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from pll import deck, monitor_measure as monitor, spice
+from pll import monitor_deck as decks
 from pll.measure import MeasurementError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -200,3 +201,183 @@ def test_r5_deck_reads_the_average_and_its_phase(tmp_path, final, phase):
     assert float(figures["r5_xor_mv"]) == pytest.approx(1e3 * final, rel=0.01)
     assert float(figures["r5_in_phase"]) == phase
     assert float(figures["r5_flag"]) == 1
+
+
+# trim scans by the logic's rule
+
+def test_centred_code_of_a_clean_pair_of_scans():
+    up = list(range(64))
+    down = up[::-1]
+    found = monitor.centred_code(up, [int(c >= 33) for c in up], down, [int(c >= 33) for c in down])
+    assert found == {"first_flag": 33, "first_quiet": 32, "kept": 33}
+
+
+@pytest.mark.parametrize("rise, fall, kept", [(35, 30, 33), (35, 31, 33), (30, 29, 30)])
+def test_centred_code_takes_the_middle_of_a_hysteresis(rise, fall, kept):
+    up = list(range(64))
+    down = up[::-1]
+    found = monitor.centred_code(up, [int(c >= rise) for c in up], down, [int(c > fall) for c in down])
+    assert (found["first_flag"], found["first_quiet"], found["kept"]) == (rise, fall, kept)
+
+
+def test_centred_code_refuses_a_scan_without_a_change_or_out_of_order():
+    up = list(range(8))
+    down = up[::-1]
+    with pytest.raises(MeasurementError):
+        monitor.centred_code(up, [0] * 8, down, [1, 1, 0, 0, 0, 0, 0, 0])
+    with pytest.raises(MeasurementError):
+        monitor.centred_code(up, [0, 0, 0, 1, 1, 1, 1, 1], down, [1] * 8)
+    with pytest.raises(MeasurementError):
+        monitor.centred_code(down, [0, 0, 0, 1, 1, 1, 1, 1], up, [1, 1, 0, 0, 0, 0, 0, 0])
+    with pytest.raises(MeasurementError):
+        monitor.centred_code(up, [0, 0, 2, 1, 1, 1, 1, 1], down, [1, 1, 0, 0, 0, 0, 0, 0])
+
+
+# flag states and case counts
+
+def test_flag_state_of_steady_and_changing_windows():
+    time, value = pulse_train(2e-9)
+    assert monitor.flag_state(time, value, 0.2e-9, 1.8e-9, 0.7) == 1
+    assert monitor.flag_state(time, value, 2.2e-9, 3.8e-9, 0.7) == 0
+    assert monitor.flag_state(time, value, 1.0e-9, 3.0e-9, 0.7) is None
+    with pytest.raises(MeasurementError):
+        monitor.flag_state(time, value, 79e-9, 81e-9, 0.7)
+
+
+def test_case_counts_split_flag_and_quiet_cases():
+    cases = [(0.0, 0), (20e-12, 1), (-30e-12, None), (70e-12, 1), (-70e-12, 0), (100e-12, None), (-100e-12, 1)]
+    assert monitor.case_counts(cases) == {"missed": 2, "false": 2}
+    assert monitor.case_counts(cases[::-1]) == {"missed": 2, "false": 2}
+    with pytest.raises(MeasurementError):
+        monitor.case_counts([(50e-12, 1)])
+    with pytest.raises(MeasurementError):
+        monitor.case_counts([])
+    with pytest.raises(MeasurementError):
+        monitor.case_counts([(0.0, 2)])
+
+
+# trip point from the averages at the flag's changes
+
+def test_trip_point_is_the_middle_of_rising_and_falling_crossings():
+    low, high = (30e-12, 30 * 0.175e-3 + 0.2e-3), (70e-12, 70 * 0.175e-3 + 0.2e-3)
+    rising = 52 * 0.175e-3 + 0.2e-3 + 0.3e-3
+    falling = 52 * 0.175e-3 + 0.2e-3 - 0.3e-3
+    assert monitor.trip_point(rising, falling, low, high) == pytest.approx(52e-12, abs=0.01e-12)
+    assert monitor.trip_point(falling, rising, low, high) == pytest.approx(52e-12, abs=0.01e-12)
+    with pytest.raises(MeasurementError):
+        monitor.trip_point(rising, falling, high, low)
+    with pytest.raises(MeasurementError):
+        monitor.trip_point(float("nan"), falling, low, high)
+
+
+def test_first_crossing_finds_the_edge_inside_the_window_only():
+    time, value = pulse_train(2e-9)
+    assert monitor.first_crossing(time, value, 0.35, "fall", 1e-9, 5e-9) == pytest.approx(2e-9, abs=2e-12)
+    assert monitor.first_crossing(time, value, 0.35, "rise", 1e-9, 5e-9) == pytest.approx(4e-9, abs=2e-12)
+    assert monitor.first_crossing(time, value, 0.35, "rise", 0.5e-9, 1.5e-9) is None
+    with pytest.raises(MeasurementError):
+        monitor.first_crossing(time, value, 0.35, "sideways", 1e-9, 5e-9)
+
+
+# trim steps from the held first stage
+
+def step_currents(unit, steps_lsb, transconductance=65e-6, thresholds=(0.0, 2e-3)):
+    level = 1e-6
+    currents = {}
+    for code, step in enumerate([0.0] + steps_lsb, start=30):
+        level += step * unit
+        currents[code] = [level - transconductance * threshold for threshold in thresholds]
+    return currents
+
+
+def test_trim_steps_recover_a_known_step_and_a_short_carry():
+    steps, transconductance = monitor.trim_steps(step_currents(48e-9, [1.0, 0.4, 1.0]), (0.0, 2e-3))
+    assert transconductance == pytest.approx(65e-6)
+    assert steps[30] == pytest.approx(48e-9 / 65e-6)
+    assert steps[31] == pytest.approx(0.4 * 48e-9 / 65e-6)
+    assert max(steps.values()) == pytest.approx(steps[30])
+
+
+def test_trim_steps_refuse_gaps_and_a_wrong_sign():
+    currents = step_currents(48e-9, [1.0, 1.0, 1.0])
+    with pytest.raises(MeasurementError):
+        monitor.trim_steps({code: currents[code] for code in (30, 32, 33)}, (0.0, 2e-3))
+    with pytest.raises(MeasurementError):
+        monitor.trim_steps(step_currents(48e-9, [1.0], transconductance=-65e-6), (0.0, 2e-3))
+    with pytest.raises(MeasurementError):
+        monitor.trim_steps(currents, (2e-3, 0.0))
+    with pytest.raises(MeasurementError):
+        monitor.trim_steps({30: [1e-6, float("nan")], 31: [1e-6, 0.9e-6]}, (0.0, 2e-3))
+
+
+# the monitor bench's sweep, read back from a stand-in with a known trip
+
+def test_sweep_holds_every_case_once_at_each_duty():
+    plan, offsets, duties = decks.sweep_plan()
+    cases = sorted((item["duty"], round(item["offset"] * 1e12)) for item in plan if item["kind"] == "case")
+    expected = sorted((duty, sign * size) for duty in (0.4, 0.5, 0.6) for size in (20, 30, 70, 100) for sign in (1, -1))
+    expected += [(duty, 0) for duty in (0.4, 0.5, 0.6)]
+    assert cases == sorted(expected)
+    assert len(offsets) == len(duties) == decks.SWEEP_START_CYCLE + sum(item["cycles"] for item in plan)
+    ramps = [item for item in plan if item["kind"] == "ramp"]
+    assert sorted((round(r["start"] * 1e12), round(r["stop"] * 1e12)) for r in ramps) == [
+        (-70, -30), (-30, -70), (30, 70), (70, 30)]
+
+
+def stand_in_sweep(trip, lag=20e-9, vdd=0.7, skew=0.0):
+    """Average and flag of an ideal monitor on the sweep: the average follows the offset through a
+    single pole, and the flag is high while it exceeds the average of the trip."""
+    plan, offsets, _ = decks.sweep_plan()
+    gain = monitor.expected_average(1e-12, vdd) / 1e-12
+    step = 20e-12
+    time = np.arange(0.0, decks.rising(len(offsets)), step)
+    cycle = np.clip(((time - decks.FIRST_EDGE) // decks.PERIOD).astype(int), 0, len(offsets) - 1)
+    target = gain * (np.abs(np.asarray(offsets)[cycle]) + skew * np.sign(np.asarray(offsets)[cycle]))
+    average = np.zeros_like(time)
+    for index in range(1, time.size):
+        average[index] = average[index - 1] + (target[index] - average[index - 1]) * step / lag
+    flag = np.where(average > gain * trip, vdd, 0.0)
+    return {"time": time, "v(flag)": flag, "v(xmon.average)": average}, plan
+
+
+@pytest.mark.parametrize("trip", [47e-12, 55e-12])
+def test_sweep_results_find_a_known_trip_on_both_sides(trip):
+    table, plan = stand_in_sweep(trip)
+    found = decks.sweep_results(table, plan, 0.7)
+    assert found["trips"]["late"] == pytest.approx(trip, abs=0.5e-12)
+    assert found["trips"]["early"] == pytest.approx(trip, abs=0.5e-12)
+    assert monitor.case_counts([(row["offset"], row["state"]) for row in found["cases"]]) == {"missed": 0, "false": 0}
+
+
+def test_sweep_results_split_a_skew_between_early_and_late():
+    table, plan = stand_in_sweep(50e-12, skew=3e-12)
+    found = decks.sweep_results(table, plan, 0.7)
+    assert found["trips"]["late"] == pytest.approx(47e-12, abs=0.5e-12)
+    assert found["trips"]["early"] == pytest.approx(53e-12, abs=0.5e-12)
+
+
+def test_sweep_results_count_a_trip_outside_the_rows():
+    table, plan = stand_in_sweep(25e-12)
+    found = decks.sweep_results(table, plan, 0.7)
+    counts = monitor.case_counts([(row["offset"], row["state"]) for row in found["cases"]])
+    assert counts == {"missed": 0, "false": 6}
+    assert found["trips"]["late"] is None and found["trips"]["early"] is None
+
+
+def test_sweep_results_refuse_a_table_without_the_average():
+    table, plan = stand_in_sweep(50e-12)
+    del table["v(xmon.average)"]
+    with pytest.raises(MeasurementError):
+        decks.sweep_results(table, plan, 0.7)
+
+
+def test_trim_currents_read_every_code_and_the_half_unit():
+    log = ("trim_current 30 0 1.00e-06\ntrim_current 30 1 8.70e-07\ntrim_current 31 0 1.05e-06\n"
+           "trim_current 31 1 9.20e-07\nhalf_on 1.05e-06\nhalf_off 1.025e-06\nbench done\n")
+    table, half = decks.trim_currents(log, [30, 31], (0.0, 2e-3))
+    assert table == {30: [1.0e-6, 0.87e-6], 31: [1.05e-6, 0.92e-6]}
+    assert half == pytest.approx(25e-9)
+    with pytest.raises(MeasurementError):
+        decks.trim_currents(log.replace("trim_current 31 1 9.20e-07\n", ""), [30, 31], (0.0, 2e-3))
+    with pytest.raises(MeasurementError):
+        decks.trim_currents(log.replace("half_off 1.025e-06\n", ""), [30, 31], (0.0, 2e-3))

@@ -39,7 +39,7 @@ Control inputs are 0.7 V CMOS levels from the logic. A cell makes the complement
 | rc_cal | start | low resets the replica capacitor, high lets it charge |
 | bandbank | band0..band3 | band 0 is the fastest, band 15 the slowest |
 | counter | ratio0..ratio2 | counter ratio 4 + code, so N = 8 + 2·code |
-| monitor | cal, clear, trim0..trim5 | see the monitor section of the architecture document |
+| monitor | cal, clear, trim0..trim5 | cal high holds both flip-flops and zeroes the threshold for the offset trim, clear high holds both flip-flops, trim5 is the most significant bit (see Phase-error monitor) |
 
 ## Benches
 

@@ -6,7 +6,7 @@ Transients of both cells stopped at scattered points with "timestep too small" a
 
 ## Fix
 
-Every monitor and lock-window deck sets `.option rshunt=1e12` and `.option method=trap chgtol=1e-17`. The lower charge tolerance alone let the lock-window decks finish at every corner and crossing. The monitor bench scripts run a deck that still stops with "timestep too small" again under `method=gear`, and then with its step cap halved as well, and they print every retry and the count. Under `method=gear` the failing fast_cold trim scan of seed 3 ran to the end, where halving the step cap under `method=trap` had not helped. One stop at fast_cold came from the comparator disturbing its own bias line, and the cell was changed for that (see the note on the comparator bias). The other stops did not point at the circuit.
+Every monitor and lock-window deck sets `.option method=trap chgtol=1e-17` and an `rshunt` option (1e12 in the lock-window decks, 1e10 in the monitor decks since the note on the monitor's operating point). The lower charge tolerance alone let the lock-window decks finish at every corner and crossing. The monitor bench scripts run a deck that still stops with "timestep too small" again under `method=gear`, and then with its step cap halved as well, and they print every retry and the count. Under `method=gear` the failing fast_cold trim scan of seed 3 ran to the end, where halving the step cap under `method=trap` had not helped. One stop at fast_cold came from the comparator disturbing its own bias line, and the cell was changed for that (see the note on the comparator bias). The other stops did not point at the circuit.
 
 ## Runs
 
