@@ -27,9 +27,10 @@ HOLD_CYCLES = 160
 RC_TARGET = 166e-9
 
 # the routed feedback clock against the counter state, and the static errors that put the
-# counter's wrap just ahead of the reference edge (R9) or near the window edge (R11)
+# counter's wrap on either side of the reference edge (R9) or near the window edge (R11)
 CLOCK_TREE_SKEW = 150e-12
-EARLY_FEEDBACK = -20e-12
+WRAP_OFFSET = 25e-12
+WRAP_STEPS = 16
 NARROW_WINDOW = 45e-12
 STATIC_ERROR = 30e-12
 
@@ -79,7 +80,7 @@ async def started(dut, params, skew=0.0):
 
 def check_clear(plant, problems):
     problems += measure.clear_problems(plant.clear_edges, plant.cal_edges, plant.trace,
-                                       plant.falling_edge_time, PERIOD_PS)
+                                       plant.falling_edge_time, PERIOD_PS, plant.reset_times)
 
 
 def check_lock(result, label, problems):
@@ -98,10 +99,6 @@ async def hold(plant, cycles, label, problems):
     target = 16 * (8 + 2 * int(plant.dut.ratio.value))
     if abs(count - target) > 1:
         problems.append(f"{label}: count {count} in lock, expected {target}")
-
-
-async def sequence(plant):
-    return await plant.read(ADDRESS["sequence"])
 
 
 # reset
@@ -186,6 +183,7 @@ async def rc_spread(dut, problems):
             problems.append(f"R·C x{factor}: rtrim {code}, nearest code to the target {best}")
     if not codes[1.5] < codes[1.0] < codes[0.6]:
         problems.append(f"rtrim codes {codes} do not fall as R·C rises")
+    check_clear(plant, problems)
     record(rtrim_code_rc06=codes[0.6], rtrim_code_rc15=codes[1.5])
 
 
@@ -199,37 +197,42 @@ async def band_midway(dut, problems):
     check_lock(result, "midway", problems)
     if result["cal_fail"]:
         problems.append(f"midway: cal_fail {result['fail']}")
-    if result["band"] != 1:
-        problems.append(f"midway: band {result['band']}, expected band 1 at -6.4%")
+    # the two errors differ by less than one step of a 32-cycle count, so either band may be kept
+    if result["band"] not in (0, 1):
+        problems.append(f"midway: band {result['band']}, expected band 0 or 1")
     if result["locked"]:
         await hold(plant, HOLD_CYCLES, "midway", problems)
+    check_clear(plant, problems)
 
 
 # R9: counter reads on the wrap with the clock tree skew
 
 @case
 async def wrap_reads(dut, problems):
-    params = parameter_set("typ")
-    params["detector"]["offset"] = EARLY_FEEDBACK
-    plant = await started(dut, variant("early_feedback", params), skew=CLOCK_TREE_SKEW)
+    """The static error is moved between feedback early and late by the detector offset, so
+    that one end of a count window can fall on the wrap and the other not."""
+    plant = await started(dut, parameter_set("typ"), skew=CLOCK_TREE_SKEW)
     result = await plant.cold_start(4, LOCK_LIMIT)
     check_lock(result, "wrap", problems)
     if not result["locked"]:
         return
-    await plant.cycles(64)
+    offsets = plant.loop.params["detector"]
     before = plant.wrap_reads
     counts = []
-    for _ in range(8):
-        await plant.cycles(36)
+    for step in range(WRAP_STEPS):
+        offsets["offset"] = WRAP_OFFSET if step % 2 else -WRAP_OFFSET
+        await plant.cycles(45)
         counts.append(await plant.count())
     reads = plant.wrap_reads - before
-    record(wrap_reads=reads, wrap_counts=counts)
-    if reads < 100:
-        problems.append(f"only {reads} reads fell on the wrap")
-    if any(count != 256 for count in counts):
-        problems.append(f"counts on the wrap {counts}, expected 256 each")
-    if int(plant.dut.locked.value) == 0:
-        problems.append("lock lost with reads on the wrap")
+    status = await plant.status()
+    record(wrap_reads=reads)
+    if not WRAP_STEPS * 10 < reads < WRAP_STEPS * 40:
+        problems.append(f"{reads} of {WRAP_STEPS * 48} reads fell on the wrap, not about half")
+    if any(abs(count - 256) > 1 for count in counts):
+        problems.append(f"counts with reads on the wrap {counts}, expected 256 within a step")
+    if status["relocked"] or not status["locked"]:
+        problems.append(f"lock lost with reads on the wrap: {status}")
+    check_clear(plant, problems)
 
 
 # R4, R11: self-test in a narrow window with static error
@@ -381,6 +384,7 @@ async def illegal_ratio(dut, problems):
     if (await plant.status())["ratio_refused"]:
         problems.append("the refused-ratio flag does not clear")
     await hold(plant, HOLD_CYCLES, "illegal ratio", problems)
+    check_clear(plant, problems)
 
 
 @case
@@ -406,6 +410,7 @@ async def writes_during_calibration(dut, problems):
     await plant.write(ADDRESS["trim"], 40)
     if await plant.read(ADDRESS["trim"]) != 40 or (await plant.status())["write_refused"]:
         problems.append("trim write in lock not taken")
+    check_clear(plant, problems)
 
 
 async def failing(dut, name, params, cause, problems):
@@ -426,6 +431,7 @@ async def failing(dut, name, params, cause, problems):
     await plant.cycles(4)
     if await plant.settle_lock(LOCK_LIMIT) is None:
         problems.append(f"{name}: no lock after a restart on a good plant")
+    check_clear(plant, problems)
     return flagged
 
 
