@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import (deck, divider_measure, divider_run, filter_measure, measure, monitor_measure,
-                 oscillator, pump_measure, spice)
+from pll import (deck, divider_measure, divider_run, filter_measure, measure, monitor_deck,
+                 monitor_measure, oscillator, pump_measure, spice)
 from pll.measure import MeasurementError
 
 BANDS = 16
@@ -409,47 +409,37 @@ def fall_step(clocks, rises, drops, start):
 
 # monitor comparator
 
-TRIM_CODES = 64
-TRIM_DWELL = 16e-9
-SOURCE_OHMS = 300
-
-
-def monitor_deck(vdd):
-    """Both clocks idle and clear held while every trim code is scanned, first in cal mode with
-    the threshold at 0 V, then with the threshold divider in."""
-    half = TRIM_CODES * TRIM_DWELL
-    codes = list(range(TRIM_CODES)) * 2
-    starts = np.arange(len(codes)) * TRIM_DWELL
-    sources = code_sources("trim", codes, 6, starts, vdd)
-    sources.append(held_levels("Vcal", "calsource", [vdd, 0.0], [0.0, half]))
-    lines = ["monitor comparator trip codes in cal mode and against its threshold", "vdd vdd 0 {vdd}"]
-    for name, level in (("ref", "0"), ("fb", "0"), ("clear", "{vdd}")):
-        lines += [f"v{name} {name}source 0 {level}", f"r{name} {name}source {name} {SOURCE_OHMS}",
-                  f"c{name} {name} 0 {{wire_block*cap_scale}}"]
-    lines += [f"rcal calsource cal {SOURCE_OHMS}", "ccal cal 0 {wire_block*cap_scale}", *sources,
-              "xmon ref fb cal clear trim0 trim1 trim2 trim3 trim4 trim5 flag vdd 0 monitor",
-              "cflag flag 0 {(wire_block+0.5f)*cap_scale}",
-              ".option rshunt=1e12 method=trap chgtol=1e-17",
-              ".control", f"tran 10p {2 * half:.6e} 0 0.5n", "set wr_singlescale", "set wr_vecnames",
-              "wrdata trim.txt v(flag) v(xmon.threshold)", "echo bench done", ".endc", ".end"]
-    return "\n".join(lines)
+# the cell's own threshold divider and one of about half its value
+MONITOR_BOTTOMS = (None, "10k")
 
 
 def monitor_trim(context, folder):
-    """Trim step and input offset of the comparator, from its trip codes at 0 V and at its threshold."""
-    vdd = float(context["vdd"])
-    text = deck.assemble(monitor_deck(vdd), context["header"], context["netlist"])
-    spice.run(text, Path(folder), "monitor")
-    table = spice.read_table(Path(folder) / "trim.txt")
-    ends = (np.arange(2 * TRIM_CODES) + 0.95) * TRIM_DWELL
-    flags = monitor_measure.logic_levels(table["time"], table["v(flag)"], ends, vdd)
-    cal = monitor_measure.trip_code(np.arange(TRIM_CODES), flags[:TRIM_CODES])
-    normal = monitor_measure.trip_code(np.arange(TRIM_CODES), flags[TRIM_CODES:])
-    threshold = float(np.mean(monitor_measure.sample(table["time"], table["v(xmon.threshold)"],
-                                                     ends[TRIM_CODES:])))
-    fit = monitor_measure.offset_fit([0.0, threshold], [cal["trip"], normal["trip"]])
-    return {"threshold": threshold, "trim_step": fit["step"], "offset": fit["offset"],
-            "cal_trip": cal["trip"]}
+    """Trim step and input offset of the comparator from its trip codes against two thresholds with
+    the clocks idle, and the shift in trim units that cal mode adds, set so that the model trips at
+    the cal-mode trip code of the same scan."""
+    runner = monitor_deck.Runner()
+    thresholds, trips, cal = [], [], None
+    for bottom in MONITOR_BOTTOMS:
+        where = Path(folder) / f"scan_{bottom or 'cell'}"
+        runner.simulate(monitor_deck.assemble(monitor_deck.idle_scan_deck(context, bottom), context), where,
+                        "scan")
+        table = spice.read_table(where / "scan.txt")
+        (cal_flags, _), (normal_flags, threshold) = monitor_deck.idle_scan_flags(table, context["vdd"])
+        if cal is None:
+            cal = monitor_measure.trip_code(monitor_deck.CODES, cal_flags)["trip"]
+        thresholds.append(threshold)
+        trips.append(monitor_measure.trip_code(monitor_deck.CODES, normal_flags)["trip"])
+    fit = monitor_measure.offset_fit(thresholds, trips)
+    return {"threshold": thresholds[0], "trim_step": fit["step"], "offset": fit["offset"],
+            "cal_shift": cal_shift(cal, fit["step"], fit["offset"])}
+
+
+def cal_shift(trip, step, offset):
+    """Trim units that put the lowest flagging code at `trip` with the threshold at 0 V: the
+    comparator flags at code c when (c - 32 + shift) * step exceeds the offset."""
+    if not step > 0:
+        raise MeasurementError("the trim step must be positive")
+    return monitor_measure.TRIM_ZERO + offset / step - trip + 0.5
 
 
 def pump_capacitance(context, folder):
@@ -553,6 +543,7 @@ def parameter_set(context, folder, rtrim=None, workers=WORKERS):
             "threshold": monitor["threshold"],
             "trim_step": monitor["trim_step"],
             "offset": monitor["offset"],
+            "cal_shift": monitor["cal_shift"],
             "r1": core["rfilter1"],
             "c1": core["cfilter1"] + core["cfiltermid"],
             "r2": core["rfilter2"],

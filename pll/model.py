@@ -349,7 +349,7 @@ def check_params(params):
         raise ParameterError("rc_cal delays must be positive")
 
     monitor = _section(params, "monitor")
-    for key in ("threshold", "trim_step", "offset", "r1", "c1", "r2", "c2"):
+    for key in ("threshold", "trim_step", "offset", "cal_shift", "r1", "c1", "r2", "c2"):
         _array(monitor, key)
     if float(_array(monitor, "trim_step")) <= 0:
         raise ParameterError("monitor trim step must be positive")
@@ -631,14 +631,14 @@ class Loop:
 
     def _monitor(self, controls, previous, rises, period):
         monitor = self.params["monitor"]
-        if controls["clear"]:
+        if controls["clear"] or controls["cal"]:
             self.toggles = [0, 0]
             high = 0.0
         else:
             # clear is released on a falling edge, so a feedback edge in that last half period counts
-            if previous["clear"]:
-                self.toggles = [0, int(not controls["cal"] and -period / 2 < self.last_fb_rise < 0)]
-            edges = [0.0] if controls["cal"] else rises
+            if previous["clear"] or previous["cal"]:
+                self.toggles = [0, int(-period / 2 < self.last_fb_rise < 0)]
+            edges = rises
             self.toggles[0] ^= 1
             high, moment = 0.0, 0.0
             for edge in edges:
@@ -651,7 +651,8 @@ class Loop:
         mean = self.vdd * high / period
         self.average = self.monitor_filter.advance(self.average, [mean], period)
         threshold = 0.0 if controls["cal"] else float(monitor["threshold"])
-        shift = (controls["trim"] - TRIM_ZERO) * float(monitor["trim_step"]) - float(monitor["offset"])
+        code = controls["trim"] - TRIM_ZERO + (float(monitor["cal_shift"]) if controls["cal"] else 0.0)
+        shift = code * float(monitor["trim_step"]) - float(monitor["offset"])
         return int(self.average[1] + shift > threshold)
 
     def _rc_cal(self, controls, previous, period):

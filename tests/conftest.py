@@ -30,7 +30,7 @@ def design_params():
         "divider": {"delay": 54e-12, "fall_step": {str(r): r // 2 for r in range(4, 9)}},
         "lock_window": {"late": 62e-12, "early": 62e-12},
         "rc_cal": {"delay": list(165.5e-9 * 25 / units)},
-        "monitor": {"threshold": 0.0125 * VDD, "trim_step": 0.72e-3, "offset": 0.0,
+        "monitor": {"threshold": 0.0125 * VDD, "trim_step": 0.72e-3, "offset": 0.0, "cal_shift": 0.5,
                     "r1": 200e3, "c1": 50e-15, "r2": 400e3, "c2": 25e-15},
     }
 

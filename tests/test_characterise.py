@@ -141,3 +141,13 @@ def test_loop_figures_at_the_logic_codes(params):
     assert figures["phase_margin"] > 55
     weaker = model_runs.loop_figures(params, dict(record, icp=0), 4)
     assert weaker["bandwidth"] < 0.8 * figures["bandwidth"]
+
+
+def test_cal_shift_puts_the_model_trip_on_the_measured_code():
+    step, offset = 0.75e-3, 2.4e-3
+    for trip in (34, 36, 37):
+        shift = characterise.cal_shift(trip, step, offset)
+        flags = [int((code - 32 + shift) * step - offset > 0) for code in range(64)]
+        assert flags.index(1) == trip
+    with pytest.raises(MeasurementError):
+        characterise.cal_shift(35, 0.0, offset)

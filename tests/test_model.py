@@ -151,13 +151,14 @@ def test_monitor_flags_the_bleed_offset_and_not_lock(params):
     assert flags[-1] == 1
 
 
-def test_monitor_cal_mode_trips_at_its_offset(params):
-    params["monitor"]["offset"] = 5.5 * params["monitor"]["trim_step"]
-    loop = Loop(params)
-    trips = []
-    for trim in range(64):
-        trips.append(run(loop, 6, cal=1, clear=0, trim=trim)[-1]["flag"])
-    assert trips.index(1) == 32 + 5 + 1
+def test_monitor_cal_mode_trips_at_its_offset_less_the_cal_shift(params):
+    params["monitor"]["offset"] = 5.2 * params["monitor"]["trim_step"]
+    for shift, trip in ((0.5, 37), (0.0, 38)):
+        params["monitor"]["cal_shift"] = shift
+        loop = Loop(params)
+        flags = [run(loop, 6, cal=1, clear=0, trim=trim)[-1]["flag"] for trim in range(64)]
+        assert flags.index(1) == trip
+        assert min(flags[trip:]) == 1
 
 
 def test_load_params_fails_on_missing_or_garbled_input(params, tmp_path):

@@ -15,7 +15,7 @@ Inside a period the model is event driven. The pump current is constant between 
 | div2, counter | at ratio r the state runs through the 2r codes of the control logic's counter cycle. Feedback rises on the steps into positions 0 and r and falls `fall_step` steps later. A new ratio enters its cycle at the code that the counter holds, or at position 0 when the code is not in it. |
 | lockwin | each clock, delayed by the window, samples the other. ref_ok is the feedback level `late` after the reference edge, and fb_ok the reference level `early` after the last feedback rise that the lock detector sees on the falling edge. |
 | rc_cal | done rises the rtrim code's delay after start rises and falls with start. |
-| monitor | the reference and feedback toggle flip-flops (both on the reference in cal mode), their XOR averaged over the period and filtered by the two RC poles, and the comparator against the threshold (0 V in cal mode) shifted by (trim − 32) trim steps less the offset. A release of clear is taken to happen on the falling edge before the step that first sees clear low, so a feedback edge in that half period is counted. |
+| monitor | the reference and feedback toggle flip-flops (both held cleared in cal mode), their XOR averaged over the period and filtered by the two RC poles, and the comparator against the threshold (0 V in cal mode) shifted by (trim − 32) trim steps less the offset, plus `cal_shift` trim steps in cal mode. A release of clear or cal is taken to happen on the falling edge before the step that first sees it low, so a feedback edge in that half period is counted. |
 
 ## Interface
 
@@ -67,7 +67,8 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | divider.top_run | ratios that this run misses, its output frequency and a line per ratio | same run |
 | lock_window.late, .early | window edges, each the mean of both sweep directions | `benches/lockwin.cir` |
 | rc_cal.delay | start to done for every rtrim code | `benches/rc_cal.cir` |
-| monitor.threshold, .trim_step, .offset | comparator threshold, trim step and input offset from its trip codes in cal mode and against the threshold | monitor with idle clocks, every trim code twice |
+| monitor.threshold, .trim_step, .offset | comparator threshold, and the trim step and input offset fitted to the trip codes against that threshold and one of about half its value | monitor with idle clocks and clear held, every trim code in cal mode and then against the threshold, twice (`pll/monitor_deck.py`) |
+| monitor.cal_shift | trim steps that cal mode adds, set so that the model trips at the cal-mode trip code of the same scan | same runs |
 | monitor.r1, .c1, .r2, .c2 | averaging filter | netlist |
 
 `make params` writes `tests/cases/typ.json`, `slow_hot.json` and `fast_cold.json` with `python -m pll.params --corner CORNER OUT.json`, one corner after the other with two simulator processes each. The pump is measured at the rtrim code whose rc_cal time lies nearest the logic's target of 166 ns. The model bench measures it again when the logic picks another code.
