@@ -115,6 +115,47 @@ The phase step starts the loop with every filter node at the control voltage of 
 | nN_rc_residual_half_periods | rc_cal time at the chosen rtrim minus the target, in reference half periods |
 | nN_vctrl_v, nN_vctrl_window_margin_v | settled control voltage and its distance from the nearer window edge |
 
+## Results
+
+Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor columns of the loop table. The three corners and their `ring_wire_factor = 2` runs are `signoff sim -j 1 signoff/pll.toml model --corner typ,slow_hot,fast_cold` on commit 6932466 (runs in `build/signoff_sim/model_final`). Ranges run over N = 8, 10, 12, 14 and 16.
+
+| figure | limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| lock_time_us | ≤ 3 | 1.83 to 1.93 | 1.82 to 1.88 | 1.73 to 1.88 |
+| bandwidth_mhz | 8 to 16 | 10.05 to 10.39 | 9.99 to 10.57 | 10.21 to 10.56 |
+| phase_margin_deg | ≥ 55 | 57.97 to 58.46 | 57.84 to 58.64 | 58.24 to 58.72 |
+| damping | 0.6 to 0.7 (typ) | 0.697 to 0.712 | 0.693 to 0.720 | 0.705 to 0.721 |
+| frequency_step_settling_ns | | 111.9 | 111.9 | 111.9 |
+| ratio_errors | 0 | 0 | 0 | 0 |
+| bandwidth_mhz, wires doubled | 8 to 16 | 9.99 to 10.29 | 10.04 to 10.32 | 10.14 to 10.66 |
+| phase_margin_deg, wires doubled | ≥ 55 | 57.88 to 58.32 | 57.91 to 58.31 | 58.14 to 58.85 |
+| rtrim code picked | | 20 | 9 | 29 |
+| CPU (min) | | 7.7 | 7.3 | 8.0 |
+
+The damping misses its limit at typ by up to 0.012. The pump trim aims I_CP·K_VCO at 27 µA × 4 GHz/V, which gives 0.67 on the continuous closed loop (0.670 to 0.684 at typ), and sampling at the reference adds about 0.03. About 8% less I_CP·K_VCO would bring the sampled damping to 0.67 to 0.68, for about 1.1° of margin and 0.7 MHz of bandwidth.
+
+At the four crossings (`make model-crossings` on commit c5ac22e, before the monitor's cal-mode change, which moves only the monitor trim code; runs in `build/runs/model`) every ratio locks within 1.73 to 1.88 µs and no ratio is missed at the top of band 0:
+
+| crossing | bandwidth_mhz | phase_margin_deg | damping | rtrim |
+|---|---|---|---|---|
+| slow_cold | 9.98 to 10.36 | 57.21 to 57.77 | 0.680 to 0.697 | 8 |
+| fast_hot | 10.51 to 10.93 | 59.99 to 60.47 | 0.749 to 0.769 | 30 |
+| slow devices, fast passives | 10.24 to 11.01 | 59.80 to 60.71 | 0.740 to 0.776 | 30 |
+| fast devices, slow passives | 9.88 to 10.44 | 56.94 to 57.77 | 0.673 to 0.698 | 8 |
+
+The loop bench compares the 100 ps phase step of the transistor loop at N = 16 with the model's, both at the codes the logic picked around the model (runs in `build/runs/loop`, on commit c5ac22e):
+
+| figure | limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| settling, transistors and model (ns) | | 90.2, 83.7 | 83.9, 79.0 | 82.2, 82.6 |
+| overshoot, transistors and model (%) | | 26.1, 22.6 | 24.9, 21.4 | 20.8, 22.4 |
+| settling_difference_pct | ≤ 20 | 7.3 | 5.9 | 0.5 |
+| overshoot_difference_pct | ≤ 20 | 13.6 | 14.0 | 7.5 |
+| lock_flag | 1 | 1 | 1 | 1 |
+| static_phase_error_ps (signed mean) | ≤ 30 | 0.74 (−0.32) | 2.78 (−2.24) | 3.43 (3.12) |
+| power_mw | ≤ 16 (typ) | 0.95 | 0.70 | 1.34 |
+| CPU (min) | | 18.9 | 17.5 | 24.1 |
+
 ## What the model leaves out
 
 The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. After the 100 ps phase step the transistor loop and the model agree closely while the reference leads, and once the feedback leads the transistor loop swings 1 to 4 ps further, which is most of the difference in overshoot between them. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
