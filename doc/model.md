@@ -156,6 +156,8 @@ The loop bench compares the 100 ps phase step of the transistor loop at N = 16 w
 | power_mw | ≤ 16 (typ) | 0.95 | 0.70 | 1.34 |
 | CPU (min) | | 18.9 | 17.5 | 24.1 |
 
+A rerun at typ on commit 07bffb8, with the monitor's cal-mode change, gave a settling difference of 5.4% and an overshoot difference of 9.6% (88.5 against 83.7 ns, 25.0 against 22.6%), lock, a static phase error of 0.94 ps (mean 0.53 ps) and 0.95 mW in 23.1 CPU-minutes (`build/runs/loop_final/typ`).
+
 ## What the model leaves out
 
 The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. After the 100 ps phase step the transistor loop and the model agree closely while the reference leads, and once the feedback leads the transistor loop swings 1 to 4 ps further, which is most of the difference in overshoot between them. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
