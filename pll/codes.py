@@ -18,7 +18,7 @@ BAND_CYCLES = 32
 BAND_LIMIT = 0.08
 
 PUMP_CYCLES = 64
-PUMP_SCALE = 159.7
+PUMP_SCALE = 144.0
 PUMP_BASE = 11
 PUMP_UNITS = (10.5, 42.5)
 
@@ -117,7 +117,7 @@ def pump_units(low_count, high_count, ratio):
 
 
 def pump_trim(low_count, high_count, ratio):
-    """icp from the two tap counts: u = 159.7·N/Δ rounded, icp = u - 11."""
+    """icp from the two tap counts: u = 144·N/Δ rounded, icp = u - 11."""
     units = pump_units(low_count, high_count, ratio)
     code = math.floor(units + 0.5) - PUMP_BASE
     cal_fail = not PUMP_UNITS[0] <= units <= PUMP_UNITS[1]

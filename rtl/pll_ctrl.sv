@@ -222,7 +222,7 @@ module pll_ctrl (
   assign band_better = band_step == 3'd4 || count_error < best_error;
   assign kept_error = band_better ? count_error : best_error;
 
-  // pump trim, u = 159.7 N / delta rounded and icp = u - 11, by restoring division
+  // pump trim, u = 144 N / delta rounded and icp = u - 11, by restoring division
   typedef enum logic [1:0] {
     PUMP_LOW,
     PUMP_HIGH,
@@ -239,10 +239,10 @@ module pll_ctrl (
   logic [5:0] quotient;
   logic gain_out_of_range;
 
-  assign gain_term = 21'd1597 * 21'(ratio_n);
+  assign gain_term = 21'd1440 * 21'(ratio_n);
   assign gain_out_of_range = delta == '0 || gain_term < 21'd105 * 21'(delta)
                            || gain_term > 21'd425 * 21'(delta);
-  assign dividend = 17'd3194 * 17'(ratio_n) + 17'd10 * 17'(delta);
+  assign dividend = 17'd2880 * 17'(ratio_n) + 17'd10 * 17'(delta);
   assign divisor = 17'd20 * 17'(delta);
   assign shifted_divisor = 22'(divisor) << divide_bit;
 

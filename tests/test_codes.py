@@ -105,23 +105,23 @@ def test_band_search_at_other_ratios_and_its_failure_limit():
 
 def test_pump_trim_from_the_tap_counts():
     choice = codes.pump_trim(433, 567, 16)
-    assert choice.count == pytest.approx(159.7 * 16 / 134)
-    assert choice.code == 8 and not choice.cal_fail
+    assert choice.count == pytest.approx(144 * 16 / 134)
+    assert choice.code == 6 and not choice.cal_fail
     # 2.0 GHz at N = 8 with half the difference gives the same code
-    assert codes.pump_trim(216, 283, 8).code == 8
+    assert codes.pump_trim(216, 283, 8).code == 6
     # rounded to the nearest unit
-    assert codes.pump_trim(0, 1597, 236).code == 13
-    assert codes.pump_trim(0, 1597, 234).code == 12
+    assert codes.pump_trim(0, 1440, 236).code == 13
+    assert codes.pump_trim(0, 1440, 234).code == 12
 
 
 def test_pump_trim_limits():
     with pytest.raises(MeasurementError):
         codes.pump_trim(567, 433, 16)
-    high = codes.pump_trim(500, 559, 16)
+    high = codes.pump_trim(500, 554, 16)
     assert high.count > 42.5 and high.cal_fail and high.code == 31
     low = codes.pump_trim(300, 600, 16)
     assert low.count < 10.5 and low.cal_fail and low.code == 0
-    edge = codes.pump_trim(0, 1597, 424.5)
+    edge = codes.pump_trim(0, 1440, 424.5)
     assert edge.count == pytest.approx(42.45) and not edge.cal_fail and edge.code == 31
 
 
@@ -144,6 +144,6 @@ def test_choose_reads_the_taps_of_the_supply():
     assert searched and all(vctrl == pytest.approx(0.464 * vdd) for vctrl in searched)
     assert (4, pytest.approx(0.30 * vdd)) in readings and (4, pytest.approx(0.61 * vdd)) in readings
     step = 4.0e9 * 0.31 * vdd * 128e-9
-    units = 159.7 * 16 / step
+    units = 144 * 16 / step
     assert chosen.icp.count == pytest.approx(units, rel=0.02)
     assert chosen.icp.code == math.floor(units + 0.5) - 11

@@ -83,7 +83,7 @@ With the preset on the middle tap, successive approximation runs from the most s
 
 ### Pump trim
 
-In the chosen band the logic counts 64 cycles at the low tap and 64 at the high tap, each after the preset has settled for 8 cycles. With Δ the difference of the two counts, the pump's size in units of its trim is u = 159.7·N/Δ, rounded to the nearest integer, and icp = u − 11. The constant keeps I_CP·K_VCO at 27 µA × 4 GHz/V at 4.0 GHz, scaled with N. The reference current and the taps are both fractions of vdd, so the supply cancels. An unrounded u below 10.5 or above 42.5 sets `cal_fail`.
+In the chosen band the logic counts 64 cycles at the low tap and 64 at the high tap, each after the preset has settled for 8 cycles. With Δ the difference of the two counts, the pump's size in units of its trim is u = 144·N/Δ, rounded to the nearest integer, and icp = u − 11. The constant keeps I_CP·K_VCO at 24.3 µA × 4 GHz/V at 4.0 GHz, scaled with N, which puts the damping of the sampled loop near 0.67 (see the note on the model's damping). The reference current and the taps are both fractions of vdd, so the supply cancels. An unrounded u below 10.5 or above 42.5 sets `cal_fail`.
 
 ### Monitor trim
 

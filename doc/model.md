@@ -132,7 +132,7 @@ Every figure below comes from the model fitted to schematic block runs at that c
 | rtrim code picked | | 20 | 9 | 29 |
 | CPU (min) | | 7.7 | 7.3 | 8.0 |
 
-The damping misses its limit at typ by up to 0.012. The pump trim aims I_CP·K_VCO at 27 µA × 4 GHz/V, which gives 0.67 on the continuous closed loop (0.670 to 0.684 at typ), and sampling at the reference adds about 0.03. About 8% less I_CP·K_VCO would bring the sampled damping to 0.67 to 0.68, for about 1.1° of margin and 0.7 MHz of bandwidth.
+With the first pump trim constant (I_CP·K_VCO aimed at 27 µA × 4 GHz/V) the damping missed its limit at typ by up to 0.012: 0.67 on the continuous closed loop (0.670 to 0.684 at typ), with sampling at the reference adding about 0.03. The constant is now 144, which aims at 24.3 µA × 4 GHz/V. The model bench at typ after that change (schematic, `signoff sim signoff/pll.toml model --corner typ`) gives damping 0.656 to 0.678, bandwidth 9.18 to 9.64 MHz, phase margin 56.54° to 57.33° and lock time 1.84 to 1.95 µs; the figures above that table are from the run before the change.
 
 At the four crossings (`make model-crossings` on commit c5ac22e, before the monitor's cal-mode change, which moves only the monitor trim code; runs in `build/runs/model`) every ratio locks within 1.73 to 1.88 µs and no ratio is missed at the top of band 0:
 
