@@ -184,7 +184,7 @@ def analyse(data, vdd, ref_first):
     ref_edges, errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], 0.5 * vdd,
                                              start=ref_first - 50e-12)
     static = measure.static_error(errors, SETTLED_CYCLES)
-    largest = float(np.max(np.abs(errors[-SETTLED_CYCLES:])))
+    largest = measure.largest_error(errors, SETTLED_CYCLES)
     lock_edges = measure.crossings(time, data["v(lock)"], 0.5 * vdd, "rise")
     lock_flag = int(data["v(lock)"][-1] > 0.5 * vdd)
     power = measure.average_power(time, data["i(vdda)"], vdd,

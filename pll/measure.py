@@ -95,6 +95,16 @@ def static_error(errors, last):
     return float(np.mean(errors[-last:]))
 
 
+def largest_error(errors, last):
+    """Largest magnitude among the last `last` phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if last < 1 or errors.size < last:
+        raise MeasurementError(f"need {last} settled errors, have {errors.size}")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise MeasurementError("a settled phase error is missing")
+    return float(np.max(np.abs(errors[-last:])))
+
+
 def settled_cycle(errors, bound, hold):
     """First index from which `hold` consecutive |errors| stay within bound, else None."""
     inside = np.abs(np.asarray(errors, dtype=float)) <= bound

@@ -105,3 +105,24 @@ def test_duties_of_alternating_periods():
     assert measure.duty(time, value, 0.35) == pytest.approx(0.4, abs=2e-3)
     with pytest.raises(MeasurementError):
         measure.duties(time[:500], value[:500], 0.35)
+
+
+def test_largest_error_sees_a_residual_that_the_mean_hides():
+    ringing = np.array([90e-12, -80e-12] + [45e-12, -45e-12] * 4)
+    assert measure.static_error(ringing, 8) == pytest.approx(0.0, abs=1e-15)
+    assert measure.largest_error(ringing, 8) == pytest.approx(45e-12)
+
+
+@pytest.mark.parametrize("errors", [[-20e-12, 5e-12, 10e-12], [10e-12, 5e-12, -20e-12]])
+def test_largest_error_keeps_the_worst_of_either_sign_in_either_order(errors):
+    assert measure.largest_error(errors, 3) == pytest.approx(20e-12)
+
+
+def test_largest_error_looks_at_the_settled_cycles_alone():
+    assert measure.largest_error([100e-12, 2e-12, -3e-12], 2) == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12], [1e-12, float("nan")]])
+def test_largest_error_of_a_short_or_broken_run_fails(errors):
+    with pytest.raises(MeasurementError):
+        measure.largest_error(errors, 2)
