@@ -87,22 +87,24 @@ def phase_errors(time, reference, feedback, level, start=0.0):
     return ref_edges, np.asarray(errors)
 
 
-def static_error(errors, last):
-    """Mean of the last `last` phase errors, signed."""
+def _settled(errors, last):
     errors = np.asarray(errors, dtype=float)
     if last < 1 or errors.size < last:
         raise MeasurementError(f"need {last} settled errors, have {errors.size}")
-    return float(np.mean(errors[-last:]))
+    return errors[-last:]
+
+
+def static_error(errors, last):
+    """Mean of the last `last` phase errors, signed."""
+    return float(np.mean(_settled(errors, last)))
 
 
 def largest_error(errors, last):
     """Largest magnitude among the last `last` phase errors."""
-    errors = np.asarray(errors, dtype=float)
-    if last < 1 or errors.size < last:
-        raise MeasurementError(f"need {last} settled errors, have {errors.size}")
-    if not np.all(np.isfinite(errors[-last:])):
+    settled = _settled(errors, last)
+    if not np.all(np.isfinite(settled)):
         raise MeasurementError("a settled phase error is missing")
-    return float(np.max(np.abs(errors[-last:])))
+    return float(np.max(np.abs(settled)))
 
 
 def settled_cycle(errors, bound, hold):
