@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import (deck, divider_measure, divider_run, filter_measure, measure, monitor_deck,
-                 monitor_measure, oscillator, pump_measure, spice)
+from pll import (deck, detector_edges, divider_measure, divider_run, filter_measure, measure,
+                 monitor_deck, monitor_measure, oscillator, pump_measure, spice)
 from pll.measure import MeasurementError
 
 BANDS = 16
@@ -147,6 +147,9 @@ def code_sources(prefix, codes, width, starts, vdd):
 
 PUMP_NOMINAL = 12
 PUMP_MIDDLE = 0.325
+# the input skew is the difference of two decks at the same codes, so the pump's own offset
+# cancels in it; it is read at the pump's design code
+EDGE_ICP = 12
 PUMP_CONTROLS = (0.05, 0.10, 0.20, 0.325, 0.45, 0.55, 0.65)
 CODE_HOLD = 60e-9
 WINDOW_HOLD = 150e-9
@@ -513,6 +516,8 @@ def parameter_set(context, folder, rtrim=None, workers=WORKERS):
         if rtrim is None:
             rtrim = int(np.argmin(np.abs(np.array(delays) - RC_TARGET)))
         blocks["pump"] = pool.submit(pump_table, context, folder / "pump", rtrim)
+        blocks["edges"] = pool.submit(detector_edges.input_skew, context, folder / "edges", PUMP_MIDDLE,
+                                      (EDGE_ICP, rtrim))
         for future in rest:
             future.result()
         results = {name: future.result() for name, future in blocks.items()}
@@ -526,7 +531,7 @@ def parameter_set(context, folder, rtrim=None, workers=WORKERS):
         "reference_period": REFERENCE_PERIOD,
         "oscillator": {"controls": list(CONTROLS), "frequencies": fill_table(folder / "table", inner, table).tolist()},
         "pump": results["pump"],
-        "detector": results["detector"],
+        "detector": dict(results["detector"], skew=results["edges"]["skew"]),
         "filter": {
             "resistance": results["resistance"],
             "c1": c1,

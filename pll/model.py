@@ -325,6 +325,7 @@ def check_params(params):
     if float(_array(detector, "reset")) <= 0:
         raise ParameterError("the detector reset pulse must be positive")
     _array(detector, "offset")
+    _array(detector, "skew")
 
     network = _section(params, "filter")
     if np.any(_array(network, "resistance", (CODES,)) <= 0):
@@ -560,7 +561,8 @@ class Loop:
         fixed = float(pump["leakage"]) - controls["bleed"] * float(pump["bleed"]) * down
         tap = float(self.taps[min(controls["psel"], 2)]) if controls["preset"] else 0.0
         detector = self.params["detector"]
-        offset = float(detector["offset"])
+        # the loop's edges move the balance point by the input skew, as an offset of the widths
+        offset = float(detector["offset"]) - float(detector["skew"])
         timing = np.array([float(detector["reset"]), max(-offset, 0.0), max(offset, 0.0),
                            self.divider_delay, 2.0])
         modal = network.modal(self.nodes)

@@ -239,6 +239,14 @@ EDGE = 25e-12
 # reference lead of each cycle
 LEADS = (0.0, -20e-12, 20e-12)
 
+DETECTOR_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "out")
+
+
+def block_wires(nets):
+    """A wire load between blocks on each net, as analog/pll_core.sp gives them."""
+    return "\n".join(f"Cw{net} {net} 0 {{wire_block*cap_scale}}" for net in nets)
+
+
 DETECTOR = """phase detector and pump at a fixed control voltage
 {seed_option}
 Vdd vdd 0 {{vdd}}
@@ -265,26 +273,17 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 bleed out vdd 0 cp
 
 * wires between blocks
-Cwref ref 0 {{wire_block*cap_scale}}
-Cwfb fb 0 {{wire_block*cap_scale}}
-Cwup up 0 {{wire_block*cap_scale}}
-Cwupb upb 0 {{wire_block*cap_scale}}
-Cwdn dn 0 {{wire_block*cap_scale}}
-Cwdnb dnb 0 {{wire_block*cap_scale}}
-Cwout out 0 {{wire_block*cap_scale}}
+{wires}
 
 {load}
-.control
-{options} {solver}
-tran 1p {stop:.6g} 0 {step_cap}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata {name}.txt {vectors}
-echo bench done
-.endc
-.end
-"""
+{control}"""
+
+
+def control_block(options, analysis, name, vectors):
+    """Control block that runs one analysis and writes the vectors to NAME.txt."""
+    return "\n".join([".control", options, analysis, "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", f"wrdata {name}.txt {vectors}", "echo bench done", ".endc",
+                      ".end"]) + "\n"
 
 # copy of the loop filter network, started at the control voltage; the preset switch of the
 # filter is left out, its leakage is under 2.1 nA at every corner
@@ -319,9 +318,9 @@ def detector_deck(vdd, codes, references, feedbacks, load, name, stop, vectors, 
     icp, rtrim = codes
     return DETECTOR.format(
         seed_option=f".option seed={seed}" if seed is not None else "",
-        codes=code_sources(icp, rtrim), ref_points=clock(references, vdd),
+        codes=code_sources(icp, rtrim), wires=block_wires(DETECTOR_NETS), ref_points=clock(references, vdd),
         fb_points=clock(feedbacks, vdd), load=load, options=OPTIONS, solver=solver,
-        stop=stop, step_cap=f"{step_cap:.6g}", name=name, vectors=vectors)
+        control=control_block(f"{OPTIONS} {solver}", f"tran 1p {stop:.6g} 0 {step_cap:.6g}", name, vectors))
 
 
 def run_detector(context, make_text, name, seed=None):

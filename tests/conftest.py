@@ -23,7 +23,7 @@ def design_params():
                  "controls": [0.0, 0.1, 0.2, 0.45, 0.6, 0.7],
                  "up_factor": [1, 1, 1, 1, 0.9, 0], "down_factor": [0, 0.9, 1, 1, 1, 1],
                  "bleed": 0.025, "leakage": 0.0},
-        "detector": {"reset": 52e-12, "offset": 0.0},
+        "detector": {"reset": 52e-12, "offset": 0.0, "skew": 0.0},
         "filter": {"resistance": list(202.4e3 / units), "c1": 4e-12, "c2": 30.5e-15, "r3": 20e3,
                    "c3": 13.1e-15, "taps": [0.30 * VDD, 0.464 * VDD, 0.61 * VDD],
                    "preset_resistance": 900.0},

@@ -101,6 +101,16 @@ def test_bleed_sets_the_expected_static_error(params):
     assert np.mean(errors[-20:]) == pytest.approx(expected, rel=0.08)
 
 
+def test_input_skew_moves_the_settled_error_by_itself(params):
+    settled = {}
+    for skew in (4e-12, -2e-12, 0.0):
+        shifted = dict(params, detector=dict(params["detector"], skew=skew))
+        errors = [out["error"] for out in run(locked(shifted, delay=0.0), 300, en=1)]
+        settled[skew] = np.mean(errors[-20:])
+    assert settled[4e-12] - settled[0.0] == pytest.approx(4e-12, abs=0.3e-12)
+    assert settled[-2e-12] - settled[0.0] == pytest.approx(-2e-12, abs=0.3e-12)
+
+
 def test_disabled_detector_compares_nothing(params):
     loop = locked(params)
     start = loop.nodes[2]

@@ -8,7 +8,7 @@ Inside a period the model is event driven. The pump current is constant between 
 
 | block | behaviour |
 |---|---|
-| pfd | tristate. A reference edge sets up and a feedback rise sets down, when the detector is enabled both at the edge and after it. Once both are set, both reset after the reset pulse. A negative offset delays the up set, a positive one the down set. While disabled both are held reset. |
+| pfd | tristate. A reference edge sets up and a feedback rise sets down, when the detector is enabled both at the edge and after it. Once both are set, both reset after the reset pulse. A negative offset delays the up set, a positive one the down set. The offset used is the measured one less the input skew, so the settled error moves by the skew. While disabled both are held reset. |
 | cp | up and down current of the icp code, measured at one rtrim code and scaled by the share of current that each rtrim code gives. Each current is multiplied by its factor at the vin of the moment the pump state changes. The bleed sinks its share of the down current for as long as it is on. |
 | lpf | nodes vin (C2 with the pump output and its wire), c1top (C1) and vctrl (C3 with the V-to-I input and its wire), R between vin and c1top at the rtrim code, R3 between vin and vctrl. The preset drives c1top to the tap level through the preset resistance. |
 | v2i, ring, bandbank | frequency of the band at the control voltage, a shape-preserving cubic through the measured points, continued at the end slopes beyond them. |
@@ -60,6 +60,7 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | pump.controls, .up_factor, .down_factor | current against vin at icp 12, relative to the middle | same run, 0.05 to 0.65 V |
 | pump.bleed, .leakage | bleed as a share of the down current, and a fixed filter current | same run |
 | detector.reset, .offset, .gain | reset pulse, up minus down width with both edges together, width difference against lead | `benches/pfd.cir` |
+| detector.skew | static lead of the detector and pump with the loop's edges (reference through the loop bench's 200 Ω source with the lock window and monitor on it, feedback from the counter behind the output buffer at N = 16), less that of the equal-edge detector deck at the same control voltage (0.325 V) and codes (icp 12, the pump's rtrim); the model subtracts it from the offset | `pll/detector_edges.py` and the detector deck of `pll/pump_runs.py` |
 | filter.resistance | R of every rtrim code with 10 mV across it at 0.325 V | trim network stepped through its codes in one transient |
 | filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
 | filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |

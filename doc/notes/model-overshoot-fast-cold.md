@@ -7,13 +7,27 @@ agreement row. Settling agreed within 5.2%. Before the change (icp code 8) the t
 22.4%.
 
 **Cause.** The errors at each reference edge show the transistor loop shifted toward fb early by
-2 to 5 ps through the whole negative swing, and it settles at +4.3 ps against +2.5 ps for the
+2 to 5 ps through the whole negative swing, and it settles at +4.3 ps against about +1 ps for the
 model. The overshoot is read as the largest error of the opposite sign, so that offset takes about
-4 points off the transistors' figure. The model's detector offset comes from the detector bench,
-whose clocks have equal edges, while in the loop the feedback edge comes from the counter. The
-transistor loop also decays slightly more slowly over the first edges (80.9 against 77.9 ps at the
-second edge), so its loop gain at large errors is a little lower than the model's.
+3 points off the transistors' figure. The detector and pump alone, driven by equal inverters at
+the same control voltage and codes, balance at +1.28 ps (the detector deck of `pll/pump_runs.py`),
+which the model reproduces (+1.0 ps). With the edges of the loop, the reference through the loop
+bench's 200 Ω source with the lock window and monitor on it and the feedback from the counter behind
+the output buffer, the same detector and pump balance at +3.44 ps (`pll/detector_edges.py`, run
+by hand at 0.3415 V, icp 6, rtrim 29). The loop reads its error at the half-supply crossings, and
+the two edges reach the detector's switching points with different slews.
 
-**Status.** Open, first attempt. The next step is to give the model the detector offset with the
-counter's own feedback edge, read from a block bench of the detector driven by the counter, and
-to rerun the loop bench at the three corners.
+**Fix.** The characterisation runs the detector with the loop's edges at the pump's design point
+and stores the difference from the equal-edge deck as `detector.skew`, which the model subtracts
+from the detector offset. It reads +0.53 ps at typ, −2.83 ps at slow_hot and +2.03 ps at fast_cold.
+The loop bench on the schematic then gives (`signoff sim signoff/pll.toml loop --corner C`, each
+corner once):
+
+| corner | overshoot, transistors / model | overshoot agreement | settling agreement |
+|---|---|---|---|
+| typ | 26.09 / 23.22% | 11.0% | 6.1% |
+| slow_hot | 24.74 / 26.03% | 5.2% | 3.5% |
+| fast_cold | 19.59 / 21.11% | 7.7% | 0.67% |
+
+The edge deck adds about 200 CPU-seconds to each characterisation; a 50 ps step cap, which the
+equal-edge deck uses for its seeds, ends the start from zero in "timestep too small".
