@@ -34,8 +34,11 @@ DIV2_STATE = "v(xdivider.xdiv2.vd2)={vdd} v(xdivider.xdiv2.pre)={vdd} v(xdivider
 
 # the ring's two opposite phases, swinging 0 to 0.64 vdd as the ring does at its top
 RING = """* ring stand-in: two opposite phases at the output frequency, into the real output buffer
-vp0 p0 0 sin({{0.32*vdd}} {{0.32*vdd}} {frequency:.6g} 0 0 0)
-vp4 p4 0 sin({{0.32*vdd}} {{0.32*vdd}} {frequency:.6g} 0 0 180)
+vp0 source0 0 sin({{0.32*vdd}} {{0.32*vdd}} {frequency:.6g} 0 0 0)
+vp4 source4 0 sin({{0.32*vdd}} {{0.32*vdd}} {frequency:.6g} 0 0 180)
+* about the ring's swing over the current of one of its eight nodes (1.1 mA in all at typ)
+rp0 source0 p0 3k
+rp4 source4 p4 3k
 xbuf p0 p4 vco_out vdd 0 outbuf
 cout vco_out 0 {{20f*cap_scale}}
 xdivider vco_out ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd 0 pll_divider
