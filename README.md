@@ -20,26 +20,89 @@ The divide-by-2 is clocked by the output buffer, so the feedback path sees the f
 
 ## Results
 
-Every figure is from the schematic (pre-layout, no extraction) unless marked otherwise. The model is not built yet, so no figure comes from it. Runs named `signoff` are `signoff run signoff/pll.toml` in the `.ci/run` of 2026-12-21; the others are the block benches named, run the same day.
+Every figure is from the schematic (pre-layout, no extraction), either directly or through the model fitted to schematic block runs at the same corner, as the source column says. Run S1 is `make signoff` (`signoff run signoff/pll.toml`) on commit 3cfcd0e, 2026-12-22, with its logs in `build/signoff/pll`. Ranges run over N = 8 to 16 where a row is judged at every ratio.
 
 | row of the specification | limit | typ | slow_hot | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 at 0.20 V | ≤ 2.0 GHz | 1.628 | 1.575 | 1.706 | schematic | signoff, vco |
-| highest frequency, band 0 at 0.45 V | ≥ 4.0 GHz | 6.060 | 5.251 | 6.828 | schematic | signoff, vco |
-| worst adjacent-band overlap | ≥ 20% | 59.8 | 62.1 | 51.3 | schematic | signoff, vco |
-| the three above, ring wires doubled | as above | 1.617, 5.955, 60.4 | 1.559, 5.124, 63.0 | 1.699, 6.752, 51.8 | schematic | signoff, vco |
-| output duty at 4.0 GHz (stretch) | 48 to 52% | 50.86 | 50.92 | 50.64 | schematic | signoff, vco |
-| lock flag after 40 cycles at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | signoff, loop |
-| static phase error, settled | ≤ 30 ps | 0.95 | 1.07 | 2.11 | schematic | signoff, loop |
-| analog power in lock at 4.0 GHz | ≤ 16 mW | 0.95 | 0.69 | 1.34 | schematic | signoff, loop |
-| static phase error, nominal and 20 seeds | ≤ 30 ps | 11.4 | 11.9 | 11.7 | schematic | `benches/pump_static.py`, outside signoff |
-| monitor missed flags, 70 and 100 ps, duty 40 and 60% | 0 | 0 | 0 | 0 | schematic, nominal only | `benches/monitor_sweep.py`, outside signoff |
-| monitor false flags, 0 and 30 ps, duty 40 and 60% | 0 | 0 | 0 | 0 | schematic, nominal only | `benches/monitor_sweep.py`, outside signoff |
-| divider ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | `benches/divider_bench.py`, outside signoff |
+| lowest frequency, band 15 at 0.20 V (GHz) | ≤ 2.0 | 1.628 | 1.575 | 1.706 | schematic | S1, vco |
+| highest frequency, band 0 at 0.45 V (GHz) | ≥ 4.0 | 6.060 | 5.251 | 6.828 | schematic | S1, vco |
+| worst adjacent-band overlap (%) | ≥ 20 | 59.8 | 62.1 | 51.3 | schematic | S1, vco |
+| output duty at 4.0 GHz (%, stretch) | 48 to 52 | 50.86 | 50.92 | 50.64 | schematic | S1, vco |
+| bandwidth (MHz) | 8 to 16 | 9.18 to 9.64 | 9.16 to 9.76 | 9.32 to 9.76 | model | S1, model |
+| phase margin (°) | ≥ 55 | 56.54 to 57.33 | 56.46 to 57.48 | 56.83 to 57.57 | model | S1, model |
+| damping | 0.6 to 0.7 at typ | 0.656 to 0.678 | 0.654 to 0.683 | 0.663 to 0.684 | model | S1, model |
+| lock time from reset (µs) | ≤ 3 | 1.84 to 1.95 | 1.83 to 1.93 | 1.74 to 1.93 | model with `pll_ctrl` | S1, model |
+| ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | S1, model and vco |
+| frequency step settling (ns, stretch, no limit) | | 119.9 | 115.9 | 115.9 | model | S1, model |
+| jitter at 4.0 GHz (ps rms) | ≤ 5 at typ | not built | | | | pending |
+| reference spur at 4.0 GHz (dBc) | ≤ −33 | −90.6 | −72.7 | −81.8 | schematic | S1, pfd_pump |
+| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 9.77 | 6.89 | 10.47 | schematic | S1, pfd_pump |
+| monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | S1, monitor |
+| monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | S1, monitor |
+| lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | S1, loop |
+| static phase error of the transistor loop (ps) | ≤ 30 | 1.77 | 1.34 | 4.92 | schematic | S1, loop |
+| analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 0.94 | 0.69 | 1.33 | schematic | S1, loop |
+| settling agreement, model against transistors (%) | ≤ 20 | 6.1 | 3.5 | 0.67 | model and schematic | S1, loop |
+| overshoot agreement, model against transistors (%) | ≤ 20 | 11.0 | 5.2 | 7.7 | model and schematic | S1, loop |
+| self-test in the transistor loop | no false or missed flag | not built | | | | pending |
+| logic bench failures | 0 | 0 of 17 cases | | | RTL and model | S1, logic |
+| calibration failure flagged | 1 | 1 | | | RTL and model | S1, logic |
+| unknown outputs after reset | 0 | 0 | | | RTL | S1, logic |
+| flow routing and slack of `pll_ctrl` | | not built | | | | pending |
 
-Power is judged at typ only; the other corners are shown for reference. The bandwidth, phase margin, damping, jitter, lock time, spur, model agreement, self-test, logic and flow rows are not built yet. The project's own rows from the design review (R1, R5, R7 and the ring's latch-state start) are met at all three corners in the `review` and `vco` benches.
+With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1), the same rows read as follows, with the change from the single loads in parentheses.
 
-Figures that are not met, and every row of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+| row | limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| lowest frequency (GHz) | ≤ 2.0 | 1.617 (−0.011) | 1.559 (−0.016) | 1.699 (−0.007) |
+| highest frequency (GHz) | ≥ 4.0 | 5.955 (−0.105) | 5.124 (−0.127) | 6.752 (−0.076) |
+| worst overlap (%) | ≥ 20 | 60.4 (+0.6) | 63.0 (+0.9) | 51.8 (+0.5) |
+| bandwidth (MHz) | 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 |
+| phase margin (°) | ≥ 55 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 |
+| reference spur (dBc) | ≤ −33 | −80.0 (+10.6) | −72.6 (+0.1) | −81.2 (+0.6) |
+
+The rows of the project's own, from the design review, are met at all three corners in S1:
+
+| row | limit | typ | slow_hot | fast_cold | run |
+|---|---|---|---|---|---|
+| R1, rc_cal at code 0 with R·C at 1.5, margin to the count target (%) | ≥ 0 | 14.96 | 15.35 | 13.71 | review |
+| R1, rc_cal at code 31 with R·C at 0.6, margin (%) | ≥ 0 | 6.23 | 1.34 | 6.79 | review |
+| R5, monitor cleared on a falling reference edge reads in phase | 1 | 1 | 1 | 1 | review |
+| R7, signed trim crosses zero at nominal and two seeds | 1 | 1 | 1 | 1 | review |
+| R10, ring starts from the equal-complement state that fail | 0 of 4 | 0 | 0 | 0 | vco |
+
+The transistor loop runs from the codes that `pll_ctrl` picks around the model at its corner, and the pfd_pump bench from the codes that the logic's rules give on its own transistor counts.
+
+| corner | band | icp (loop) | icp (pfd_pump) | rtrim | control for 4.0 GHz (V) | K_VCO there (GHz/V) | input skew (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | 3 | 6 | 6 | 20 | 0.337 | 4.88 | +0.53 |
+| slow_hot | 1 | 8 | 7 | 9 | 0.277 | 4.92 | −2.82 |
+| fast_cold | 4 | 6 | 6 | 29 | 0.341 | 4.66 | +2.03 |
+
+The pump code differs at slow_hot because the pfd_pump bench counts the transistor oscillator, whose unrounded size of 18.43 trim units rounds to code 7, while the model's counts give a size above 18.5 and so code 8. The input skew is the shift of the detector's balance point from the loop's own edges, which the model takes from a block deck (`doc/model.md`).
+
+The model bench was also run once at the four crossings of the supply, temperature and passive ranges (`make model-crossings` after the pump trim change of commit 7a21c56, before the input skew was added, which moves the settled phase error and not these figures; logs in `build/runs/model`). Every ratio locks and no ratio is missed.
+
+| crossing | bandwidth (MHz) | phase margin (°) | damping |
+|---|---|---|---|
+| slow_cold | 9.14 to 9.51 | 55.78 to 56.45 | 0.641 to 0.659 |
+| fast_hot | 9.78 to 10.10 | 59.00 to 59.46 | 0.715 to 0.730 |
+| slow devices, fast passives | 9.36 to 10.10 | 58.50 to 59.60 | 0.698 to 0.734 |
+| fast devices, slow passives | 9.18 to 9.48 | 55.74 to 56.29 | 0.641 to 0.655 |
+
+Damping is judged at typ only, where the specification sets it, and the crossings are outside signoff. Figures that are not met, and every row of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Faults
+
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must each make a named row fail.
+
+| fault | what the patch does | row that must fail |
+|---|---|---|
+| `pump_trim_base_leg` | a pump trim leg of the wrong weight | bandwidth (model bench) |
+| `cp_bleed_always_on` | the self-test bleed left on in the pump | static phase error with mismatch (pfd_pump bench) |
+| `band_search_farther_neighbour` | band search keeps the farther of the two neighbours | logic bench |
+
+In S1 each of the three made its row fail (887 s of wall time for the three reruns).
 
 ## Sign-off
 
@@ -47,87 +110,97 @@ The project needs `signoff` (see `signoff help`), which judges the benches again
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and `signoff` installed.
+The set-up needs ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and `signoff`. `make` creates the Python environment on first use.
 
 | command | what it does |
 |---|---|
-| `make loop` | creates the Python environment, runs the transistor loop at the typical corner and writes the lock transient to `doc/plots/lock_typ.png` (`CORNER=slow_hot` or `fast_cold` for the others) |
-| `make test` | creates the Python environment, runs the unit tests, then `signoff run signoff/pll.toml` whole, and prints the open items, the CPU time of each bench and the wall time |
+| `make test` | unit tests, then `signoff run signoff/pll.toml` whole, printing the open items, the CPU time of each bench run and the wall time |
+| `make loop` | the transistor loop at typ, with the lock transient drawn to `doc/plots/lock_typ.png` (`CORNER=slow_hot` or `fast_cold` for the others) |
+| `make logic` | the logic bench alone |
+| `make vco` | the oscillator bench alone |
+| `make params` | the model's parameter sets in `tests/cases/`, one characterisation a corner, and the tuning plot |
+| `make model-crossings` | the model bench at the four crossings of the supply, temperature and passive ranges, outside signoff |
 
-`.ci/run` calls `make test` from a clean tree. `make vco` runs the oscillator bench alone.
-
-![lock transient at typ](doc/plots/lock_typ.png)
-
-The plot above is generated by `tools/plot_lock.py` from the typ loop run of the signoff run, and `tools/plot_tuning.py` draws the tuning plot below from the vco bench's logs.
+`.ci/run` calls `make test` from a clean tree.
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `analog/`, and `analog/pll_core.sp` joins them. Devices carry the kit's BSIM-CMG cards with a threshold offset for mismatch, and every net carries its stated wire load. The conventions are in `doc/conventions.md`.
+Each block is one hand-written subcircuit in `analog/`, and `analog/pll_core.sp` joins them. Devices carry the kit's BSIM-CMG cards with a threshold offset for mismatch, and every net carries its stated wire load. The conventions are in `doc/conventions.md`. The block figures below come from the characterisation that `make params` ran for the parameter sets in `tests/cases/` (schematic, runs `build/params/CORNER`), except where the bench is named.
 
 | cell | function | transistors | measured at typ (slow_hot, fast_cold) | block bench |
 |---|---|---|---|---|
-| pfd | tristate PFD, precharged flip-flops, resistor-set reset delay | 39 | reset pulse 52 ps (65, 44) | `benches/pfd.cir` |
-| cp | current-steering pump, replica-bias amplifier, dump buffer, 5-bit current trim, trimmed bias resistor, bleed | 64 | 27.0 µA at icp code 12; trim 0.49 to 1.78 times; up/down mismatch ≤ 0.27% and dump node within 1.4 mV over 0.20 to 0.45 V; bleed 2.5% | `benches/pump_currents.py` |
-| lpf | trimmed R, C1, C2, R3, C3, preset buffer to three divider taps | 45 | R 8.20 kΩ at rtrim code 20, 0.556 to 1.786 times over the codes; preset settles in 18 ns (22, 15); leakage 0.2 nA (2.1, 0.2) | `benches/filter_lpf.py` |
-| rc_cal | replica R with the same trim, 9.75 pF, reset switch, comparator at 1 − 1/e of vdd | 36 | 165.5 ns at code 20; code chosen at slow_hot 9, at fast_cold 29; offset 1.15% of τ worst over 20 seeds | `benches/filter_rc_cal.py` |
-| v2i | control voltage to ring current, degenerated input plus fixed share | 4 | input capacitance 0.59 fF | `benches/vco.py` |
-| ring | four pseudo-differential stages, l = 40 nm, cross-coupled inverters at half the main size | 32 | K_VCO at 4.0 GHz 4.73 GHz/V (4.90, 4.59); tuning ratio 1.34 to 1.39 | `benches/vco.py` |
-| bandbank | one fixed and four binary switched MOS capacitors on each of the eight nodes | 40 | capacitance ratio 2.73 (2.50, 3.00), largest step 11.6% (10.3, 13.4) | `benches/vco.py` |
-| outbuf | two cross-coupled inverter chains from p0 and p4, driver for 20 fF | 20 | duty 50.9% at 4.0 GHz; 0.06 mW | `benches/vco.py` |
-| div2 | TSPC divide-by-2 | 13 | divides up to 27 GHz (17, 42) | `benches/divider_bench.py` |
-| counter | synchronous divide-by-4-to-8, dynamic flip-flops, Gray-like states | 88 | every ratio at 6.5 GHz input (5.0, 8.0); input to fb delay 54 ps (80, 38); fb duty 40.6% at N = 10, 43.3% at N = 14 | `benches/divider_bench.py` |
-| lockwin | resistor-delayed clocks sampling the other input in static flip-flops | 48 | τ_w 61 to 64 ps (71 to 76, 54) | `benches/lockwin.cir` |
-| monitor | toggle flip-flops, XOR, two-pole RC, PMOS-input comparator with signed trim | 98 | reading error +1.1 ps at 0 to 100 ps (+3.1, +1.2); trim step 0.72 mV (1.02, 0.59); zero offset at trim code 32 | `benches/monitor_sweep.py`, `benches/monitor_trim.py` |
+| pfd | tristate PFD whose flip-flops hold until reset, resistor-set reset delay | 41 | reset pulse 52.5 ps (67.5, 42.8); offset −1.02 ps (−1.45, −1.00) | `benches/pfd.cir` |
+| cp | current-steering pump, replica-bias amplifier, dump buffer, 5-bit current trim, trimmed bias resistor, bleed | 64 | 27.0 µA at icp code 12 at the picked rtrim (30.6, 23.0); bleed 2.51% of the down current (2.57, 2.47) | `benches/pump_currents.py` |
+| lpf | trimmed R, C1, C2, R3, C3, preset buffer to three divider taps | 45 | R 8.20 kΩ at rtrim code 20 (6.86 kΩ at code 9, 10.24 kΩ at code 29); taps 0.210, 0.325, 0.428 V | `benches/filter_lpf.py` |
+| rc_cal | replica R with the same trim, 9.75 pF, reset switch, comparator at 1 − 1/e of vdd | 36 | 165.5 ns at the picked code 20 (165.3 at code 9, 165.5 at code 29) | `benches/filter_rc_cal.py` |
+| v2i | control voltage to ring current, degenerated input plus fixed share | 4 | input capacitance, read by AC at 100 MHz, is part of C3 | `benches/vco.py` |
+| ring | four pseudo-differential stages, l = 40 nm, cross-coupled inverters at half the main size | 32 | K_VCO at 4.0 GHz 4.92 GHz/V (4.76, 4.67), from the loop bench's open-loop probes | `benches/vco.py` |
+| bandbank | one fixed and four binary switched MOS capacitors on each of the eight nodes | 40 | 16 bands, see the tuning plot | `benches/vco.py` |
+| outbuf | two cross-coupled inverter chains from p0 and p4, driver for 20 fF | 20 | duty at 4.0 GHz in the results | `benches/vco.py` |
+| div2 | TSPC divide-by-2 | 13 | every ratio with band 0 at the top of its control | `benches/divider_bench.py`, `vco` |
+| counter | synchronous divide-by-4-to-8, dynamic flip-flops, four state bits, one bit changing per step | 266 | output to feedback delay 87 ps (136, 58) at the top of band 0 | `benches/divider_bench.py` |
+| lockwin | resistor-delayed clocks sampling the other input in static flip-flops | 48 | window 62.5 ps (73.8, 53.8) | `benches/lockwin.cir` |
+| monitor | toggle flip-flops, XOR, two-pole RC, PMOS-input comparator with signed trim | 108 | trim step 0.72 mV (0.96, 0.57); input offset −0.42 mV (−1.07, −0.36) | `benches/monitor.py` |
 
-Ring and V-to-I draw 0.78 mW at 4.0 GHz at typ, the buffer 0.06 mW and the dividers 5 µW. The plan's oscillator budgets that the design misses are listed in `signoff/pending` (tuning ratio up to 1.39 against 1.35, and three figures at the corner crossings).
+The whole core holds 717 transistors. The tuning plot draws each band's frequency at the seven control voltages that the model reads, from the same parameter sets.
 
-![tuning at the window ends](doc/plots/tuning.png)
+![tuning of the 16 bands](doc/plots/tuning.png)
 
 ## Loop
 
-The loop is type 2, with ω_n = √(I_CP·K_VCO/(2π·N·C1)) and ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)). The oscillator bench measures K_VCO at 4.0 GHz as 4.73 GHz/V at typ, 4.90 at slow_hot and 4.59 at fast_cold, above the 4 GHz/V of the plan. The loop run therefore uses the pump code that the pump trim is to pick, the one that keeps I_CP·K_VCO at 27 µA × 4 GHz/V: icp code 8 (22.3 µA) at typ and slow_hot and code 9 at fast_cold, which gives ζ = 0.67 and f_n = 6.5 MHz at N = 16 by the formulas above (computed, not simulated; the model that reads the sampled margin is not built yet).
+The loop is type 2 with a third pole, ω_n = √(I_CP·K_VCO/(2π·N·C1)) and ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)). Bandwidth, phase margin and damping are always read from the sampled loop, whose alias sum is given in `doc/model.md`. The pump trim sets I_CP·K_VCO to 24.3 µA × 4 GHz/V from two frequency counts, which puts the sampled damping inside 0.6 to 0.7.
 
 | quantity | value at typ, N = 16 |
 |---|---|
 | control window | 0.20 to 0.45 V |
-| K_VCO at 4.0 GHz | 4.73 GHz/V (vco bench) |
-| I_CP | 27 µA at icp code 12, 22.3 µA at code 8 in the loop run |
 | C1, R | 4 pF, 8.2 kΩ at rtrim code 20 |
-| C2 | 30 fF |
-| R3, C3 | 20 kΩ, 12 fF plus the V-to-I input (0.59 fF) |
+| C2 | 30.9 fF with the pump output and its wire |
+| R3, C3 | 20 kΩ, 13.1 fF with the V-to-I input and its wire |
+| reference spur ripple filter | R3·C3 pole at 610 MHz |
 
-The transistor loop run starts from the band and trim codes that the control logic would set, with the filter preset to the control voltage that gives 4.0 GHz and the reference 100 ps ahead of the feedback at the first compared edge. It then runs 40 reference cycles.
+The transistor loop run (`loop` bench) starts from the codes that `pll_ctrl` picks around the model at the same corner, with the filter preset to the control voltage that gives 4.0 GHz and the reference 100 ps ahead of the feedback at the first compared edge. It runs 40 reference cycles with the lock detector co-simulated from `rtl/` through d_cosim.
 
-| corner | band | icp code | rtrim code | preset vctrl |
-|---|---|---|---|---|
-| typ | 3 | 8 | 20 | 0.336 V |
-| slow_hot | 1 | 8 | 9 | 0.276 V |
-| fast_cold | 4 | 9 | 29 | 0.340 V |
+![lock transient at typ](doc/plots/lock_typ.png)
 
-The loop was first closed with every block a behavioural stand-in (`benches/stand_ins.sp`, used only for bring-up with `benches/loop.py --stand-in`), and the blocks were then swapped for transistors one group at a time: the filter, the detector and pump, the lock window with the monitor and rc_cal, the dividers, and last the oscillator. Each step locked at typ before the next; the one that did not at first is described in `doc/notes/loop-preset-nodes.md`.
-
-The preset control voltage is found by two short open-loop runs at 0.30 and 0.35 V, and the feedback phase by a third, so the first compared edge carries exactly the intended error. Every node but the filter, the ring and the divide-by-2's dynamic nodes starts at 0 V, because the dividers have no DC operating point.
+The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic).
 
 ## Control logic
 
-Only the lock detector is built (`rtl/lock_detect.sv`). It is co-simulated through ngspice's d_cosim with Icarus Verilog in the transistor loop run, and compiled from source by that run. The rest of `pll_ctrl`, with the rules that the design review added, is described in `doc/control_logic.md`.
+`pll_ctrl` (`rtl/pll_ctrl.sv` with its submodules) runs at the reference rate. It trims the resistors on the rc_cal count in parallel with band search, searches the band by successive approximation at the middle tap and then compares both neighbours, trims the pump from counts at the low and high taps, trims the monitor offset in cal mode, acquires, tracks with loss of lock, relocks from band search, runs the self-test and holds an 8-bit register block. Bad inputs end in a flagged state. Its ports, sequence and rules are in `doc/control_logic.md`.
+
+## Model
+
+`pll/model.py` steps the loop once per reference edge and integrates the filter exactly between events. Its parameters come only from block runs at the same corner (`pll/characterise.py`), never from a loop transient. `pll_ctrl` closes around it through cocotb on Icarus for the cold starts, so calibration runs the real RTL. The parameter set, the loop figures and what the model leaves out are in `doc/model.md`.
 
 ## Benches and CPU
 
-| bench | what it runs | CPU a corner (min) |
+| bench | what it runs | CPU a corner in S1 (min) |
 |---|---|---|
-| vco | 16 bands at both window ends, the latch-state starts, duty at 4.0 GHz | 1.6 to 2.3, the same again with doubled wires |
-| loop | three short open-loop passes, then 40 reference cycles of the whole transistor deck | 18.9 to 19.6 |
-| review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.3 |
+| vco | 16 bands at both window ends, the equal-complement starts, duty at 4.0 GHz, band 0 at the top of its control through the dividers | 1.6 to 2.0, the same again with doubled wires |
+| pfd_pump | the logic's codes from transistor counts, K_VCO, static error at three control voltages over nominal and 20 seeds, ripple and spur in lock | 2.1 to 2.8, the same again with doubled wires |
+| monitor | offset trim in cal mode, then offsets of 0 to 100 ps at duty 40, 50 and 60%, fb early and late, nominal and 5 seeds | 13.4 to 16.4 |
+| model | characterisation of every block, cold starts of `pll_ctrl` around the model at every ratio, loop figures and the frequency step | 10.0 to 12.0, the same again with doubled wires |
+| loop | the model bench's characterisation, three open-loop probes, 40 reference cycles of the 717-transistor deck, the model's phase step | 25.2 to 28.7 |
+| review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.0 to 1.3 |
+| logic | 17 cocotb cases of `pll_ctrl` around the model (no corner) | 0.3 |
 
-These are the times of the `.ci/run` of 2026-12-21 in a fresh clone, which ran the twelve bench runs side by side on 8 cores in 73 CPU-minutes and 22 minutes of wall time (signoff alone 21.7 minutes). The loop's closed-loop part took 16.5 to 17.6 minutes a corner and its probes 2.1 to 2.5, well inside the 30-minute limit, so the two-run form is not needed.
+Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
 
-The loop run holds 527 transistors. With the dividers it must start from zero, and at fast_cold a 5 ps step cap ended it with "timestep too small" in the detector's reset, so every loop run uses a 2.5 ps cap and reruns once at half that if the step control still gives up. The cap was checked once at typ against a 1 ps cap (`benches/loop.py --step 1e-12`, outside CI, 36 CPU-minutes): lock at cycle 17.5 in both, static phase error 1.14 ps against 0.95 ps, power equal within 0.1%.
+## Definitions
+
+The model bench's own figures are defined in `doc/model.md`, and the detector and pump bench's in `doc/pfd_pump.md`.
+
+| figure | definition |
+|---|---|
+| `static_phase_error_ps` (loop bench) | largest magnitude of the feedback-minus-reference error over the last 8 compared edges of the transistor loop, the signed mean printed beside it |
+| `settling_difference_pct` | 100 × \|settling time of the model − that of the transistors\| / that of the transistors, for the 100 ps phase step at N = 16. The settling time runs from the first compared edge to where \|error\| last falls through 10% of the first error, interpolated between edges |
+| `overshoot_difference_pct` | the same for the overshoot, which is the largest error of the opposite sign to the first error, as a percentage of the first error |
+| `frequency_step_settling_ns` | time from a +0.1% step of the reference frequency in lock at N = 16 to the end of the last reference period whose output frequency, averaged over that period, lies more than 2% of the step from N times the new reference |
 
 ## Design review
 
-`doc/design_review.rst` holds the review of the plan: each finding, its failing case, the fix and the run that covers it. Design failures met while sizing the blocks are kept in `doc/notes/`, one note each with its cause and fix.
+`doc/design_review.rst` holds the review of the plan (R1 to R11) and of the first loop (R12 to R20): each finding, its failing case, the fix and the run that covers it. Design failures met while sizing and closing the blocks are kept in `doc/notes/`, one note each with its cause and fix.
 
 ## Packages
 
-The benches and measurement code use Python 3.11 with NumPy, and matplotlib for the plots, in a virtual environment that `make` creates. The behavioural model (NumPy and numba) and the cocotb logic bench are not built yet.
+The benches, measurement code and model use Python 3.11 with NumPy and numba, the logic bench and the model's cold starts use cocotb on Icarus Verilog, and the plots use matplotlib. `make` installs them in a virtual environment from `pyproject.toml`.

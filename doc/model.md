@@ -92,14 +92,7 @@ With the typ parameter set at the codes that the logic picks for N = 16, the sam
 
 ## Step responses
 
-A reference frequency step of +0.1% is applied in lock at N = 16 with the logic's codes. `frequency_step_settling_ns` is the time from the step to the end of the last reference period whose output frequency, averaged over that period, lies more than 2% of the step from its final value (N times the new reference).
-
-The phase step starts the loop with every filter node at the control voltage of 4.0 GHz and the feedback edge 100 ps behind the reference at the first compared edge, as in the transistor loop run. Its settling time runs from that edge to where |error| last falls through 10 ps (10% of the step), interpolated linearly between edges, and its overshoot is the largest error of the opposite sign as a percentage of the first error. The loop bench compares the model and the transistors on both:
-
-| figure | definition |
-|---|---|
-| settling_difference_pct | 100 × \|settling time of the model − that of the transistors\| / that of the transistors |
-| overshoot_difference_pct | 100 × \|overshoot of the model − that of the transistors\| / that of the transistors |
+The model runs the two step responses that the README defines. The frequency step is +0.1% of the reference in lock at N = 16 (`frequency_step_settling_ns`). The phase step starts the loop with every filter node at the control voltage of 4.0 GHz and the feedback edge 100 ps behind the reference at the first compared edge, as in the transistor loop run, and the loop bench compares its settling and overshoot with the transistors' (`settling_difference_pct`, `overshoot_difference_pct`).
 
 ## Model bench
 
@@ -110,7 +103,7 @@ The phase step starts the loop with every filter node at the control voltage of 
 | lock_time_us | release of reset to the lock flag, per ratio |
 | bandwidth_mhz, phase_margin_deg, damping | sampled loop at the logic's band, icp and rtrim codes, per ratio |
 | worst_phase_margin_ratio, worst_bandwidth_ratio | the ratio N nearest its limits |
-| frequency_step_settling_ns | see above |
+| frequency_step_settling_ns | see the README |
 | ratio_errors, top_ratio_f_out_ghz | ratios N = 8 to 16 that the transistor dividers miss with band 0 at the top of its control, and the output frequency of that run |
 | nN_band, nN_icp, nN_rtrim, nN_monitor_trim | codes that the logic picked at ratio N |
 | nN_rc_residual_half_periods | rc_cal time at the chosen rtrim minus the target, in reference half periods |
@@ -118,47 +111,47 @@ The phase step starts the loop with every filter node at the control voltage of 
 
 ## Results
 
-Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor columns of the loop table. The three corners and their `ring_wire_factor = 2` runs are `signoff sim -j 1 signoff/pll.toml model --corner typ,slow_hot,fast_cold` on commit 6932466 (runs in `build/signoff_sim/model_final`). Ranges run over N = 8, 10, 12, 14 and 16.
+Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor figures of the loop table. They are from run S1 of the README (`make signoff` on commit 3cfcd0e, logs in `build/signoff/pll/spec/model` and `.../loop`). Ranges run over N = 8, 10, 12, 14 and 16.
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
-| lock_time_us | ≤ 3 | 1.83 to 1.93 | 1.82 to 1.88 | 1.73 to 1.88 |
-| bandwidth_mhz | 8 to 16 | 10.05 to 10.39 | 9.99 to 10.57 | 10.21 to 10.56 |
-| phase_margin_deg | ≥ 55 | 57.97 to 58.46 | 57.84 to 58.64 | 58.24 to 58.72 |
-| damping | 0.6 to 0.7 (typ) | 0.697 to 0.712 | 0.693 to 0.720 | 0.705 to 0.721 |
-| frequency_step_settling_ns | | 111.9 | 111.9 | 111.9 |
+| lock_time_us | ≤ 3 | 1.84 to 1.95 | 1.83 to 1.93 | 1.74 to 1.93 |
+| bandwidth_mhz | 8 to 16 | 9.18 to 9.64 | 9.16 to 9.76 | 9.32 to 9.76 |
+| phase_margin_deg | ≥ 55 | 56.54 to 57.33 | 56.46 to 57.48 | 56.83 to 57.57 |
+| damping | 0.6 to 0.7 (typ) | 0.656 to 0.678 | 0.654 to 0.683 | 0.663 to 0.684 |
+| frequency_step_settling_ns | | 119.9 | 115.9 | 115.9 |
 | ratio_errors | 0 | 0 | 0 | 0 |
-| bandwidth_mhz, wires doubled | 8 to 16 | 9.99 to 10.29 | 10.04 to 10.32 | 10.14 to 10.66 |
-| phase_margin_deg, wires doubled | ≥ 55 | 57.88 to 58.32 | 57.91 to 58.31 | 58.14 to 58.85 |
-| rtrim code picked | | 20 | 9 | 29 |
-| CPU (min) | | 7.7 | 7.3 | 8.0 |
+| bandwidth_mhz, wires doubled | 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 |
+| phase_margin_deg, wires doubled | ≥ 55 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 |
+| band, icp, rtrim at N = 16 | | 3, 6, 20 | 1, 8, 9 | 4, 6, 29 |
+| characterisation CPU (min) | | 10.9 | 10.0 | 12.0 |
 
-With the first pump trim constant (I_CP·K_VCO aimed at 27 µA × 4 GHz/V) the damping missed its limit at typ by up to 0.012: 0.67 on the continuous closed loop (0.670 to 0.684 at typ), with sampling at the reference adding about 0.03. The constant is now 144, which aims at 24.3 µA × 4 GHz/V. The model bench at typ after that change (schematic, `signoff sim signoff/pll.toml model --corner typ`) gives damping 0.656 to 0.678, bandwidth 9.18 to 9.64 MHz, phase margin 56.54° to 57.33° and lock time 1.84 to 1.95 µs; the figures above that table are from the run before the change.
+The pump trim aims I_CP·K_VCO at 24.3 µA × 4 GHz/V (constant 144). With the first constant, which aimed at 27 µA × 4 GHz/V, the damping at typ reached 0.712, because sampling at the reference adds about 0.03 to the 0.67 of the continuous closed loop (doc/notes/model-damping-pump-target.md).
 
-At the four crossings (`make model-crossings` on commit c5ac22e, before the monitor's cal-mode change, which moves only the monitor trim code; runs in `build/runs/model`) every ratio locks within 1.73 to 1.88 µs and no ratio is missed at the top of band 0:
+At the four crossings (`make model-crossings` after the constant change and before the input skew, which moves only the settled phase error; runs in `build/runs/model`) every ratio locks and no ratio is missed at the top of band 0:
 
-| crossing | bandwidth_mhz | phase_margin_deg | damping | rtrim |
-|---|---|---|---|---|
-| slow_cold | 9.98 to 10.36 | 57.21 to 57.77 | 0.680 to 0.697 | 8 |
-| fast_hot | 10.51 to 10.93 | 59.99 to 60.47 | 0.749 to 0.769 | 30 |
-| slow devices, fast passives | 10.24 to 11.01 | 59.80 to 60.71 | 0.740 to 0.776 | 30 |
-| fast devices, slow passives | 9.88 to 10.44 | 56.94 to 57.77 | 0.673 to 0.698 | 8 |
+| crossing | bandwidth_mhz | phase_margin_deg | damping |
+|---|---|---|---|
+| slow_cold | 9.14 to 9.51 | 55.78 to 56.45 | 0.641 to 0.659 |
+| fast_hot | 9.78 to 10.10 | 59.00 to 59.46 | 0.715 to 0.730 |
+| slow devices, fast passives | 9.36 to 10.10 | 58.50 to 59.60 | 0.698 to 0.734 |
+| fast devices, slow passives | 9.18 to 9.48 | 55.74 to 56.29 | 0.641 to 0.655 |
 
-The loop bench compares the 100 ps phase step of the transistor loop at N = 16 with the model's, both at the codes the logic picked around the model (runs in `build/runs/loop`, on commit c5ac22e):
+The loop bench compares the 100 ps phase step of the transistor loop at N = 16 with the model's, both at the codes that the logic picked around the model (S1):
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
-| settling, transistors and model (ns) | | 90.2, 83.7 | 83.9, 79.0 | 82.2, 82.6 |
-| overshoot, transistors and model (%) | | 26.1, 22.6 | 24.9, 21.4 | 20.8, 22.4 |
-| settling_difference_pct | ≤ 20 | 7.3 | 5.9 | 0.5 |
-| overshoot_difference_pct | ≤ 20 | 13.6 | 14.0 | 7.5 |
+| settling, transistors and model (ns) | | 94.98, 89.17 | 88.77, 91.87 | 84.84, 84.27 |
+| overshoot, transistors and model (%) | | 26.09, 23.21 | 24.74, 26.02 | 19.59, 21.11 |
+| settling_difference_pct | ≤ 20 | 6.1 | 3.5 | 0.67 |
+| overshoot_difference_pct | ≤ 20 | 11.0 | 5.2 | 7.7 |
 | lock_flag | 1 | 1 | 1 | 1 |
-| static_phase_error_ps (signed mean) | ≤ 30 | 0.74 (−0.32) | 2.78 (−2.24) | 3.43 (3.12) |
-| power_mw | ≤ 16 (typ) | 0.95 | 0.70 | 1.34 |
-| CPU (min) | | 18.9 | 17.5 | 24.1 |
+| static_phase_error_ps (signed mean) | ≤ 30 | 1.77 (1.21) | 1.34 (−0.77) | 4.92 (4.35) |
+| power_mw | ≤ 16 (typ) | 0.94 | 0.69 | 1.33 |
+| CPU with probes and characterisation (min) | | 27.1 | 25.2 | 28.7 |
 
-A rerun at typ on commit 07bffb8, with the monitor's cal-mode change, gave a settling difference of 5.4% and an overshoot difference of 9.6% (88.5 against 83.7 ns, 25.0 against 22.6%), lock, a static phase error of 0.94 ps (mean 0.53 ps) and 0.95 mW in 23.1 CPU-minutes (`build/runs/loop_final/typ`).
+Before the model carried the input skew, its overshoot at fast_cold read 23.7% against 19.6% on the transistors, a difference of 20.7% (doc/notes/model-overshoot-fast-cold.md).
 
 ## What the model leaves out
 
-The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. After the 100 ps phase step the transistor loop and the model agree closely while the reference leads, and once the feedback leads the transistor loop swings 1 to 4 ps further, which is most of the difference in overshoot between them. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. The edges of the reference and feedback enter only as the input skew, read at one control voltage and the pump's design code. At typ the two agree within 1 ps over the first six edges, and from there the model runs 2 to 3 ps toward fb late of the transistor loop through the negative swing (S1), which makes most of the 11% difference in overshoot there. That shift is not yet explained, since the skew deck reads only +0.53 ps at typ. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.

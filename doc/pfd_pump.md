@@ -61,13 +61,13 @@ At the four crossings of `benches/pump_crossings.py` (`build/runs/pump_crossings
 
 The taps are applied as exact fractions of vdd, so the small offset of the preset amplifier is left out. A code is read once and its count kept, so the neighbours of the band search cost no second run. Where two neighbouring bands lie equally near the target the lower band is kept, as in the resistor trim. An unrounded pump size of exactly 42.5 units rounds to 43 and is held at code 31.
 
-Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic):
+Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic, run S1 of the README, with the pump trim constant of 144):
 
 | corner | rtrim (count) | band (count) | icp (unrounded units) |
 |---|---|---|---|
-| typ | 20 (83) | 3 (252) | 8 (19.07) |
-| slow_hot | 9 (83) | 1 (265) | 9 (20.44) |
-| fast_cold | 29 (83) | 4 (255) | 8 (19.21) |
+| typ | 20 (83) | 3 (252) | 6 (17.19) |
+| slow_hot | 9 (83) | 1 (265) | 7 (18.43) |
+| fast_cold | 29 (83) | 4 (255) | 6 (17.32) |
 
 ## Detector and pump bench
 
@@ -92,15 +92,16 @@ with K_VCO in Hz/V and f_ref = 250 MHz. A drift of vctrl is taken off as the lin
 | `operating_point_retries` | decks that needed a second solver setting for their operating point |
 | `cpu_s` | CPU time of every ngspice run of the bench |
 
-The bench runs two ngspice processes at most. Its results (schematic, `benches/pfd_pump.py` in `build/runs/pfd_pump/CORNER`, and `signoff sim` for the doubled ring wires):
+The bench runs two ngspice processes at most. Its results (schematic, run S1 of the README, logs in `build/signoff/pll/spec/pfd_pump`):
 
 | figure | typ | slow_hot | fast_cold |
 |---|---|---|---|
 | control voltage for 4.0 GHz (V) | 0.337 | 0.277 | 0.341 |
 | K_VCO there (GHz/V) | 4.88 | 4.92 | 4.66 |
-| static phase error without mismatch, 0.20, 0.325, 0.45 V (ps) | −0.21, −0.84, −1.94 | 1.24, 0.43, 0.11 | 1.15, 0.84, −0.66 |
-| static phase error, worst of nominal and 20 seeds (ps) | 9.2 | 6.5 | 10.4 |
-| ripple at 250 MHz (µV) | 4.4 | 22.8 | 9.5 |
-| reference spur (dBc) | −87.3 | −73.0 | −81.1 |
-| reference spur, ring wires doubled (dBc) | −81.0 | −70.0 | −83.9 |
-| CPU time (s) | 158 | 111 | 146 |
+| static phase error without mismatch, 0.20, 0.325, 0.45 V (ps) | −0.07, −0.63, −1.90 | 0.99, 0.17, −0.13 | 1.52, 1.33, −0.29 |
+| static phase error, worst of nominal and 20 seeds (ps) | 9.77 | 6.89 | 10.47 |
+| sigma over the seeds (ps) | 3.78 | 3.31 | 4.27 |
+| ripple at 250 MHz (µV) | 3.0 | 23.5 | 8.7 |
+| reference spur (dBc) | −90.6 | −72.7 | −81.8 |
+| reference spur, ring wires doubled (dBc) | −80.0 | −72.6 | −81.2 |
+| CPU time (s) | 143 | 127 | 168 |
