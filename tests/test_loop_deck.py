@@ -1,0 +1,179 @@
+import re
+
+import numpy as np
+import pytest
+
+from pll import loop_deck, spice
+from pll.measure import MeasurementError
+
+CONTEXT = {"header": "* typ\n.param vdd=0.7\n", "netlist": "", "vdd": 0.7}
+CODES = {"band": 3, "icp": 6, "rtrim": 20}
+
+
+def settings(**extra):
+    base = dict(CODES, ring_kick=True, divider_state=True)
+    base.update(extra)
+    return loop_deck.filter_preset(base, 0.3371)
+
+
+def source_levels(text):
+    return {name: int(level) for name, level in re.findall(r"^vctl_(\w+) \w+ 0 \{(\d)\*vdd\}$", text, re.M)}
+
+
+def clock(frequency, delay, stop=14e-9, step=1e-12, vdd=0.7, high=0.5):
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time - delay, 1.0 / frequency) * frequency
+    value = np.where((time >= delay) & (phase < high), vdd, 0.0)
+    return time, value
+
+
+def write_table(folder, columns):
+    with open(folder / "loop.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())))
+
+
+def test_ratio_and_target_follow_the_code():
+    assert [loop_deck.ratio(code) for code in range(5)] == [8, 10, 12, 14, 16]
+    assert loop_deck.target_frequency(4) == 4.0e9
+    assert loop_deck.target_frequency(1) == 2.5e9
+
+
+def test_bits_put_the_lsb_first():
+    assert loop_deck.bits("band", 5, 4) == {"band0": 1, "band1": 0, "band2": 1, "band3": 0}
+
+
+def test_core_text_swaps_only_the_chosen_blocks():
+    text = loop_deck.core_text(["pll_vco"])
+    assert re.search(r"^xvco .* pll_vco_stand_in$", text, re.M)
+    assert re.search(r"^xdivider .* pll_divider$", text, re.M)
+    assert "pll_vco_stand_in" not in loop_deck.core_text([])
+
+
+def test_control_sources_keep_the_loop_levels_by_default():
+    levels = source_levels(loop_deck.control_sources(settings()))
+    assert (levels["ratio0"], levels["ratio1"], levels["ratio2"]) == (0, 0, 1)
+    assert levels["bleed"] == 0
+    assert [levels[f"trim{index}"] for index in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert "en" not in levels and "clear" not in levels
+
+
+def test_control_sources_take_ratio_bleed_and_trim():
+    levels = source_levels(loop_deck.control_sources(settings(ratio_code=3, bleed=1, trim=37)))
+    assert (levels["ratio0"], levels["ratio1"], levels["ratio2"]) == (1, 1, 0)
+    assert levels["bleed"] == 1
+    assert [levels[f"trim{index}"] for index in range(6)] == [1, 0, 1, 0, 0, 1]
+
+
+def test_deck_of_the_loop_bench():
+    text = loop_deck.build_deck(CONTEXT, settings(), "", 30e-9, 4.5e-9, 6e-9, "rtl.vvp")
+    assert text.startswith("pll loop at N = 16\n")
+    assert ".ic v(vin)=0.3371 v(vctrl)=0.3371 v(xcore.xlpf.c1top)=0.3371\n.ic v(xcore.xvco.p0)" in text
+    assert "vclear clear 0 pwl(0 {vdd} 1.040000e-07 {vdd} 1.040200e-07 0)" in text
+    assert "ven en 0 pwl(0 0 4.500000e-09 0 4.520000e-09 {vdd})" in text
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda)\n" in text
+    assert text.count(".ic ") == 3
+
+
+def test_deck_takes_clear_presets_and_saves():
+    extra = settings(ratio_code=1, clear_cycle=-1, initial={"xcore.xmon.average": 0.0175},
+                     saves=("v(flag)",))
+    text = loop_deck.build_deck(CONTEXT, extra, "", 30e-9, 4.5e-9, 6e-9, "rtl.vvp")
+    assert text.startswith("pll loop at N = 10\n")
+    assert "vclear clear 0 pwl(0 {vdd} 4.000000e-09 {vdd} 4.020000e-09 0)" in text
+    assert re.search(r"^\.ic v\(xcore\.xmon\.average\)=0\.0175$", text, re.M)
+    assert ".save v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda) v(flag)\n" in text
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(lock) v(out) i(vdda) v(flag)\n" in text
+
+
+def test_deck_leaves_out_the_kicks_of_stand_ins():
+    text = loop_deck.build_deck(CONTEXT, settings(ring_kick=False, divider_state=False), "",
+                                30e-9, 4.5e-9, 6e-9, "rtl.vvp")
+    assert "xcore.xvco" not in text and "xcore.xdivider" not in text
+    assert text.count(".ic ") == 1
+
+
+def test_retry_halves_the_step_once(monkeypatch, tmp_path):
+    steps = []
+
+    def run(deck, folder, name):
+        steps.append(float(deck))
+        if len(steps) == 1:
+            error = spice.SimulationError("x: 'timestep too small' in log")
+            error.cpu = 3.0
+            raise error
+        return "bench done", 5.0
+
+    monkeypatch.setattr(spice, "run", run)
+    cpu = []
+    log, step = loop_deck.run_with_retry(lambda step: str(step), tmp_path, "loop", cpu, 2.5e-12)
+    assert steps == [2.5e-12, 1.25e-12] and step == 1.25e-12 and cpu == [3.0, 5.0]
+
+
+@pytest.mark.parametrize("messages", [["aborted"], ["timestep too small", "timestep too small"]])
+def test_retry_gives_up(monkeypatch, tmp_path, messages):
+    queue = list(messages)
+
+    def run(deck, folder, name):
+        raise spice.SimulationError(queue.pop(0))
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop_deck.run_with_retry(lambda step: "", tmp_path, "loop", [])
+
+
+def test_out_frequency_of_a_known_clock():
+    time, value = clock(3.5e9, 0.1e-9, stop=4e-9)
+    data = {"time": time, "v(out)": value}
+    assert loop_deck.out_frequency(data, 1e-9) == pytest.approx(3.5e9, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        loop_deck.out_frequency({"time": time, "v(out)": np.zeros_like(time)}, 1e-9)
+
+
+def test_probes_interpolate_to_the_target(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        preset = float(re.search(r"v\(vctrl\)=([0-9.]+)", deck).group(1))
+        time, value = clock(3.0e9 + 5e9 * (preset - 0.30), 0.0, stop=4e-9)
+        write_table(folder, {"time": time, "v(out)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    vlock, gain = loop_deck.probe_control(CONTEXT, settings(), "", tmp_path, "rtl.vvp", [], 3.5e9)
+    assert vlock == pytest.approx(0.40, abs=2e-3)
+    assert gain == pytest.approx(5e9, rel=1e-2)
+
+
+def test_probes_refuse_a_falling_gain(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        preset = float(re.search(r"v\(vctrl\)=([0-9.]+)", deck).group(1))
+        time, value = clock(3.0e9 - 5e9 * (preset - 0.30), 0.0, stop=4e-9)
+        write_table(folder, {"time": time, "v(out)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop_deck.probe_control(CONTEXT, settings(), "", tmp_path, "rtl.vvp", [], 3.5e9)
+
+
+@pytest.mark.parametrize("delay, first", [(0.3e-9, 8.3e-9), (2.2e-9, 6.2e-9)])
+def test_feedback_phase_takes_the_first_rise_after_6_ns(monkeypatch, tmp_path, delay, first):
+    def run(deck, folder, name):
+        time, value = clock(250e6, delay, high=0.4)
+        write_table(folder, {"time": time, "v(fb)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    edge, frequency = loop_deck.feedback_phase(CONTEXT, settings(), "", tmp_path, "rtl.vvp", [])
+    assert edge == pytest.approx(first, abs=1e-12)
+    assert frequency == pytest.approx(250e6, rel=1e-3)
+
+
+def test_feedback_phase_without_an_edge_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        time, value = clock(250e6, 0.3e-9, stop=6e-9)
+        write_table(folder, {"time": time, "v(fb)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop_deck.feedback_phase(CONTEXT, settings(), "", tmp_path, "rtl.vvp", [])
