@@ -54,5 +54,11 @@ model-crossings: setup
 			> $(RUNS)/model/$$corner.log 2>&1 || echo "model bench failed at $$corner"; \
 	done
 
+# phase noise by source from a model bench run at typ, drawn into a generated PNG
+NOISE_RUN ?= $(RUNS)/noise/model
+.PHONY: noise-plot
+noise-plot: setup
+	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/plots/phase_noise_typ.png
+
 clean:
 	rm -rf build

@@ -2,17 +2,19 @@
 """model bench: blocks characterised at the corner, pll_ctrl closed around the model at every ratio."""
 
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from pll import model_runs, spice
+from pll import loop_gain, model_runs, noise, spice
 from pll.measure import MeasurementError
 from pll.model import ParameterError
 
 WINDOW = (0.20, 0.45)
 RC_TARGET = 166e-9
 HALF_PERIOD = 2e-9
+PLOT_NOISE = Path(__file__).resolve().parent.parent / "tools" / "plot_noise.py"
 
 
 def cpu_since(start):
@@ -70,6 +72,21 @@ def main():
     if 16 in margins:
         settling = model_runs.frequency_step(params, records[model_runs.STEP_RATIO_CODE])
         figures.append(("frequency_step_settling_ns", settling * 1e9))
+
+    # jitter estimate at 4.0 GHz, judged at typ with the single ring wires only
+    if context["corner"] == "typ" and float(context["params"].get("ring_wire_factor", 1)) == 1 and 16 in margins:
+        try:
+            estimate = noise.estimate(context, params, records[model_runs.STEP_RATIO_CODE], folder / "noise")
+        except (spice.SimulationError, MeasurementError, ParameterError, loop_gain.LoopGainError) as error:
+            errors.append(f"jitter estimate: {error}")
+        else:
+            figures.append(("jitter_ps", estimate["jitter_ps"]))
+            figures += [(f"jitter_{name}_ps", source["jitter_ps"]) for name, source in estimate["sources"].items()]
+            figures += [("isf_gamma_rms", estimate["isf"]["gamma_rms"]), ("isf_gamma_dc", estimate["isf"]["gamma_dc"])]
+            drawn = subprocess.run([sys.executable, str(PLOT_NOISE), str(folder / "noise"),
+                                    str(folder / "noise" / "phase_noise.png")], capture_output=True, text=True)
+            if drawn.returncode != 0:
+                errors.append(f"phase noise plot: {drawn.stderr.strip()}")
 
     # transistor dividers behind band 0 at the top of its control, from the characterisation
     top = params["divider"]["top_run"]

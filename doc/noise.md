@@ -1,0 +1,106 @@
+# Noise budget and jitter estimate
+
+The jitter at 4.0 GHz is an estimate. `pll/noise.py` reads the noise of each source in lock at N = 16 from schematic runs of its block at its operating point, shapes it by the sampled loop of the fitted model, and integrates the output phase noise from 100 kHz to 125 MHz. The model bench calls it at the typical corner with single ring wires, after the cold starts, at the codes that `pll_ctrl` picked at N = 16 around the model. At the other corners, and in the rerun with doubled ring wires, the bench prints no jitter. The ring's phase noise follows the impulse sensitivity function (ISF) of Hajimiri and Lee ("A general theory of phase noise in electrical oscillators", IEEE Journal of Solid-State Circuits, 1998), with cyclostationary noise sources and the effective Γ_dc for flicker noise.
+
+## Ring
+
+The ISF is read from one transient of the characterisation's oscillator deck (V-to-I, ring, band bank and output buffer loaded by the divide-by-2, with vctrl driven through R3) at the band and control voltage that give 4.0 GHz on the model's curve. The run uses trap with a 1.25 ps step cap, which is 200 steps a cycle. A first run of 18 cycles gives the settled period and the node voltages through one cycle. The kicked run then puts 32 current pulses of 1 fC, each 2 ps wide, into p0. The kicks are six cycles apart, and each lands a golden section of a cycle (0.618) further on in phase than the one before, so that they cover the cycle evenly.
+
+Every rising and falling zero crossing of the four differential pairs is fitted at once as a common period, an offset for each kind of crossing and one step at each kick. Crossings within three cycles after a kick are left out, because the kick's change of swing takes that long to die away. The step of each kick gives its phase shift, and its time against the rising crossing of p0 − p4 gives its phase in the cycle. A shift is positive when the kick advances the ring. The shift per charge is fitted by a Fourier series up to the eighth harmonic.
+
+Only p0 is kicked, because the eight nodes are equivalent. The ring is one loop of eight equal stages (p0, p5, p2, p7, p4, p1, p6, p3 and back to p0), and every node carries the same band bank cell and wires, so the ISF and the noise of each node are those of p0 moved by a multiple of an eighth of the cycle. Only p0 and p4 also carry the output buffer's input gates, a small load beside the bank. The ring's phase noise is therefore taken as eight times that of p0.
+
+The device noise comes from .noise at 16 points of the same cycle. At each point every ring node and iring is held by a voltage source at its voltage in the transient, so that each transistor sits at the bias of that instant, and the noise current into p0 is read through a current-controlled source on its holding source. The white density is the total less the flicker noise of each device, and the flicker coefficient K (density K/f) is read device by device. Only the four transistors that drive p0 (`xmain7` and `xcross4`, each p and n) carry flicker noise into it. With h(x) the phase shift per charge at phase x, W(x) the white density and a_d(x) = √K_d(x) of device d,
+
+L_ring(f) = 8 · (⟨h²·W⟩ + Σ_d ⟨h·a_d⟩² / f) / (2·(2πf)²),
+
+where ⟨ ⟩ is the mean over the cycle. White noise is independent from instant to instant and adds as ⟨h²·W⟩. A device's flicker noise is one slow process whose size follows the bias, so it enters through ⟨h·a_d⟩, the Γ_dc of that device's effective ISF, and devices add in power. The ring is starved from the supply side, so its rising edges are slower than its falling ones, and Γ_dc is a large part of Γ_rms.
+
+Γ_rms and Γ_dc are given against q_max = C·V, where C is the mean small-signal capacitance of p0 over the 16 held points (AC at 1 GHz) and V is the peak-to-peak swing of p0. The held deck leaves out the output buffer, whose input gates would add a little to C. This touches the normalisation of Γ only, not the phase noise.
+
+## Other sources
+
+Each source below is read by .noise at its operating point in lock. Every noise deck selects the Sparse solver, because KLU breaks .noise.
+
+| source | deck and operating point | conversion | side of the loop |
+|---|---|---|---|
+| V-to-I | v2i with vctrl held at the control voltage and iring at its mean in the ring run, output current noise | K_I, the ring's frequency per current into iring, from a 10 µA step into iring at the end of the kicked run | oscillator |
+| R | lpf with vin, c1top and vctrl held at the control voltage, at the picked rtrim, noise current of the trim network | vctrl per current from the filter network of the parameter set, then K_VCO | oscillator |
+| R3 | the same deck, noise current of R3 | the same | oscillator |
+| pump | cp with both switches on and its output held at the control voltage, at the picked icp and rtrim | passed only during the reset pulse, divided by I_CP and multiplied by the reference period into a time error at the detector | reference |
+| reference input | the detector's reference flip-flop held where its switching node crosses half the supply on a locked edge | time error of each edge | reference |
+| pfd | the same for the feedback flip-flop | the same | reference |
+
+The IP has no reference buffer of its own. The reference drives the detector's flip-flop directly, so the clock stage of that flip-flop, which discharges `nqup`, is the reference input. A transient of the detector with the pump as its load, both inputs rising together through the loop bench's 200 Ω source, gives the node voltages at the instant `nqup` (or `nqdn`) crosses half the supply and the time τ in which that node falls from 90% to 50% of the supply. The detector starts disabled in this run (see `doc/notes/noise-detector-start.md`). With every node of both flip-flops held at that instant, .noise gives the noise current into the switching node, and the operating point gives the current I that moves it. A charge q on the node while it falls shifts its crossing by q/I, so a white density W gives a variance of W·τ/(2I²) per edge and a flicker density K/f gives a time error of density (τ/I)²·K/f.
+
+The pump steers its currents to the dump node outside the reset pulse, so its noise reaches the filter only while both switches are on. The density passed is Σ_k |c_k|²·S(|f − k·f_ref|), with c_k = d·sinc(k·d) for the rectangular pulse of duty d = t_reset/T. This is d·S for white noise and d²·S for flicker noise.
+
+## Loop
+
+The loop gain L(s) and its sampled form L(z) come from `pll/loop_gain.py` at the picked codes, with the divider delay (see `doc/model.md`). With H(f) = L(j2πf) / (1 + L(e^{j2πfT})), a time error of density S_t at the detector reaches the output as
+
+L(f) = ½·(2π·f_out)²·|H(f)|²·S_t(f),
+
+which is low-pass with the gain N in phase. A source at the oscillator with free-running phase noise L_0(f) reaches the output as
+
+L(f) = |1 − H(f)|²·L_0(f) + |H(f)|²·Σ_{k≠0} L_0(|f + k·f_ref|),
+
+which is high-pass. The sum holds the noise at the reference harmonics that the sampling detector folds back, taken to 64 harmonics on each side. The sources are independent, so their L(f) add, and the jitter is σ_t = √(2·∫L(f) df) / (2π·f_out) over 100 kHz to 125 MHz.
+
+## Results at typ
+
+The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/noise/model .venv/bin/python benches/model.py` on the working tree after commit a6123aa, with the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 3, icp 6 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3369 V. The loop figures that the bench prints beside the jitter are those of run S1 in the README.
+
+| source | jitter (ps rms) | share of the variance (%) |
+|---|---|---|
+| V-to-I | 3.58 | 74.4 |
+| R3 | 1.52 | 13.5 |
+| ring | 0.98 | 5.6 |
+| R | 0.97 | 5.4 |
+| pump | 0.45 | 1.2 |
+| reference input | 0.04 | 0.01 |
+| pfd (feedback flip-flop) | 0.04 | 0.01 |
+| total | 4.15 | |
+
+The architecture's budget lines group the sources as follows. The budget's ring line is taken to hold the V-to-I as well, as the power budget does.
+
+| budget line | sources | estimate (ps) | budget (ps) |
+|---|---|---|---|
+| ring | ring, V-to-I | 3.71 | 2.5 |
+| pump and PFD | pump, reference input, pfd | 0.45 | 2 |
+| filter | R, R3 | 1.80 | 1 |
+| dividers and buffer | not estimated | | 1 |
+| total | | 4.15 | 5, stretch 4 |
+
+| figure | value |
+|---|---|
+| ring frequency in the kicked run | 4.0065 GHz |
+| Γ_rms, Γ_dc | 0.324, 0.186 |
+| q_max | 25.7 fC (C = 55.5 fF, swing 0.464 V) |
+| crossing fit residual, Fourier series against its 32 samples | 0.0007 ps rms, 2.8% rms |
+| free-running L at 1 MHz, ring and V-to-I | −87.6 and −76.3 dBc/Hz |
+| K_I at 1.075 mA into the ring | 2.217 GHz/mA |
+| K_VCO, I_CP | 4.871 GHz/V, 20.16 µA |
+| pump duty | 1.31% (reset pulse 52.5 ps) |
+| detector window τ and current I, reference and feedback flip-flop | 7.10 ps at 40.8 µA, 7.47 ps at 44.1 µA |
+| peak of the total, offset | −93.7 dBc/Hz, 6.5 MHz |
+| CPU of the estimate's simulator runs | 84 s |
+
+The whole bench took 13.2 CPU-minutes (11.9 of them in the characterisation) and 9.0 minutes of wall time on two simulator processes.
+
+![phase noise by source at typ](plots/phase_noise_typ.png)
+
+Each run of the bench at typ writes `phase_noise.json` and `phase_noise.png` into its `noise` folder. `make noise-plot` draws `doc/plots/phase_noise_typ.png` from the run in `NOISE_RUN` (by default `build/runs/noise/model`), so the PNG is generated and is not edited by hand.
+
+## The dominant source
+
+The estimate meets the 5 ps limit and misses the 4 ps stretch. The V-to-I carries three quarters of the variance. A .noise run of the same deck with the share of each device (`build/runs/noise/scratch/v2i_contrib`, at 10 MHz) gives 80 pA/√Hz of the 93 pA/√Hz output noise from the mirror's diode device `Ndiode`, then 28 pA/√Hz each from `Rinput` and `Noffset`, 17 from `Roffset` and 15 from the output device. The diode carries 39 µA and the mirror copies it 27.5 times, so the channel noise of the diode reaches the ring multiplied by the mirror ratio. At a fixed output current that noise power grows with the mirror ratio and falls with the diode's overdrive. A smaller ratio with a larger input branch current, or degeneration resistors in the PMOS mirror, would therefore lower it. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.52 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. No circuit was changed for this estimate.
+
+## What is left out
+
+- The dividers and the output buffer, which the budget gives 1 ps, and the reference source's own noise.
+- Supply and substrate noise, and the ring's own noise current into iring.
+- The V-to-I noise near the ring's frequency and its harmonics, which the ring would mix down. Only its slow part, as frequency modulation, is taken.
+- The pump's switching edges (the on-time is a rectangle) and the detector's reset path, whose delay noise moves both pulses together.
+- Mismatch (nominal devices only), the slow_hot and fast_cold corners, and the doubled ring wires.
+- A transient noise simulation to check the estimate was not run.
