@@ -31,7 +31,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - The self-test bleed offsets the loop by 100 ps, outside the lock window, so loss of lock fires after 4 cycles and the relock removes the offset before the monitor is read.
      - serious
      - Loss of lock is masked and the lock flag held while the bleed is on. The window is 45 to 90 ps.
-     - The logic bench's ``selftest`` case (45 ps window, 30 ps static error): the lock flag holds through the bleed and after it, with no relock. The selftest bench of the monitor in the transistor loop is not built yet and is listed.
+     - The logic bench's ``selftest`` case (45 ps window, 30 ps static error): the lock flag holds through the bleed and after it, with no relock. The selftest bench runs the self-test of ``pll_ctrl`` in the closed loop at N = 10 and 14 at typ: the flag rises under the bleed and lock is neither lost nor regained after it.
    * - R5
      - The monitor's toggle flip-flops can end in antiphase after cal mode or pull-in, so the XOR average sits near vdd minus the true value and the monitor flags at zero error in about half of all starts.
      - serious
@@ -66,7 +66,7 @@ The plan was read before design work by reviewers who had only the requirement a
      - When the self-test bleed is switched off, the loop takes several cycles to remove the 100 ps offset; with a 45 ps window and 20 ps of static error at the fast corner, four of the next edges miss and loss of lock restarts band search on a healthy clock.
      - serious
      - Loss of lock stays masked for 32 cycles after the bleed is switched off, and the miss history is cleared before it is unmasked.
-     - The logic bench's ``selftest`` case with a 45 ps window and 30 ps of static error. Edges miss the window during the bleed and 13 miss in the 32 cycles after it, yet the lock flag holds and no relock follows.
+     - The logic bench's ``selftest`` case with a 45 ps window and 30 ps of static error. Edges miss the window during the bleed and 13 miss in the 32 cycles after it, yet the lock flag holds and no relock follows. In the selftest bench at typ the error after the bleed swings to about −24 ps and no relock follows.
    * - R12
      - In the first PFD each flip-flop's output fell with its own clock, so up ended when ref fell and dn when fb fell. With fb 1.9 ns early at 40.6% duty up was 1975 ps and dn 233 ps, the wrong sign, and the detector lost its frequency detection.
      - fatal

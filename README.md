@@ -20,7 +20,14 @@ The divide-by-2 is clocked by the output buffer, so the feedback path sees the f
 
 ## Results
 
-Every figure is from the schematic (pre-layout, no extraction), either directly or through the model fitted to schematic block runs at the same corner, as the source column says. Run S1 is `make signoff` (`signoff run signoff/pll.toml`) on commit 3cfcd0e, 2026-12-22, with its logs in `build/signoff/pll`. Ranges run over N = 8 to 16 where a row is judged at every ratio.
+Every figure is from the schematic (pre-layout, no extraction), either directly or through the model fitted to schematic block runs at the same corner, as the source column says. Ranges run over N = 8 to 16 where a row is judged at every ratio. The runs named are:
+
+| run | what was run | commit | logs |
+|---|---|---|---|
+| S1 | `make signoff` (`signoff run signoff/pll.toml`) | 3cfcd0e | `build/signoff/pll` |
+| C1 | `.ci/run` in a fresh clone, same design as S1 | a6123aa | `build/signoff/pll` of the clone |
+| N1 | `PLL_CORNER=typ benches/model.py` with the noise budget | work tree of f559a3d | `build/runs/noise/model` |
+| T1 | `PLL_CORNER=typ benches/selftest.py` | work tree of 0c5277b | `build/runs/selftest/typ` |
 
 | row of the specification | limit | typ | slow_hot | fast_cold | source | run |
 |---|---|---|---|---|---|---|
@@ -34,7 +41,7 @@ Every figure is from the schematic (pre-layout, no extraction), either directly 
 | lock time from reset (µs) | ≤ 3 | 1.84 to 1.95 | 1.83 to 1.93 | 1.74 to 1.93 | model with `pll_ctrl` | S1, model |
 | ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | S1, model and vco |
 | frequency step settling (ns, stretch, no limit) | | 119.9 | 115.9 | 115.9 | model | S1, model |
-| jitter at 4.0 GHz (ps rms) | ≤ 5 at typ | not built | | | | pending |
+| jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 4.15 | | | model estimate from schematic noise | N1, model |
 | reference spur at 4.0 GHz (dBc) | ≤ −33 | −90.6 | −72.7 | −81.8 | schematic | S1, pfd_pump |
 | static phase error, nominal and 20 seeds (ps) | ≤ 30 | 9.77 | 6.89 | 10.47 | schematic | S1, pfd_pump |
 | monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | S1, monitor |
@@ -44,13 +51,14 @@ Every figure is from the schematic (pre-layout, no extraction), either directly 
 | analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 0.94 | 0.69 | 1.33 | schematic | S1, loop |
 | settling agreement, model against transistors (%) | ≤ 20 | 6.1 | 3.5 | 0.67 | model and schematic | S1, loop |
 | overshoot agreement, model against transistors (%) | ≤ 20 | 11.0 | 5.2 | 7.7 | model and schematic | S1, loop |
-| self-test in the transistor loop | no false or missed flag | not built | | | | pending |
+| self-test false flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run (schematic cells, fitted oscillator) | T1, selftest |
+| self-test missed flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run and ten transistor cycles | T1, selftest |
 | logic bench failures | 0 | 0 of 17 cases | | | RTL and model | S1, logic |
 | calibration failure flagged | 1 | 1 | | | RTL and model | S1, logic |
 | unknown outputs after reset | 0 | 0 | | | RTL | S1, logic |
 | flow routing and slack of `pll_ctrl` | | not built | | | | pending |
 
-With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1), the same rows read as follows, with the change from the single loads in parentheses.
+With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1, and C1 for the gain, control and codes), the same rows read as follows, with the change from the single loads in parentheses. The heavier nodes lower the top of band 0 by up to 2.4% and the gain by up to 2.7%, so the same band serves at a control voltage up to 19 mV higher. The pump code is unchanged except at slow_hot, where the pfd_pump bench's own counts now give code 8 as the model's do.
 
 | row | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -60,6 +68,9 @@ With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1), the 
 | bandwidth (MHz) | 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 |
 | phase margin (°) | ≥ 55 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 |
 | reference spur (dBc) | ≤ −33 | −80.0 (+10.6) | −72.6 (+0.1) | −81.2 (+0.6) |
+| K_VCO at 4.0 GHz, model (GHz/V) | | 4.80 (−0.07) | 4.78 (−0.13) | 4.63 (−0.03) |
+| control for 4.0 GHz at N = 16 (V) | | 0.348 (+0.011) | 0.295 (+0.019) | 0.348 (+0.006) |
+| band and icp code at N = 16, model / pfd_pump | | 3, 6 / 6 | 1, 8 / 8 | 4, 6 / 6 |
 
 The rows of the project's own, from the design review, are met at all three corners in S1:
 
@@ -164,6 +175,43 @@ The transistor loop run (`loop` bench) starts from the codes that `pll_ctrl` pic
 
 The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic).
 
+## Jitter
+
+The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock, and every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16. In run N1 the total is 4.15 ps rms, which meets the 5 ps row and misses the 4 ps stretch row.
+
+| source | jitter (ps rms) | share of the variance (%) |
+|---|---|---|
+| V-to-I | 3.58 | 74.4 |
+| R3 | 1.52 | 13.5 |
+| ring | 0.98 | 5.6 |
+| R | 0.97 | 5.4 |
+| pump | 0.45 | 1.2 |
+| detector input stages | 0.06 | 0.02 |
+
+The V-to-I's share comes from the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. The dividers and the output buffer are not in the estimate.
+
+![phase noise by source at typ](doc/plots/phase_noise_typ.png)
+
+The plot is drawn by `make noise-plot` from run N1.
+
+## Self-test in the loop
+
+The `selftest` bench runs the self-test of `pll_ctrl` in the closed loop at N = 10 and 14 at typ, in the two-run form of the architecture, because one transistor run of the whole sequence (about 250 reference cycles) would take hours. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor (306 transistors) with the wire loads of the core, an oscillator and divider fitted to the same bench's characterisation (the picked band's curve, the divider delay and the counter's state bits), and `pll_ctrl` co-simulated through d_cosim. A bench wrapper (`benches/pll_ctrl_cosim.sv`) places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the self-test request to the control register. The run goes through the quiet window (reference edges 29.5 to 49, after the monitor is cleared and settled), 128 cycles of bleed, 32 of recovery, 4 of clear and 40 of tracking. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 717-transistor deck with the bleed on.
+
+| figure (T1, typ) | N = 10 | N = 14 | run |
+|---|---|---|---|
+| codes: band, icp, rtrim, monitor trim | 10, 5, 20, 32 | 5, 6, 20, 32 | model bench characterisation |
+| phase error before the bleed (ps) | −0.09 | −0.41 | settling |
+| monitor flag in the quiet window | low | low | settling |
+| phase offset under the bleed, last 16 cycles (ps) | 101.45 | 101.16 | settling |
+| monitor reading there (ps) | 101.02 | 100.72 | settling |
+| `selftest_flag`, `selftest_done` | 1, 1 | 1, 1 | settling |
+| lock lost or relock after the bleed | no | no | settling |
+| phase offset under the bleed (ps) | 99.58 | 99.34 | transistor |
+| monitor reading and flag at the end | 97.07 ps, high | 94.63 ps, high | transistor |
+
+After the bleed the error swings to about −24 ps and is back inside the 62 ps lock window well before the detector is unmasked. The transistor run's monitor reads a few ps low because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
+
 ## Control logic
 
 `pll_ctrl` (`rtl/pll_ctrl.sv` with its submodules) runs at the reference rate. It trims the resistors on the rc_cal count in parallel with band search, searches the band by successive approximation at the middle tap and then compares both neighbours, trims the pump from counts at the low and high taps, trims the monitor offset in cal mode, acquires, tracks with loss of lock, relocks from band search, runs the self-test and holds an 8-bit register block. Bad inputs end in a flagged state. Its ports, sequence and rules are in `doc/control_logic.md`.
@@ -179,12 +227,13 @@ The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic
 | vco | 16 bands at both window ends, the equal-complement starts, duty at 4.0 GHz, band 0 at the top of its control through the dividers | 1.6 to 2.0, the same again with doubled wires |
 | pfd_pump | the logic's codes from transistor counts, K_VCO, static error at three control voltages over nominal and 20 seeds, ripple and spur in lock | 2.1 to 2.8, the same again with doubled wires |
 | monitor | offset trim in cal mode, then offsets of 0 to 100 ps at duty 40, 50 and 60%, fb early and late, nominal and 5 seeds | 13.4 to 16.4 |
-| model | characterisation of every block, cold starts of `pll_ctrl` around the model at every ratio, loop figures and the frequency step | 10.0 to 12.0, the same again with doubled wires |
+| model | characterisation of every block, cold starts of `pll_ctrl` around the model at every ratio, loop figures and the frequency step, and the noise budget at typ | 10.0 to 12.0, the same again with doubled wires; the noise budget adds 1.4 at typ (N1) |
 | loop | the model bench's characterisation, three open-loop probes, 40 reference cycles of the 717-transistor deck, the model's phase step | 25.2 to 28.7 |
 | review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.0 to 1.3 |
+| selftest | the model bench's characterisation, settling runs at N = 10 and 14 side by side, ten transistor cycles at each; at typ only, and it ends at once at the other corners | 41.4 at typ in T1 (10.4 characterisation, 9.4 and 9.9 settling, 5.7 and 5.9 transistor) |
 | logic | 17 cocotb cases of `pll_ctrl` around the model (no corner) | 0.3 |
 
-Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
+Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
 
 ## Definitions
 
@@ -195,6 +244,9 @@ The model bench's own figures are defined in `doc/model.md`, and the detector an
 | `static_phase_error_ps` (loop bench) | largest magnitude of the feedback-minus-reference error over the last 8 compared edges of the transistor loop, the signed mean printed beside it |
 | `settling_difference_pct` | 100 × \|settling time of the model − that of the transistors\| / that of the transistors, for the 100 ps phase step at N = 16. The settling time runs from the first compared edge to where \|error\| last falls through 10% of the first error, interpolated between edges |
 | `overshoot_difference_pct` | the same for the overshoot, which is the largest error of the opposite sign to the first error, as a percentage of the first error |
+| `jitter_ps` (model bench, typ) | rms jitter at 4.0 GHz from the output phase noise integrated over 100 kHz to 125 MHz, σ = √(2∫L(f)df)/(2π·4 GHz), an estimate |
+| `false_flags` (selftest bench) | runs at N = 10 and 14 in which the monitor flag is high at any time in the quiet window of the settling run |
+| `missed_flags` (selftest bench) | runs in which `pll_ctrl`'s `selftest_flag` is 0 at the end of the bleed in the settling run, or in which the monitor flag is low at the end of the ten transistor cycles |
 | `frequency_step_settling_ns` | time from a +0.1% step of the reference frequency in lock at N = 16 to the end of the last reference period whose output frequency, averaged over that period, lies more than 2% of the step from N times the new reference |
 
 ## Design review
