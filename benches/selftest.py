@@ -144,6 +144,9 @@ def main(argv=None):
     print(f"transistor_runs = {sum(cycles is not None for _, _, cycles in results.values())}")
     print("\n".join(lines))
     print(f"characterisation_cpu_s = {characterisation_cpu:.1f}")
+    runs_cpu = sum(figures["cpu_s"] + (cycles["cpu_s"] if cycles is not None else 0.0)
+                   for figures, _, cycles in results.values())
+    print(f"cpu_s = {runs_cpu:.1f}")
     return 0
 
 
