@@ -4,23 +4,18 @@ oscillator and divider, then ten transistor cycles started in lock under the ble
 import argparse
 import importlib
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from pll import model_runs, selftest_deck, spice
+from pll.characterise import children_cpu
 from pll.measure import MeasurementError
 from pll.model import ParameterError
 
 RATIO_CODES = (1, 3)
 JUDGED_CORNER = "typ"
 TRANSISTOR_KEYS = {"offset_ps", "flag", "monitor_ps", "cpu_s"}
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def ratio_label(code):
