@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typ
 RUNS := build/runs
 
-.PHONY: all setup unit rtl-test signoff test loop vco params logic model-crossings clean
+.PHONY: all setup unit rtl-test signoff test loop vco params logic model-crossings flow clean
 
 all: test
 
@@ -59,6 +59,11 @@ NOISE_RUN ?= $(RUNS)/noise/model
 .PHONY: noise-plot
 noise-plot: setup
 	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/plots/phase_noise_typ.png
+
+# pll_ctrl through the stock OpenROAD flow, then the routed block drawn by klayout
+flow: setup
+	PLL_RUN_DIR=$(RUNS)/flow/main $(PYTHON) flow/run.py
+	$${PYTHON_EXE:-python3} tools/plot_routed.py $(RUNS)/flow/main doc/plots/pll_ctrl_routed.png
 
 clean:
 	rm -rf build
