@@ -19,6 +19,7 @@ END_BANDS = (0, BANDS - 1)
 TABLE_PERIODS = 3
 WORKERS = 2
 PRESET_START = 1e-9
+PRESET_TAPS = 3
 REFERENCE_PERIOD = 4e-9
 
 
@@ -263,11 +264,32 @@ def pump_table(context, folder, rtrim):
 BENCHES = spice.ROOT / "benches"
 
 
-def block_deck(context, folder, name):
-    """One of the block decks in benches/, run as it stands; returns its log."""
-    text = deck.assemble((BENCHES / f"{name}.cir").read_text(), context["header"], context["netlist"])
-    log, _ = spice.run(text, Path(folder), name)
+def block_deck(context, folder, name, edit=None):
+    """One of the block decks in benches/, as it stands or as `edit` returns it; returns its log."""
+    text = (BENCHES / f"{name}.cir").read_text()
+    if edit is not None:
+        text = edit(text)
+    log, _ = spice.run(deck.assemble(text, context["header"], context["netlist"]), Path(folder), name)
     return log
+
+
+def replaced(pairs):
+    """Edit that replaces each old text by its new one, and fails unless each is there once."""
+    def edit(text):
+        for old, new in pairs:
+            if text.count(old) != 1:
+                raise MeasurementError(f"the deck no longer holds {old.strip().splitlines()[0]!r} once")
+            text = text.replace(old, new)
+        return text
+    return edit
+
+
+def without_section(text, begin, end):
+    """The deck less the lines from `begin` up to, not including, `end`."""
+    first, last = text.find(begin), text.find(end)
+    if text.count(begin) != 1 or text.count(end) != 1 or last < first:
+        raise MeasurementError(f"the deck no longer holds the section {begin!r}")
+    return text[:first] + text[last:]
 
 
 TRIM_HOLD = 2e-9
@@ -318,9 +340,10 @@ def charging_resistance(time, value, final, start, capacitance):
 def filter_preset(context, folder, capacitance):
     """Settled control voltage at each preset tap, and the source resistance that gives the preset
     amplifier's time to 1 - 1/e of the step from 0 V on the integrating capacitor."""
-    block_deck(context, folder, "lpf_preset")
+    # select code 3 gives tap 2 again, so the deck's fourth run is left out
+    block_deck(context, folder, "lpf_preset", replaced([("while code < 4\n", f"while code < {PRESET_TAPS}\n")]))
     taps, resistances = [], []
-    for code in range(3):
+    for code in range(PRESET_TAPS):
         table = spice.read_table(Path(folder) / f"lpf_preset_{code}.txt")
         time = table["time"]
         finals = [filter_measure.settled_value(time, table[node], 10e-9) for node in ("v(vctrla)", "v(vctrlb)")]
@@ -330,8 +353,23 @@ def filter_preset(context, folder, capacitance):
     return taps, float(np.mean(resistances))
 
 
+# Each code's run stops 20 ns past 1.3 times the delay of the code below, or at the deck's own
+# stop if that is earlier. The delay rises by under 7% a code, and a done edge past the stop
+# leaves its row unmeasured, which fails.
+RC_CAL_STOP = "  let tstop = 50e-9 + 300e-9*25/(45 - code)\n"
+RC_CAL_EARLY = """  let early = 70e-9 + 1.3*$last
+  if early lt tstop
+    let tstop = early
+  end
+"""
+RC_CAL_ROW = "  echo rc_cal_row $&code $&delay $&cross\n"
+RC_CAL_EDITS = [("let code = 0\n", "let code = 0\nset last = 1\n"),
+                (RC_CAL_STOP, RC_CAL_STOP + RC_CAL_EARLY),
+                (RC_CAL_ROW, RC_CAL_ROW + "  set last = $&delay\n")]
+
+
 def rc_cal_delays(context, folder):
-    log = block_deck(context, folder, "rc_cal")
+    log = block_deck(context, folder, "rc_cal", replaced(RC_CAL_EDITS))
     rows = filter_measure.rc_cal_rows(log)
     return [rows[code][0] for code in range(CODES)]
 
@@ -351,8 +389,20 @@ def detector_parameters(figures):
             "gain": gain}
 
 
+# the model reads the seven short cycles only, so the run ends before the long offsets begin
+PFD_TRAN = "tran 1p 186.7n 0 5p\n"
+PFD_SHORT_TRAN = "tran 1p 29.5n 0 5p\n"
+PFD_LONG = "* long offsets and frequency offsets"
+PFD_LONG_END = "* end of the written measures"
+
+
+def short_cycles(text):
+    return without_section(replaced([(PFD_TRAN, PFD_SHORT_TRAN)])(text), PFD_LONG, PFD_LONG_END)
+
+
 def detector(context, folder):
-    return detector_parameters(measure.read_figures(block_deck(context, folder, "pfd"), DETECTOR_FIGURES))
+    log = block_deck(context, folder, "pfd", short_cycles)
+    return detector_parameters(measure.read_figures(log, DETECTOR_FIGURES))
 
 
 def lock_window(context, folder):

@@ -28,6 +28,10 @@ REF_EDGE = 25e-12         # reference source edge, as the loop bench's
 REF_SOURCE = 200.0        # reference source resistance, as the loop bench's
 SETTLED = 5e-9            # the first feedback edge compared comes after the counter settles
 ENABLE_BEFORE = 1e-9      # detector enabled this long before the first compared edge
+# The ring stand-in is an ideal source at N = 16, so the feedback period is exactly the
+# reference's. The probe reads two feedback edges and places the later ones a period apart.
+PROBE_RISES = 2
+PROBE_SPARE = 0.25e-9
 # a 50 ps cap ends the start from zero in "timestep too small" in the output buffer
 STEP_CAP = 5e-12
 DIV2_STATE = "v(xdivider.xdiv2.vd2)={vdd} v(xdivider.xdiv2.pre)={vdd} v(xdivider.xdiv2.sense)=0"
@@ -117,16 +121,21 @@ def column(table, name):
     return table[name]
 
 
-def feedback_rises(table, vdd, start, count):
-    """The first `count` rising feedback crossings after `start`, one reference period apart."""
+def feedback_rises(table, vdd, start, count, measured=None):
+    """The first `count` rising feedback crossings after `start`, one reference period apart. The
+    first `measured` of them (all by default) are read from the table, and the rest follow them
+    at whole periods."""
+    measured = count if measured is None else measured
+    if not 2 <= measured <= count:
+        raise MeasurementError(f"{measured} measured feedback edges cannot place {count}")
     rises = measure.crossings(column(table, "time"), column(table, "v(fb)"), 0.5 * vdd, "rise")
-    rises = rises[rises >= start][:count]
-    if rises.size < count:
+    rises = rises[rises >= start][:measured]
+    if rises.size < measured:
         raise MeasurementError(f"the counter gave {rises.size} feedback edges after {start:.3g} s, "
-                               f"not {count}")
+                               f"not {measured}")
     if np.any(np.abs(np.diff(rises) - PERIOD) > 0.01 * PERIOD):
         raise MeasurementError("the feedback edges are not one reference period apart")
-    return rises
+    return np.concatenate((rises, rises[-1] + PERIOD * np.arange(1, count - measured + 1)))
 
 
 def paired_leads(table, vdd, count):
@@ -153,9 +162,9 @@ def loop_edge_lead(context, folder, vctrl, codes):
     context = dict(context, folder=Path(folder))
     vdd = float(context["vdd"])
     count = len(LEADS)
-    stop = SETTLED + (count + 1) * PERIOD
+    stop = SETTLED + PROBE_RISES * PERIOD + PROBE_SPARE
     probe = run(context, deck_text(vdd, "edges_probe", stop, FEEDBACK_LOAD, "v(fb)"), "edges_probe")
-    rises = feedback_rises(probe, vdd, SETTLED, count)
+    rises = feedback_rises(probe, vdd, SETTLED, count, PROBE_RISES)
     # the reference rises so that its half-supply crossing leads the feedback's by LEADS
     references = [rise - lead - REF_EDGE / 2 for rise, lead in zip(rises, LEADS)]
     blocks = DETECTOR.format(ref_points=reference_points(references, vdd), source=REF_SOURCE,

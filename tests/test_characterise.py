@@ -151,3 +151,31 @@ def test_cal_shift_puts_the_model_trip_on_the_measured_code():
         assert flags.index(1) == trip
     with pytest.raises(MeasurementError):
         characterise.cal_shift(35, 0.0, offset)
+
+
+def test_replaced_edits_once_and_fails_on_a_missing_or_repeated_text():
+    edit = characterise.replaced([("tran 1p 10n\n", "tran 1p 5n\n")])
+    assert edit("title\ntran 1p 10n\n.end\n") == "title\ntran 1p 5n\n.end\n"
+    with pytest.raises(MeasurementError):
+        edit("title\ntran 1p 20n\n.end\n")
+    with pytest.raises(MeasurementError):
+        edit("tran 1p 10n\ntran 1p 10n\n")
+
+
+def test_pfd_deck_ends_after_the_short_cycles():
+    text = characterise.short_cycles((characterise.BENCHES / "pfd.cir").read_text())
+    assert "tran 1p 29.5n 0 5p\n" in text and "186.7n" not in text
+    assert "fb_early_1800" not in text and "fb_slow_q" not in text
+    for name in characterise.DETECTOR_FIGURES:
+        assert f'echo "{name} = ' in text
+    assert text.rstrip().endswith(".end") and "echo bench done" in text
+    with pytest.raises(MeasurementError):
+        characterise.short_cycles(text)
+
+
+def test_rc_cal_runs_stop_after_the_code_below():
+    text = (characterise.BENCHES / "rc_cal.cir").read_text()
+    edited = characterise.replaced(characterise.RC_CAL_EDITS)(text)
+    assert edited.index("set last = 1") < edited.index("while code < 32")
+    assert edited.index(characterise.RC_CAL_STOP) < edited.index("let early") < edited.index("  tran ")
+    assert edited.index("echo rc_cal_row") < edited.index("set last = $&delay")

@@ -84,3 +84,15 @@ def test_reference_points_rise_at_the_given_times():
     assert times == pytest.approx([0.0, 1e-9, 1e-9 + detector_edges.REF_EDGE, 3e-9,
                                    3e-9 + detector_edges.REF_EDGE])
     assert levels == pytest.approx([0.0, 0.0, VDD, VDD, 0.0])
+
+
+def test_two_measured_rises_place_the_rest_a_period_apart():
+    time = np.arange(0.0, 14e-9, STEP)
+    rises = [1.3e-9 + index * PERIOD for index in range(3)]
+    table = {"time": time, "v(fb)": clock(time, rises)}
+    found = detector_edges.feedback_rises(table, VDD, 4e-9, 3, 2)
+    assert found == pytest.approx([5.3e-9, 9.3e-9, 13.3e-9], abs=0.01e-12)
+    with pytest.raises(MeasurementError):
+        detector_edges.feedback_rises(table, VDD, 4e-9, 3, 1)
+    with pytest.raises(MeasurementError):
+        detector_edges.feedback_rises(table, VDD, 6e-9, 3, 2)
