@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import block_runs, characterise, deck, loop_gain, measure, spice
+from pll import block_runs, characterise, deck, divider_measure, divider_run, loop_gain, measure, spice
 from pll.measure import MeasurementError
 from pll.model import Loop
 
@@ -60,6 +60,25 @@ EDGE_FROM = 0.9
 EDGE_AT = 0.5
 FLOPS = {"reference_input": ("xref", "nqup", "qup"), "pfd": ("xfb", "nqdn", "qdn")}
 FLOP_NODES = ("node", "pre", "pen")
+
+# dividers and output buffer
+PATH_STEP = 1.25e-12
+PATH_RING_START = 0.5e-9
+PATH_SPARE_CLOCKS = 2
+PATH_START = 0.1
+PATH_LEVEL = 0.5
+PATH_MAX_STAGE = 150e-12
+PATH_PERIOD_TOLERANCE = 0.02
+BUFFER_PATH = ("xvco.xbuf.first0", "xvco.xbuf.second0", "xvco.xbuf.predrive", "out")
+DIVIDER_PATH = ("xdivider.xdiv2.pre", "xdivider.xdiv2.vd2", "xdivider.half", "xdivider.xcount.ckb",
+                "xdivider.xcount.slave3", "xdivider.xcount.select3", "xdivider.xcount.fbb", "fb")
+# stages that time only one edge of the next node: div2's precharged node only the rise of vd2,
+# whose fall the clock makes directly, and the counter's clock inverter only the rise of slave3
+LAUNCHES = {"xdivider.xdiv2.pre": "rise", "xdivider.xcount.ckb": "rise"}
+# fbb is a pass-gate output, so the inverters behind the gates are left free while it is held
+# and their noise reaches it
+PASSED = {"xdivider.xcount.fbb": ("xdivider.xcount.lag", "xdivider.xcount.lagb")}
+PATH_PORTS = ("vctrl", "out", "fb", "state0", "state1", "state2", "state3")
 
 WORKERS = 2
 
@@ -615,6 +634,216 @@ def edge_time_density(edge, frequency, period):
     return 2 * variance * period + (edge["window"] / edge["current"]) ** 2 * edge["flicker"] / frequency
 
 
+# dividers and output buffer
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def cell_nodes(netlist, cell, prefix):
+    """Flattened names of the nodes inside one instance of `cell`, its ports left out."""
+    body = logical_lines(characterise.subcircuit(netlist, cell))
+    ports = {word.lower() for word in body[0].split()[2:] if "=" not in word}
+    nodes, found = set(), []
+    for line in body[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        kind = words[0][0].lower()
+        if kind == "n":
+            terminals, inner = words[1:5], None
+        elif kind in "rc":
+            terminals, inner = words[1:3], None
+        elif kind == "x":
+            terminals, inner = words[1:-1], words[-1]
+        elif kind == ".":
+            continue
+        else:
+            raise MeasurementError(f"{cell}: no node rule for the line {line!r}")
+        for node in terminals:
+            node = node.lower()
+            if node not in ports and node != "0" and node not in nodes:
+                nodes.add(node)
+                found.append(f"{prefix}{node}")
+        if inner is not None:
+            found += cell_nodes(netlist, inner, f"{prefix}{words[0].lower()}.")
+    return found
+
+
+def path_nodes(netlist):
+    blocks = divider_run.core_blocks()
+    text = netlist + "\n" + blocks
+    return list(PATH_PORTS) + cell_nodes(text, "pll_vco", "xvco.") + cell_nodes(text, "pll_divider", "xdivider.")
+
+
+def path_circuit(band, control):
+    """The oscillator and the dividers of pll_core at one band and control, the counter at N = 16."""
+    return f"""{band_sources(band)}
+{code_sources("ratio", RATIO_CODE, 3)}
+Vfilter filter 0 dc {control:.6f}
+Rthird filter vctrl {{20k*res_scale}}
+Cwire_vctrl vctrl 0 {{wire_block*cap_scale}}
+xvco vctrl band0 band1 band2 band3 out vdd 0 pll_vco
+Cout out 0 {{20f*cap_scale}}
+xdivider out ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd 0 pll_divider
+{divider_run.COUNTER_LOADS}"""
+
+
+def path_stop():
+    clocks = divider_measure.SETTLE_CYCLES + 2 * divider_measure.ratio_of(RATIO_CODE) + PATH_SPARE_CLOCKS
+    return PATH_RING_START + clocks * 2 / CARRIER
+
+
+def path_deck(context, band, control, nodes):
+    kick = " ".join(f"v(xvco.{node})={{{level}}}" for node, level in divider_run.RING_KICK.items())
+    state = " ".join(f"v(xdivider.{node})={{{level}}}" for node, level in divider_run.DIV2_STATE.items())
+    vectors = " ".join(f"v({node})" for node in nodes)
+    text = f"""oscillator and dividers at band {band} and {control:.4f} V, N = 16
+Vdd vdd 0 {{vdd}}
+{path_circuit(band, control)}
+{divider_run.core_blocks()}
+.ic {kick}
+.ic {state}
+.options method=trap rshunt=1e9
+.control
+save {vectors}
+tran {PATH_STEP:.4g} {path_stop():.6g} 0 {PATH_STEP:.4g} uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata edge_path.txt {vectors}
+echo bench done
+.endc
+.end
+"""
+    return deck.assemble(text, context["header"], context["netlist"])
+
+
+def path_crossings(time, table, path, vdd, end, max_stage=PATH_MAX_STAGE, launches=None):
+    """Crossing of half the supply of each node of `path`, traced back from the last node's crossing
+    at `end`: each node's is its last crossing, of either sense, ahead of the next node's.
+
+    A node in `launches` is a stage only when the next node makes the edge it names, and is
+    passed over otherwise."""
+    launches = LAUNCHES if launches is None else launches
+    missing = [node for node in path if f"v({node})" not in table]
+    if missing:
+        raise MeasurementError(f"the transient holds no waveform of {', '.join(missing)}")
+    last = table[f"v({path[-1]})"]
+    rising = np.interp(end + 1e-12, time, last) > np.interp(end - 1e-12, time, last)
+    traced = [(path[-1], "rise" if rising else "fall", float(end))]
+    for node in reversed(path[:-1]):
+        if node in launches and launches[node] != traced[0][1]:
+            continue
+        later = traced[0][2]
+        found = [(crossing, edge) for edge in ("rise", "fall")
+                 for crossing in measure.crossings(time, table[f"v({node})"], PATH_LEVEL * vdd, edge)
+                 if later - max_stage <= crossing < later]
+        if not found:
+            raise MeasurementError(f"{node} does not switch within {max_stage * 1e12:.0f} ps ahead of the next node")
+        moment, edge = max(found)
+        traced.insert(0, (node, edge, float(moment)))
+    return traced
+
+
+def switching_window(time, value, vdd, moment, edge):
+    """Time a node takes to go from PATH_START of the supply (from the rail it leaves) to the
+    crossing at `moment`."""
+    level = PATH_START * vdd if edge == "rise" else (1 - PATH_START) * vdd
+    starts = measure.crossings(time, value, level, edge)
+    starts = starts[starts < moment]
+    if starts.size == 0:
+        raise MeasurementError(f"no {edge} start ahead of the crossing at {moment:.4g} s")
+    return float(moment - starts[-1])
+
+
+def feedback_edges(time, table, vdd, cycles):
+    """The last two rising edges of fb, which must lie `cycles` output periods apart. The counter's
+    state3 steps up at one and down at the other."""
+    rises = measure.crossings(time, table["v(fb)"], PATH_LEVEL * vdd, "rise")
+    if rises.size < 2:
+        raise MeasurementError("fb rose fewer than twice")
+    length = rises[-1] - rises[-2]
+    if abs(length * CARRIER / cycles - 1) > PATH_PERIOD_TOLERANCE:
+        raise MeasurementError(f"the last feedback period is {length * 1e9:.3f} ns, not {cycles} output periods")
+    return [float(rise) for rise in rises[-2:]]
+
+
+def held_node_noise(context, folder, name, circuit, table, nodes, moment, sense, window, free=()):
+    """Noise current into `sense` with every other node held where the transient had it at
+    `moment`, and the current that moves the node there (see flop_noise)."""
+    time = table["time"]
+    holds = [f"Vhold_{index} {node} 0 dc {np.interp(moment, time, table[f'v({node})']):.6f}"
+             + (" ac 1" if node == sense else "")
+             for index, node in enumerate(nodes) if node not in free]
+    source = f"Vhold_{nodes.index(sense)}"
+    text = spectrum_deck(f"{name.replace('_', ' ')} held at its crossing", circuit + "\n".join(holds) + "\n" +
+                         divider_run.core_blocks(), source, source, f"{name}_noise", EDGE_POINTS)
+    frequency, density, current, cpu = spectrum(context, folder, f"{name}_noise", text)
+    white, flicker = white_and_flicker(frequency, density ** 2)
+    if abs(current) <= 0:
+        raise MeasurementError(f"no current moves {sense}")
+    return {"window": window, "current": abs(current), "white": white, "flicker": flicker, "cpu": cpu}
+
+
+def path_noise(context, folder, band, control, workers=WORKERS):
+    """Edge noise of each stage of the output buffer at a rising output edge, and of the dividers
+    at the two rising fb edges of an N = 16 feedback period."""
+    folder = Path(folder)
+    vdd = float(context["vdd"])
+    nodes = path_nodes(context["netlist"])
+    _, cpu = spice.run(path_deck(context, band, control, nodes), folder, "edge_path")
+    table = spice.read_table(folder / "edge_path.txt")
+    time = table["time"]
+    traced = {}
+    for index, feedback in enumerate(feedback_edges(time, table, vdd, 2 * divider_measure.ratio_of(RATIO_CODE))):
+        traced["dividers", index] = path_crossings(time, table, DIVIDER_PATH, vdd, feedback)
+    first = traced["dividers", 1][0][2]
+    output = measure.crossings(time, table["v(out)"], PATH_LEVEL * vdd, "rise")
+    output = output[output < first]
+    if output.size == 0:
+        raise MeasurementError("no rising output edge ahead of the dividers' edge")
+    traced["buffer", 0] = path_crossings(time, table, BUFFER_PATH, vdd, output[-1])
+
+    circuit = path_circuit(band, control)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for (group, index), path in traced.items():
+            for node, edge, moment in path:
+                window = switching_window(time, table[f"v({node})"], vdd, moment, edge)
+                name = f"{group}{index}_{node.rsplit('.', 1)[-1]}"
+                jobs[group, index, node] = (edge, pool.submit(held_node_noise, context, folder, name, circuit, table,
+                                                              nodes, moment, node, window, PASSED.get(node, ())))
+        result = {"buffer": [{}], "dividers": [{}, {}]}
+        for (group, index, node), (edge, future) in jobs.items():
+            result[group][index][node] = dict(future.result(), edge=edge)
+            cpu += result[group][index][node]["cpu"]
+    result["cpu"] = cpu
+    return result
+
+
+def path_time_density(edges, frequency, period):
+    """Time error density (s²/Hz) of edges that each pass a list of stages, the stages' noise
+    independent and the edges taken in turn."""
+    return sum(sum(edge_time_density(stage, frequency, period) for stage in stages.values())
+               for stages in edges) / len(edges)
+
+
+def buffer_phase_noise(edges, frequency, carrier=CARRIER):
+    """Free-running L(f) of the output buffer's edge noise, which exists only at the output edges,
+    so it ends at half the carrier."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = path_time_density(edges, np.maximum(frequency, 1.0), 1 / carrier)
+    return np.where(frequency <= carrier / 2, 0.5 * (2 * np.pi * carrier) ** 2 * density, 0.0)
+
+
 # the estimate
 
 def kick_times(origin, period, count=KICKS):
@@ -675,6 +904,7 @@ def estimate(context, params, record, folder, workers=WORKERS):
         pump = pool.submit(pump_spectrum, context, folder, control, icp, rtrim)
         resistors = pool.submit(filter_noise, context, folder, control, rtrim)
         edge = pool.submit(detector_edge, context, folder, control, icp, rtrim)
+        path = pool.submit(path_noise, context, folder, band, control, 1)
         edge_table, used = edge.result()
         cpu += used
         flops = {name: pool.submit(flop_noise, context, folder, name, control, icp, rtrim, edge_table, vdd)
@@ -691,6 +921,8 @@ def estimate(context, params, record, folder, workers=WORKERS):
         cpu += used
         flops = {name: future.result() for name, future in flops.items()}
         cpu += sum(flop["cpu"] for flop in flops.values())
+        path = path.result()
+        cpu += path["cpu"]
 
     # impulse sensitivity
     time = kicked_table["time"]
@@ -721,6 +953,7 @@ def estimate(context, params, record, folder, workers=WORKERS):
         open_loop[name] = (lambda f, frequency=frequency, density=density, into=into:
                            0.5 * (kvco / f) ** 2 * np.abs(network_transimpedance(network, f, into, 0)) ** 2
                            * on_grid(frequency, density, f))
+    open_loop["buffer"] = lambda f: buffer_phase_noise(path["buffer"], f)
     closed = {name: oscillator_phase_noise(gain, grid, period, function) for name, function in open_loop.items()}
 
     duty = float(params["detector"]["reset"]) / period
@@ -728,6 +961,7 @@ def estimate(context, params, record, folder, workers=WORKERS):
     closed["pump"] = reference_phase_noise(gain, grid, period, pumped * (period / point["current"]) ** 2)
     for name, flop in flops.items():
         closed[name] = reference_phase_noise(gain, grid, period, edge_time_density(flop, grid, period))
+    closed["dividers"] = reference_phase_noise(gain, grid, period, path_time_density(path["dividers"], grid, period))
 
     total = sum(closed.values())
     jitter = {name: integrated_jitter(grid, values) for name, values in closed.items()}
@@ -753,6 +987,7 @@ def estimate(context, params, record, folder, workers=WORKERS):
                  "flicker": {device: values.tolist() for device, values in frozen["flicker"].items()}},
         "loop": {"kvco": kvco, "current": point["current"], "duty": duty},
         "edges": flops,
+        "paths": {group: path[group] for group in ("buffer", "dividers")},
         "run": str(folder),
         "cpu_s": cpu,
     }

@@ -165,3 +165,123 @@ def test_loop_resistor_noise_reaches_the_control_unfiltered_between_the_zero_and
     network = {"g": 1 / 8.2e3, "g3": 1 / 20e3, "c1": 4e-12, "c2": 31e-15, "c3": 13e-15}
     impedance = noise.network_transimpedance(network, np.array([40e6]), 1, 0)
     assert abs(impedance[0]) == pytest.approx(8.2e3, rel=0.05)
+
+
+NESTED = """.subckt inner a b vdd vss
+Np b a vdd vdd pmos_rvt l=20n nfin=1
+Nn b a mid vss nmos_rvt l=20n nfin=1
+Rmid mid vss 1k
+.ends
+.subckt outer in out vdd vss
+xone in half vdd vss inner
+xtwo half out vdd vss inner
+Cload half vss 1f
+.ends
+"""
+
+
+def test_cell_nodes_are_flattened_without_the_ports():
+    assert noise.cell_nodes(NESTED, "outer", "xtop.") == ["xtop.half", "xtop.xone.mid", "xtop.xtwo.mid"]
+
+
+@pytest.mark.parametrize("text, cell", [(NESTED, "missing"), (NESTED.replace("Cload", "Lload"), "outer")])
+def test_cell_nodes_of_a_missing_cell_or_an_unknown_element_fail(text, cell):
+    with pytest.raises(MeasurementError):
+        noise.cell_nodes(text, cell, "")
+
+
+def ramp(time, moment, edge, length=20e-12, vdd=0.7):
+    """A node that goes from rail to rail in `length`, crossing half the supply at `moment`."""
+    rising = np.clip((time - moment) / length + 0.5, 0.0, 1.0) * vdd
+    return rising if edge == "rise" else vdd - rising
+
+
+def test_path_is_traced_back_from_the_last_node():
+    time = np.arange(0.0, 600e-12, 0.5e-12)
+    table = {"time": time, "v(a)": ramp(time, 100e-12, "rise"), "v(b)": ramp(time, 140e-12, "fall"),
+             "v(c)": ramp(time, 200e-12, "rise")}
+    path = noise.path_crossings(time, table, ("a", "b", "c"), 0.7, 200e-12)
+    assert [edge for _, edge, _ in path] == ["rise", "fall", "rise"]
+    assert [moment for _, _, moment in path] == pytest.approx([100e-12, 140e-12, 200e-12], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_path_takes_the_later_of_two_crossings(first, second):
+    time = np.arange(0.0, 600e-12, 0.5e-12)
+    pulse = ramp(time, 60e-12, first) + ramp(time, 120e-12, second) - (0.7 if first == "rise" else 0.0)
+    table = {"time": time, "v(a)": pulse, "v(c)": ramp(time, 200e-12, "rise")}
+    (_, edge, moment), _ = noise.path_crossings(time, table, ("a", "c"), 0.7, 200e-12)
+    assert (edge, moment) == (second, pytest.approx(120e-12, abs=0.01e-12))
+
+
+@pytest.mark.parametrize("path, end", [(("c", "a"), 100e-12), (("b", "c"), 200e-12)])
+def test_path_with_its_stages_swapped_or_a_node_missing_fails(path, end):
+    time = np.arange(0.0, 600e-12, 0.5e-12)
+    table = {"time": time, "v(a)": ramp(time, 100e-12, "rise"), "v(c)": ramp(time, 200e-12, "rise")}
+    with pytest.raises(MeasurementError):
+        noise.path_crossings(time, table, path, 0.7, end)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_switching_window_runs_from_a_tenth_of_the_swing(edge):
+    time = np.arange(0.0, 300e-12, 0.25e-12)
+    value = ramp(time, 150e-12, edge, length=100e-12)
+    assert noise.switching_window(time, value, 0.7, 150e-12, edge) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_switching_window_without_a_start_fails():
+    time = np.arange(0.0, 300e-12, 0.25e-12)
+    with pytest.raises(MeasurementError):
+        noise.switching_window(time, ramp(time, 150e-12, "rise", length=100e-12), 0.7, 150e-12, "fall")
+
+
+@pytest.mark.parametrize("cycles, good", [(16, True), (15, False)])
+def test_feedback_edges_need_a_whole_feedback_period(cycles, good):
+    period = cycles / CARRIER
+    time = np.arange(0.0, 3.2 * period, 1e-12)
+    table = {"time": time, "v(fb)": np.where(np.mod(time, period) < period / 2, 0.0, 0.7)}
+    if good:
+        assert noise.feedback_edges(time, table, 0.7, 16) == pytest.approx([1.5 * period, 2.5 * period], abs=1e-12)
+    else:
+        with pytest.raises(MeasurementError):
+            noise.feedback_edges(time, table, 0.7, 16)
+
+
+def test_launching_stage_is_passed_over_on_the_other_edge():
+    time = np.arange(0.0, 600e-12, 0.5e-12)
+    table = {"time": time, "v(a)": ramp(time, 100e-12, "rise"), "v(b)": ramp(time, 140e-12, "fall")}
+    for edge, traced in (("rise", ["a", "b", "c"]), ("fall", ["a", "c"])):
+        table["v(c)"] = ramp(time, 200e-12, edge)
+        path = noise.path_crossings(time, table, ("a", "b", "c"), 0.7, 200e-12, launches={"b": "rise"})
+        assert [node for node, _, _ in path] == traced
+
+
+def stage(white, flicker=0.0, window=10e-12, current=50e-6):
+    return {"white": white, "flicker": flicker, "window": window, "current": current}
+
+
+def test_buffer_noise_is_its_edge_variance_up_to_half_the_carrier():
+    stages = [{"small": stage(1e-24), "large": stage(3e-24, window=20e-12)}]
+    variance = (1e-24 * 10e-12 + 3e-24 * 20e-12) / (2 * (50e-6) ** 2)
+    frequency = np.array([1e6, 1.9e9, 2.1e9])
+    result = noise.buffer_phase_noise(stages, frequency)
+    expected = 0.5 * (2 * math.pi * CARRIER) ** 2 * 2 * variance / CARRIER
+    assert result[:2] == pytest.approx([expected, expected], rel=1e-9)
+    assert result[2] == 0.0
+
+
+def test_edge_flicker_scales_with_the_window_over_the_current():
+    frequency = np.array([1e6])
+    slow = noise.path_time_density([{"one": stage(0.0, 1e-17, window=10e-12, current=20e-6)}], frequency, 4e-9)
+    fast = noise.path_time_density([{"one": stage(0.0, 1e-17, window=10e-12, current=40e-6)}], frequency, 4e-9)
+    assert slow[0] == pytest.approx((10e-12 / 20e-6) ** 2 * 1e-17 / 1e6, rel=1e-9)
+    assert slow[0] == pytest.approx(4 * fast[0], rel=1e-9)
+
+
+def test_divider_edges_are_taken_in_turn():
+    frequency, period = np.array([1e6]), 4e-9
+    small, large = {"one": stage(1e-24)}, {"one": stage(3e-24), "two": stage(2e-24)}
+    mean = noise.path_time_density([small, large], frequency, period)
+    variance = 10e-12 / (2 * (50e-6) ** 2)
+    assert mean[0] == pytest.approx(2 * period * variance * (1e-24 + 5e-24) / 2, rel=1e-9)
+    assert noise.path_time_density([large, small], frequency, period)[0] == pytest.approx(mean[0], rel=1e-12)

@@ -30,10 +30,27 @@ Each source below is read by .noise at its operating point in lock. Every noise 
 | pump | cp with both switches on and its output held at the control voltage, at the picked icp and rtrim | passed only during the reset pulse, divided by I_CP and multiplied by the reference period into a time error at the detector | reference |
 | reference input | the detector's reference flip-flop held where its switching node crosses half the supply on a locked edge | time error of each edge | reference |
 | pfd | the same for the feedback flip-flop | the same | reference |
+| dividers | div2 and the counter's state3 path held where each stage crosses half the supply on the two rising fb edges of one feedback period at N = 16 | time error of each fb edge, the stages added | reference |
+| output buffer | outbuf held where each stage crosses half the supply on a rising output edge | time error of each output edge, the stages added | oscillator |
 
 The IP has no reference buffer of its own. The reference drives the detector's flip-flop directly, so the clock stage of that flip-flop, which discharges `nqup`, is the reference input. A transient of the detector with the pump as its load, both inputs rising together through the loop bench's 200 Ω source, gives the node voltages at the instant `nqup` (or `nqdn`) crosses half the supply and the time τ in which that node falls from 90% to 50% of the supply. The detector starts disabled in this run (see `doc/notes/noise-detector-start.md`). With every node of both flip-flops held at that instant, .noise gives the noise current into the switching node, and the operating point gives the current I that moves it. A charge q on the node while it falls shifts its crossing by q/I, so a white density W gives a variance of W·τ/(2I²) per edge and a flicker density K/f gives a time error of density (τ/I)²·K/f.
 
 The pump steers its currents to the dump node outside the reset pulse, so its noise reaches the filter only while both switches are on. The density passed is Σ_k |c_k|²·S(|f − k·f_ref|), with c_k = d·sinc(k·d) for the rectangular pulse of duty d = t_reset/T. This is d·S for white noise and d²·S for flicker noise.
+
+## Dividers and output buffer
+
+The dividers and the buffer are read from one transient of pll_vco and pll_divider as `analog/pll_core.sp` joins them, at the band and control voltage of the ring run, with the ratio at N = 16 and the counter's outputs loaded as in the vco bench's top-ratio run. The ring starts from the kick of that run. The transient runs for 12.5 ns at a 1.25 ps step (0.5 ns of start, six counter clocks for the counter to enter its cycle, two feedback periods and two spare clocks), and every node of both cells is saved. The last feedback period must hold 16 output periods to within 2%.
+
+The path of a rising fb edge is traced back from fb through the nodes below. Each node's crossing of half the supply is its last one, of either sense, within 150 ps ahead of the next node's. The two rising fb edges that end the last period are both traced, because state3 steps up at one and down at the other, and their variances are averaged. The buffer is traced the same way from a rising output edge, the last one ahead of the later fb edge's path.
+
+| path | nodes, in order |
+|---|---|
+| dividers | `xdiv2.pre`, `xdiv2.vd2`, `half` (div2 output and counter clock), `xcount.ckb`, `xcount.slave3`, `xcount.select3`, `xcount.fbb`, `fb` |
+| output buffer | `xbuf.first0`, `xbuf.second0`, `xbuf.predrive`, `out` |
+
+Two nodes are stages on one edge of the next node only. The precharged node `pre` of div2 times only the rise of `vd2`, because `vd2` falls through a device gated by the clock itself. The counter's clock inverter `ckb` times only the rise of slave3, because the slave's pull-up is gated by `ckb` and its pull-down by the clock. The edges traced here take the clock straight to `vd2`. At each stage, every node of the circuit is held at its voltage at the instant of the crossing, and .noise and the operating point give the noise current into the node and the current I that moves it, as for the detector's flip-flops. The window τ runs from 10% of the swing, counted from the rail that the node leaves, to half the supply. `fbb` is the output of the feedback pass-gate multiplexer. It is held with `lag` and `lagb` left free, so that the noise of the inverters behind the gates reaches it. The stages of a path add in variance.
+
+The dividers' time error is sampled once a reference period at the detector and passes the loop as the reference does. The buffer drives the divider as well as the output, so its time error is added to the output phase and taken away by the loop below its bandwidth, like a source at the oscillator. It exists only at the output edges, so its free-running L_0(f) = ½·(2π·f_out)²·S_t(f) ends at half the output frequency, where S_t has a white part of 2σ²/f_out.
 
 ## Loop
 
@@ -49,18 +66,20 @@ which is high-pass. The sum holds the noise at the reference harmonics that the 
 
 ## Results at typ
 
-The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/noise/model .venv/bin/python benches/model.py` on the working tree after commit a6123aa, with the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 3, icp 6 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3369 V. The loop figures that the bench prints beside the jitter are those of run S1 in the README.
+The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/noise/model3 .venv/bin/python benches/model.py` (run N3) on the tree of commit bd7745e with this estimate, the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 3, icp 6 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3369 V. The loop figures that the bench prints beside the jitter are those of run S1 in the README. Every source but the dividers and the buffer gives the same figure as in run N1, which had no estimate of those two.
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
-| V-to-I | 3.58 | 74.4 |
-| R3 | 1.52 | 13.5 |
+| V-to-I | 3.58 | 74.2 |
+| R3 | 1.52 | 13.4 |
 | ring | 0.98 | 5.6 |
 | R | 0.97 | 5.4 |
 | pump | 0.45 | 1.2 |
+| dividers | 0.18 | 0.2 |
+| output buffer | 0.06 | 0.02 |
 | reference input | 0.04 | 0.01 |
 | pfd (feedback flip-flop) | 0.04 | 0.01 |
-| total | 4.15 | |
+| total | 4.16 | |
 
 The architecture's budget lines group the sources as follows. The budget's ring line is taken to hold the V-to-I as well, as the power budget does.
 
@@ -69,8 +88,8 @@ The architecture's budget lines group the sources as follows. The budget's ring 
 | ring | ring, V-to-I | 3.71 | 2.5 |
 | pump and PFD | pump, reference input, pfd | 0.45 | 2 |
 | filter | R, R3 | 1.80 | 1 |
-| dividers and buffer | not estimated | | 1 |
-| total | | 4.15 | 5, stretch 4 |
+| dividers and buffer | dividers, output buffer | 0.19 | 1 |
+| total | | 4.16 | 5, stretch 4 |
 
 | figure | value |
 |---|---|
@@ -83,10 +102,12 @@ The architecture's budget lines group the sources as follows. The budget's ring 
 | K_VCO, I_CP | 4.871 GHz/V, 20.16 µA |
 | pump duty | 1.31% (reset pulse 52.5 ps) |
 | detector window τ and current I, reference and feedback flip-flop | 7.10 ps at 40.8 µA, 7.47 ps at 44.1 µA |
+| white time error of an edge, dividers (state3 up and down) and output buffer | 456 and 423 fs rms, 118 fs rms |
+| largest divider stage | `xcount.slave3`, 351 fs rms (τ = 11.8 ps at 10.3 µA) |
 | peak of the total, offset | −93.7 dBc/Hz, 6.5 MHz |
-| CPU of the estimate's simulator runs | 84 s |
+| CPU of the estimate, as the bench prints it | 145 s |
 
-The whole bench took 13.2 CPU-minutes (11.9 of them in the characterisation) and 9.0 minutes of wall time on two simulator processes.
+The whole bench took 15.2 CPU-minutes, 12.8 of them in the characterisation. The dividers and the buffer add about one CPU-minute to the estimate, most of it in the 12.5 ns transient. The run shared one core with other runs, so its wall time is not given.
 
 ![phase noise by source at typ](plots/phase_noise_typ.png)
 
@@ -94,11 +115,12 @@ Each run of the bench at typ writes `phase_noise.json` and `phase_noise.png` int
 
 ## The dominant source
 
-The estimate meets the 5 ps limit and misses the 4 ps stretch. The V-to-I carries three quarters of the variance. A .noise run of the same deck with the share of each device (`build/runs/noise/scratch/v2i_contrib`, at 10 MHz) gives 80 pA/√Hz of the 93 pA/√Hz output noise from the mirror's diode device `Ndiode`, then 28 pA/√Hz each from `Rinput` and `Noffset`, 17 from `Roffset` and 15 from the output device. The diode carries 39 µA and the mirror copies it 27.5 times, so the channel noise of the diode reaches the ring multiplied by the mirror ratio. At a fixed output current that noise power grows with the mirror ratio and falls with the diode's overdrive. A smaller ratio with a larger input branch current, or degeneration resistors in the PMOS mirror, would therefore lower it. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.52 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. No circuit was changed for this estimate.
+The estimate meets the 5 ps limit and misses the 4 ps stretch. The V-to-I carries three quarters of the variance. A .noise run of the same deck with the share of each device (`build/runs/noise/scratch/v2i_contrib`, at 10 MHz) gives 80 pA/√Hz of the 93 pA/√Hz output noise from the mirror's diode device `Ndiode`, then 28 pA/√Hz each from `Rinput` and `Noffset`, 17 from `Roffset` and 15 from the output device. The diode carries 39 µA and the mirror copies it 27.5 times, so the channel noise of the diode reaches the ring multiplied by the mirror ratio. At a fixed output current that noise power grows with the mirror ratio and falls with the diode's overdrive. A smaller ratio with a larger input branch current, or degeneration resistors in the PMOS mirror, would therefore lower it. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.52 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. The design attempts on the mirror ratio and on R3 and C3 are recorded in `doc/notes/noise-jitter-stretch.md`.
 
 ## What is left out
 
-- The dividers and the output buffer, which the budget gives 1 ps, and the reference source's own noise.
+- The reference source's own noise.
+- The falling edges of the output and of fb, and every counter flip-flop outside the state3 path, none of which times the rising fb edge that the detector uses. The buffer's second chain (`first4`, `second4`) reaches the traced chain only through the cross-coupled pairs.
 - Supply and substrate noise, and the ring's own noise current into iring.
 - The V-to-I noise near the ring's frequency and its harmonics, which the ring would mix down. Only its slow part, as frequency modulation, is taken.
 - The pump's switching edges (the on-time is a rectangle) and the detector's reset path, whose delay noise moves both pulses together.
