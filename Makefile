@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typ
 RUNS := build/runs
 
-.PHONY: all setup unit rtl-test signoff test loop vco params logic model-crossings flow clean
+.PHONY: all setup unit rtl-test signoff test loop vco params logic model-crossings crossings flow clean
 
 all: test
 
@@ -53,6 +53,10 @@ model-crossings: setup
 		PLL_CORNER=$$corner PLL_RUN_DIR=$(RUNS)/model/$$corner $(PYTHON) benches/model.py \
 			> $(RUNS)/model/$$corner.log 2>&1 || echo "model bench failed at $$corner"; \
 	done
+
+# shortest case of every bench at the four crossings, three simulator processes at once, outside signoff
+crossings: setup
+	$(PYTHON) tools/crossings.py --workers 3
 
 # phase noise by source from a model bench run at typ, drawn into a generated PNG
 NOISE_RUN ?= $(RUNS)/noise/model

@@ -11,8 +11,10 @@ from pll import divider_measure as divider
 from pll.measure import MeasurementError
 
 # ring frequency with band 0 and the control at vdd (typ 7.13, slow_hot 5.91, fast_cold 8.18,
-# slow_cold 6.87, fast_hot 6.68 GHz), with about 10% margin
-TARGET_GHZ = {"typ": 8.0, "slow_hot": 6.5, "fast_cold": 9.0, "slow_cold": 7.5, "fast_hot": 7.5}
+# slow_cold 6.87, fast_hot 6.68, slow devices with fast passives 6.38, fast devices with slow
+# passives 7.03 GHz), with about 10% margin
+TARGET_GHZ = {"typ": 8.0, "slow_hot": 6.5, "fast_cold": 9.0, "slow_cold": 7.5, "fast_hot": 7.5,
+              "slow_devices_fast_passives": 7.0, "fast_devices_slow_passives": 8.0}
 
 POWER_GHZ = 4.0
 LOW_GHZ = 1.0
@@ -246,7 +248,7 @@ def outside_cycle(ratio):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="div2 and counter bench at one corner")
-    parser.add_argument("--corner", help="typ, slow_hot, fast_cold, or a crossing: slow_cold, fast_hot")
+    parser.add_argument("--corner", help="a corner of the limits or a crossing")
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--seed", help="turn mismatch on with this seed")
     parser.add_argument("--states", default="all",

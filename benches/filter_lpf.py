@@ -26,13 +26,13 @@ PRESET_START = 1e-9
 def corner_context(name):
     if os.environ.get("SIGNOFF_HEADER"):
         return spice.bench_context()
-    entry = spice.corners()[name]
+    entry = spice.corner_entry(name)
     return {
         "corner": name,
         "vdd": entry["vdd"],
         "header": spice.corner_header(name),
         "netlist": spice.cell_netlist(),
-        "folder": spice.ROOT / "build" / "runs" / "filter" / name,
+        "folder": Path(os.environ.get("PLL_RUN_DIR", spice.ROOT / "build" / "runs" / "filter")) / name,
         "params": dict(entry.get("params", {})),
     }
 

@@ -92,12 +92,17 @@ def main(argv=None):
                         help="skip the transistor cycles (bring-up only, refused under signoff)")
     parser.add_argument("--step", type=float, default=selftest_deck.STEP,
                         help="step cap of the settling runs (s)")
+    parser.add_argument("--ratio", type=int, choices=[8 + 2 * code for code in RATIO_CODES],
+                        help="this ratio only, at any corner or crossing (outside signoff)")
     args = parser.parse_args(argv)
     if args.settling_only and os.environ.get("SIGNOFF_NETLIST"):
         raise SystemExit("a signed-off run always includes the transistor cycles")
+    if args.ratio and os.environ.get("SIGNOFF_NETLIST"):
+        raise SystemExit("a signed-off run covers every ratio at the judged corner")
+    codes = ((args.ratio - 8) // 2,) if args.ratio else RATIO_CODES
 
     context = spice.bench_context()
-    if context["corner"] != JUDGED_CORNER:
+    if context["corner"] != JUDGED_CORNER and not args.ratio:
         print("selftest_runs = 0")
         print(f"the in-loop self-test is judged at {JUDGED_CORNER} only, as the rows' corners give")
         return 0
@@ -110,15 +115,15 @@ def main(argv=None):
     # codes that pll_ctrl picks around the model of this corner's blocks
     before = children_cpu()
     params, records, failures = model_runs.calibrated(context, folder / "model", "benches/selftest.py")
-    for code in RATIO_CODES:
+    for code in codes:
         if failures or not records[code]["locked"]:
             raise model_runs.RunError(f"the logic did not lock the model at N = {8 + 2 * code}: {records[code]}")
     characterisation_cpu = children_cpu() - before
 
-    with ProcessPoolExecutor(max_workers=len(RATIO_CODES)) as pool:
+    with ProcessPoolExecutor(max_workers=len(codes)) as pool:
         jobs = {code: pool.submit(one_ratio, context, params, records[code], code, folder, args.step,
                                   not args.settling_only)
-                for code in RATIO_CODES}
+                for code in codes}
         results = {code: job.result() for code, job in jobs.items()}
 
     # a missed flag is a quiet logic read at the end of the bleed or a quiet transistor run

@@ -31,10 +31,10 @@ def corner_context(name, overrides=None):
         return with_params(spice.bench_context(), overrides)
     return {
         "corner": name,
-        "vdd": spice.corners()[name]["vdd"],
+        "vdd": spice.corner_entry(name)["vdd"],
         "header": spice.corner_header(name, overrides),
         "netlist": spice.cell_netlist(),
-        "folder": spice.ROOT / "build" / "runs" / "filter" / name,
+        "folder": Path(os.environ.get("PLL_RUN_DIR", spice.ROOT / "build" / "runs" / "filter")) / name,
     }
 
 
