@@ -63,7 +63,7 @@ def test_cell_of_a_failed_and_a_passing_run(tmp_path, monkeypatch):
 
     job = finished(tmp_path, monkeypatch, "model bench failed: no lock\n", code="1")
     found = crossings.cell(job, specs)
-    assert found["state"] == "exit 1"
+    assert found["state"] == "exit 1 (model bench failed: no lock)"
     assert all(verdict.startswith("no ") for _, verdict in found["rows"])
 
 

@@ -247,6 +247,9 @@ def cell(job, specs):
             verdict = "left out of the shortest case" if spec["name"] in job.shortened else judge(spec, figures)
             judged.append((spec, verdict))
     state = "done" if code == "0" else f"exit {code}"
+    if code != "0" and log.exists():
+        last = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
+        state += f" ({last[-1][:120]})" if last else " (empty log)"
     return {"state": state, "rows": judged, "figures": figures, "garbled": garbled}
 
 
@@ -280,7 +283,7 @@ def summary(listed, target=RUNS / "summary.md"):
                 text = "; ".join(missed) if missed else "rows pass"
             elif found["state"] == "done":
                 text = "ran, no rows"
-            if found["garbled"]:
+            if found["garbled"] and found["state"] == "done":
                 text += "; garbled " + ", ".join(found["garbled"])
             texts.append(text)
         lines.append(f"| {bench} | " + " | ".join(texts) + " |")

@@ -5,3 +5,13 @@ The bleed was one slvt fin of 40 nm mirrored from the pump's down bias, 2.5% of 
 The bleed device is now 10 fins of 480 nm, which keeps the share at 2.49 to 2.52% over the window and brings its own spread to about 2%. The spread of the share then stays at 5.8% over the same seeds. `benches/pump_currents.py` at the codes the logic picks gives a mean of 2.57, 2.62 and 2.56% and a spread of 5.8, 4.2 and 7.7% of that mean at typ, slow_hot and fast_cold (`build/runs/pump_currents/CORNER`). With the mismatch of the up source, its replica and the replica sink (40 fins of 40 nm each) turned off in a trial deck, it fell to 0.5%, so the remaining spread is that of the pump's mirrors, which also set the up and down mismatch. They were not enlarged, because their length sets the headroom at both ends of the control window.
 
 The runs were `build/scratch/bleed` and `build/scratch/bleed2` (the device sizes and the trial with mirror mismatch off), at icp code 8 and rtrim code 20.
+
+## Attempts
+
+Operating points at typ (icp code 8), with one device at a time shifted by its own threshold sigma, gave the share's sensitivity to each device: 4.9% for the replica sink, 4.0% for the replica source, 3.7% for the up source and 2.9% for the bleed device, and under 0.4% for every other device. In sum of squares that is 7.9%. Seeds 21 to 120 in the same operating points gave 8.8%, so the bench's 20 seeds had drawn favourably for this cell, and the 20-seed figure moves by about a sixth of itself from chance alone. The devices run in weak inversion, where the current spread is the threshold spread times about 1/(n·kT/q). That factor grows in the cold, so fast_cold is worst, and at a given current only gate area lowers the spread. Wider devices at the same current also run at a lower density, which leaves the mirrors more headroom, not less.
+
+In the first attempt the source mirror (Npsum, Npsrc, Nprsrc) went to 160 fins of 80 nm and the sink mirror (Nnsink, Nnrsink) to 104 fins of 120 nm, together with the trim changes described in the note on the top of the pump trim. At 120 fins of 120 nm the share fell to 2.16%, because the threshold depends on length, so 104 fins restore 2.50%. The bench's 20 seeds gave 6.2, 4.6 and 8.2% at typ, slow_hot and fast_cold, although seeds 21 to 120 gave 4.5% at typ. The bleed device, which was left at 10 fins of 480 nm, had become the largest term (3.0% at typ and 3.9% at fast_cold), so the attempt fell short.
+
+In the second attempt a device of 30 fins of 480 nm (Nnbleed2) was placed beside the bleed device, the sink mirror went to 416 fins of 120 nm to keep the share, and the source mirror went to 320 fins of 160 nm. The sinks' gates almost doubled the capacitance on vbn, and the down current at icp code 0 at slow_hot then failed the bench's settling check, so Cvbn was lowered from 300 to 100 fF. `benches/pump_currents.py` gave a mean share of 2.48, 2.50 and 2.46% and a spread of 3.19, 2.40 and 4.14% of the mean at typ, slow_hot and fast_cold, which meets the budget. At slow_hot and code 31 the up current at 0.45 V was 4.5% below that at 0.325 V, against 9.4% in the present cell. Seeds 21 to 120 gave 2.49% at typ and 3.21% at fast_cold. The trim, detector and pump and model figures of this cell, and what it costs in static phase error and spur, are given in the note on the top of the pump trim.
+
+The runs are in `build/runs/pump`: the sensitivities and seeds in operating points in `bleed_ops` (script `scripts/sens.py` and `scripts/opseed.py`), the first attempt in `currents_a1_<corner>` and the second in `currents_a2_<corner>`.

@@ -1,0 +1,52 @@
+# Jitter stretch row and the noise budget lines
+
+## Cause
+
+The jitter estimate at typ was 4.15 ps (run N1) against the 4 ps stretch row, and the V-to-I gave 3.58 ps of it. Its output noise at 10 MHz is 93 pA/√Hz, 80 of it the channel noise of the mirror's diode device `Ndiode`. The mirror copies the input side into the ring 27.5 times, and the noise current of every input-side device is copied with it. If the ratio is made k times lower and every input-side device k times wider (`Rinput` and `Roffset` k times smaller), every node voltage and the transfer stay as they are. The noise power of each input-side device grows k times with its current, and the ratio that multiplies it into the ring falls k times, so the noise power at the ring falls by k, apart from the 15 pA/√Hz of the output device. The cost is (k − 1)·39 µA of supply current.
+
+The filter line (1.80 ps against 1 ps) is set by the two resistors at the control input. The loop resistor R (8.2 kΩ at rtrim 20) gives 0.97 ps by itself, and R is fixed with C1 and the pump current by the loop's zero and gain. R3 gives 1.52 ps, and at a fixed R3·C3 pole its noise power falls in proportion to R3. R3 would have to give less than 0.24 ps for the line to reach 1 ps, which needs R3 below about 0.5 kΩ and C3 above 0.5 pF. Below the third pole that C3 loads vin with more than ten times C2 and moves the loop's high-frequency pole down.
+
+## Attempts
+
+Attempt 1 lowers the mirror ratio from 27.5 to 6.875 (k = 4): `Ninput` 128 fins, `Rinput` 2.5 kΩ, `Noffset` 8 fins, `Roffset` 700 Ω, `Ndiode` 256 fins, and `Noutput` as it was. The fixed-share branch is scaled with the rest of the input side and not otherwise changed. The wider `Ninput` raises the V-to-I input capacitance from 0.59 to 2.37 fF at typ, so `Cthree` goes from 12 to 10.2 fF to keep the 13.1 fF of the third pole. At typ the output current into a held ring node is the same to 0.01 µA at 0.2, 0.337 and 0.45 V, and the output noise at 10 MHz falls from 93 to 48 pA/√Hz. The model bench at typ gives 2.82 ps (V-to-I 1.86 ps, ring 0.98 ps), so the ring line is 2.11 ps against 2.5 ps and the stretch row is met. The logic picks the same codes at every ratio as in N1, and the bandwidth (9.18 to 9.64 MHz), phase margin (56.54 to 57.33°) and K_VCO at N = 16 (4.875 GHz/V, 4.871 in N1) are unchanged. The vco bench gives the rows below. Every frequency and K_VCO is within 0.1% of the same bench on the present circuit, and the overlap within 0.6 points. The pfd_pump bench at typ gives the same spur (−90.5 dBc) and static phase error (9.77 ps) as in S1. The V-to-I draws 117 µA more, and the core power at 4.0 GHz at typ rises from 0.78 to 0.86 mW. The filter line stays at 1.80 ps.
+
+| vco bench | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| lowest frequency (GHz), limit ≤ 2.0 | 1.628 (1.628) | 1.575 (1.575) | 1.706 (1.706) |
+| highest frequency (GHz), limit ≥ 4.0 | 6.062 (6.060) | 5.246 (5.251) | 6.828 (6.828) |
+| worst overlap (%), limit ≥ 20 | 59.7 (59.8) | 62.7 (62.1) | 51.3 (51.3) |
+| K_VCO at 4.0 GHz (GHz/V) | 4.734 (4.733) | 4.901 (4.895) | 4.589 (4.588) |
+| tuning ratio, lowest and highest | 1.336, 1.389 | 1.314, 1.359 | 1.309, 1.360 |
+| ratios missed at the top of band 0, static start failures | 0, 0 | 0, 0 | 0, 0 |
+
+The figures of the present circuit are in parentheses.
+
+Attempt 2 keeps attempt 1 and makes R3 four times smaller and C3 four times larger (`Rthree` 5 kΩ, `Cthree` 49.5 fF, 52.4 fF with the V-to-I input and the wire), at the same pole. The estimate gives 0.77 ps for R3 and 0.98 ps for R, so the filter line is 1.24 ps, and 2.54 ps in all. The larger C3 lies on vin below the third pole, and the model's phase margin at typ falls by about 0.55° at every ratio (worst 55.99° at N = 14, from 56.54°), with the bandwidth 0.13 MHz lower. That would leave about 0.2° at the crossing of fast devices and slow passives, where the margin is now 55.74°.
+
+Attempt 3 keeps attempt 1 and trades C2 for C3, so that C2 + C3 (44 fF) and R3·C3 (262 ps) stay as they were: `Ctwo` 5 fF, `Rthree` 6.875 kΩ, `Cthree` 35.2 fF. The model's bandwidth and phase margin stay within 0.01 MHz and 0.01° at every ratio. The estimate gives 0.89 ps for R3 and 0.97 ps for R, a filter line of 1.31 ps and 2.53 ps in all. The pfd_pump bench at typ gives a spur of −84.5 dBc (−90.6 dBc in S1) and the same static phase error (9.77 ps), because the smaller C2 leaves more of the pump's pulse on vin.
+
+Neither filter attempt meets the line, because R alone gives 0.97 ps of the 1 ps. The line needs a smaller R with C1 and the pump current larger in the same proportion, or a lower K_VCO, none of which lies in R3 and C3.
+
+## Fix
+
+Attempt 1 meets the stretch row and the ring line at typ with the tuning, coverage and overlap rows met at typ, slow_hot and fast_cold and K_VCO unchanged. Its circuit change is kept as a patch and is not in the tree. The filter line is out of reach within R3 and C3.
+
+## Runs
+
+Every run is at typ unless named otherwise, in `build/runs/noise/`. The estimate alone was rerun with `noise_only.py` (kept in that folder), which takes the N1 parameter set and cold start, replaces r3, c3 and c2 with those of the trial netlist, measures the V-to-I input capacitance again and, with `--table`, the oscillator rows of bands 2 to 4.
+
+| run | what |
+|---|---|
+| `model` | N1, the model bench on the present circuit |
+| `base` | the estimate alone on the present circuit (4.15 ps, the check of the method) |
+| `probe/base`, `probe/a1` | V-to-I transfer and noise by device (`v2i_probe.py`) |
+| `a1_estimate` | attempt 1, the estimate alone (2.81 ps) |
+| `a1_model` | attempt 1, the model bench (2.82 ps) |
+| `a1_vco_typ`, `a1_vco_slow_hot`, `a1_vco_fast_cold` | attempt 1, the vco bench |
+| `base_vco_typ`, `base_vco_slow_hot`, `base_vco_fast_cold` | the vco bench on the present circuit |
+| `a1_pfd_pump_typ` | attempt 1, the pfd_pump bench |
+| `a2_estimate`, `a3_estimate` | attempts 2 and 3, the estimate alone |
+| `loop_r3.out` | the model's loop figures at every ratio with the filter of attempts 2 and 3 (`loop_r3.py`) |
+| `a3_pfd_pump_typ` | attempt 3, the pfd_pump bench |
+
+The circuit changes are `a1.patch`, `a2_lpf.patch` and `a3_lpf.patch` in the same folder (the last two on top of the first).
