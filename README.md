@@ -20,7 +20,7 @@ The divide-by-2 is clocked by the output buffer, so the feedback path sees the f
 
 ## Results
 
-Every figure is from the schematic (pre-layout, no extraction), either directly or through the model fitted to schematic block runs at the same corner, as the source column says. Ranges run over N = 8 to 16 where a row is judged at every ratio. The runs named are:
+Every analog figure is from the schematic (pre-layout, no extraction), either directly or through the model fitted to schematic block runs at the same corner, as the source column says. The flow rows come from the routed layout of the control logic. Ranges run over N = 8 to 16 where a row is judged at every ratio. The runs named are:
 
 | run | what was run | commit | logs |
 |---|---|---|---|
@@ -28,6 +28,8 @@ Every figure is from the schematic (pre-layout, no extraction), either directly 
 | C1 | `.ci/run` in a fresh clone, same design as S1 | a6123aa | `build/signoff/pll` of the clone |
 | C2 | `.ci/run` in a fresh clone, with the noise budget and the selftest bench | 17e4f08 | `build/signoff/pll` of the clone |
 | C3 | `.ci/run` in a fresh clone, with the selftest bench's CPU in the report (same design as C2) | 88bfc01 | `build/signoff/pll` of the clone |
+| R1 | `signoff run signoff/pll.toml --release`, with the flow bench, the layout fault, the shorter characterisation and the divider and buffer noise | d7b2992 | `build/signoff/pll` |
+| X1 | `make crossings` (`tools/crossings.py`), every bench's shortest case at the four crossings, outside signoff | aa9e029 to b24f40d, `analog/` unchanged | `build/runs/crossings` |
 | N1 | `PLL_CORNER=typ benches/model.py` with the noise budget | work tree of f559a3d | `build/runs/noise/model` |
 | T1 | `PLL_CORNER=typ benches/selftest.py` | work tree of 0c5277b | `build/runs/selftest/typ` |
 
@@ -58,7 +60,10 @@ Every figure is from the schematic (pre-layout, no extraction), either directly 
 | logic bench failures | 0 | 0 of 17 cases | | | RTL and model | S1, logic |
 | calibration failure flagged | 1 | 1 | | | RTL and model | S1, logic |
 | unknown outputs after reset | 0 | 0 | | | RTL | S1, logic |
-| flow routing and slack of `pll_ctrl` | | not built | | | | pending |
+| violations left after routing `pll_ctrl` | 0 | 0 | | | layout of the logic, stock flow | R1, flow |
+| setup slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.279 | | | layout of the logic, flow's own extraction | R1, flow |
+| hold slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.023 | | | layout of the logic, flow's own extraction | R1, flow |
+| derate that the flow timed with (%) | ≥ 5 | 5 | | | constraints written by the flow | R1, flow |
 
 With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1, and C1 for the gain, control and codes), the same rows read as follows, with the change from the single loads in parentheses. The heavier nodes lower the top of band 0 by up to 2.4% and the gain by up to 2.7%, so the same band serves at a control voltage up to 19 mV higher. The pump code is unchanged except at slow_hot, where the pfd_pump bench's own counts now give code 8 as the model's do.
 
@@ -94,36 +99,56 @@ The transistor loop runs from the codes that `pll_ctrl` picks around the model a
 
 The pump code differs at slow_hot because the pfd_pump bench counts the transistor oscillator, whose unrounded size of 18.43 trim units rounds to code 7, while the model's counts give a size above 18.5 and so code 8. The input skew is the shift of the detector's balance point from the loop's own edges, which the model takes from a block deck (`doc/model.md`).
 
-The model bench was also run once at the four crossings of the supply, temperature and passive ranges (`make model-crossings` after the pump trim change of commit 7a21c56, before the input skew was added, which moves the settled phase error and not these figures; logs in `build/runs/model`). Every ratio locks and no ratio is missed.
+## Crossings
 
-| crossing | bandwidth (MHz) | phase margin (°) | damping |
-|---|---|---|---|
-| slow_cold | 9.14 to 9.51 | 55.78 to 56.45 | 0.641 to 0.659 |
-| fast_hot | 9.78 to 10.10 | 59.00 to 59.46 | 0.715 to 0.730 |
-| slow devices, fast passives | 9.36 to 10.10 | 58.50 to 59.60 | 0.698 to 0.734 |
-| fast devices, slow passives | 9.18 to 9.48 | 55.74 to 56.29 | 0.641 to 0.655 |
+Every bench's shortest case was run once at the four crossings of the supply, temperature and passive ranges, outside signoff (run X1, schematic). The crossings are slow devices at −40 °C with slow passives (slow_cold), fast devices at 125 °C and 0.665 V with fast passives (fast_hot), slow devices at 125 °C and 0.665 V with fast passives, and fast devices at −40 °C and 0.735 V with slow passives. The loop at fast devices with slow passives and the selftest at the last three crossings ran on the tree of b24f40d, with the shorter characterisation of fa59209, and the rest on earlier trees with the same analog circuits. The monitor ran its nominal case alone, the divider bench its start from state 0000, and the selftest N = 10 alone (`benches/selftest.py --ratio 10`).
 
-Damping is judged at typ only, where the specification sets it, and the crossings are outside signoff. Figures that are not met, and every row of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+| bench | slow_cold | fast_hot | slow devices, fast passives | fast devices, slow passives |
+|---|---|---|---|---|
+| vco: coverage, overlap, duty, R10, top ratios | met, 1.47 to 5.71 GHz, overlap 70.6% | met, 1.60 to 5.95 GHz, 52.7% | met, 1.70 to 5.82 GHz, 66.3% | met, 1.55 to 5.98 GHz, 42.5% |
+| pfd_pump: spur, static error over 20 seeds | met, −77.5 dBc, 12.7 ps | met, −61.0 dBc, 7.1 ps | met, −68.4 dBc, 7.7 ps | met, −79.4 dBc, 12.9 ps |
+| review: R1, R5, R7 | met | **R1 at code 31 −1.14%** (≥ 0) | met, R1 +1.34% | met |
+| pfd and pump blocks | reset 62 ps, dump offset ≤ 2.1 mV, bleed 2.50% | reset 47 to 49 ps | reset 53 to 54 ps | reset 56 to 57 ps |
+| lockwin | window 76 to 79 ps | 54 ps | 46 to 49 ps | 84 to 86 ps |
+| div2, counter, divider bench | no ratio missed, div2 to 18.9 GHz | none, 29.2 GHz | none, 20.3 GHz | none, 32.9 GHz |
+| filter_lpf | **bench stops** in its trim sweep | met, steps 2.27 to 7.14% | met | **bench stops** in its trim sweep |
+| filter_rc_cal: range margins at code 0 and 31 | +15.0, +6.9% | **+15.5, −1.17%** | +15.4, +1.31% | +13.7, +6.8% |
+| monitor_trim, nominal | step 0.62 mV | 0.91 mV | 1.25 mV | 0.54 mV |
+| model: bandwidth, margin, lock, ratios | met, 9.14 to 9.51 MHz, ≥ 55.78°, lock ≤ 1.92 µs | met, 9.78 to 10.10 MHz, ≥ 59.0° (damping 0.730) | met, 9.36 to 10.10 MHz, ≥ 58.5° (damping 0.734) | met, 9.18 to 9.48 MHz, ≥ 55.74° |
+| monitor, nominal | met, trip 50.4 to 51.2 ps | met, 47.3 to 47.4 ps | met, 49.5 to 50.1 ps | met, 48.6 to 50.5 ps |
+| loop, N = 16 on transistors | met, 0.74 ps, 0.65 mW, agreement 4.7 and 1.3% | locks, 3.54 ps, 1.13 mW, **overshoot agreement 29.0%** | locks, 1.38 ps, 0.81 mW, **overshoot agreement 28.8%** | met, 2.38 ps, 1.24 mW, agreement 7.7 and 2.8% |
+| selftest, N = 10 | **false flag 1** from the bias start-up, flag read at 98.8 ps, 93.2 ps on transistors | met, flag read at 107.2 ps, 127.6 ps on transistors | met, 103.3 ps, 111.9 ps on transistors | met, 101.7 ps, 97.7 ps on transistors |
+
+The misses have notes in `doc/notes/` (the rc_cal range at fast_hot, the filter trim sweep, the overshoot agreement at two crossings, the monitor's bias start at slow_cold, the oscillator at the crossings) and rows in `signoff/pending`. The damping row is judged at typ alone, so its figures at the crossings are given for information. The oscillator's budgets (tuning ratio 1.46 to 1.54 at slow_cold, K_VCO flatness 10.3% with slow devices and fast passives, half span over step 0.90 with fast devices and slow passives) and the monitor's trim step are missed as before.
+
+Figures that are not met, and every row of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. Each design attempt on them is recorded in `doc/notes/`, and the section Open items below gives the best figure of each.
 
 ## Faults
 
-Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must each make a named row fail.
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must each make a named row fail.
 
 | fault | what the patch does | row that must fail |
 |---|---|---|
 | `pump_trim_base_leg` | a pump trim leg of the wrong weight | bandwidth (model bench) |
 | `cp_bleed_always_on` | the self-test bleed left on in the pump | static phase error with mismatch (pfd_pump bench) |
 | `band_search_farther_neighbour` | band search keeps the farther of the two neighbours | logic bench |
+| `late_derate_dropped` | the late derate line lost from the constraints of `pll_ctrl` | derate of the flow (flow bench) |
 
-In S1 each of the three made its row fail (887 s of wall time for the three reruns).
+In S1 each of the first three made its row fail (887 s of wall time for the three reruns). In R1 all four did (929 s of wall time for the four reruns).
 
 ## Sign-off
 
-The project needs `signoff` (see `signoff help`), which judges the benches against the locked limits of the specification in `signoff/pll.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends in `SIGNOFF OPEN`, which lists each open row with its reason from `signoff/pending`.
+The project needs `signoff` (see `signoff help`), which judges the benches against the locked limits of the specification in `signoff/pll.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. While rows are still open the run ends in `SIGNOFF OPEN`, which lists each open row with its reason from `signoff/pending`. The release run R1 (`signoff run signoff/pll.toml --release`) passed every locked row of the specification and caught all four planted faults, and ended in this last line:
+
+```
+SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The project's own open items (the stretch jitter row, budgets of the architecture, the crossings and the CI time) are not rows that signoff judges. They stand in `signoff/pending` and in Open items below.
 
 ## Getting started
 
-The set-up needs ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and `signoff`. `make` creates the Python environment on first use.
+The set-up needs ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3.11 and `signoff`. `make` creates the Python environment on first use.
 
 | command | what it does |
 |---|---|
@@ -133,6 +158,8 @@ The set-up needs ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Py
 | `make vco` | the oscillator bench alone |
 | `make params` | the model's parameter sets in `tests/cases/`, one characterisation a corner, and the tuning plot |
 | `make model-crossings` | the model bench at the four crossings of the supply, temperature and passive ranges, outside signoff |
+| `make crossings` | every bench's shortest case at the four crossings, three simulator processes at once, with a summary in `build/runs/crossings/summary.md` |
+| `make flow` | `pll_ctrl` through the stock OpenROAD flow, then the routed block drawn to `doc/plots/pll_ctrl_routed.png` |
 
 `.ci/run` calls `make test` from a clean tree.
 
@@ -179,22 +206,24 @@ The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic
 
 ## Jitter
 
-The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock, and every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16. In run N1 the total is 4.15 ps rms, which meets the 5 ps row and misses the 4 ps stretch row.
+The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock. The dividers and the output buffer are read by .noise at each stage's crossing, turned into edge jitter through the stage's slew. Every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16, the dividers as a source at the reference side and the buffer at the oscillator side. In run R1 the total is 4.16 ps rms, which meets the 5 ps row and misses the 4 ps stretch row (N1, without the dividers and buffer, gave 4.15 ps).
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
-| V-to-I | 3.58 | 74.4 |
-| R3 | 1.52 | 13.5 |
+| V-to-I | 3.58 | 74.2 |
+| R3 | 1.52 | 13.4 |
 | ring | 0.98 | 5.6 |
 | R | 0.97 | 5.4 |
 | pump | 0.45 | 1.2 |
+| dividers | 0.18 | 0.2 |
 | detector input stages | 0.06 | 0.02 |
+| output buffer | 0.06 | 0.02 |
 
-The V-to-I's share comes from the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. The dividers and the output buffer are not in the estimate.
+Against the budget lines of the architecture, the ring with its V-to-I gives 3.71 ps (budget 2.5), the filter resistors 1.80 ps (budget 1), the pump and detector 0.45 ps (budget 2), and the dividers and buffer 0.19 ps (budget 1). The V-to-I's share comes from the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. A mirror ratio of 6.875 with the input side four times wider gives 2.82 ps in a trial (see Open items), and is not yet in the tree.
 
 ![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
-The plot is drawn by `make noise-plot` from run N1.
+The plot is drawn by `make noise-plot NOISE_RUN=build/signoff/pll/spec/model/typ` from the typ model run of R1.
 
 ## Self-test in the loop
 
@@ -218,6 +247,10 @@ After the bleed the error swings to about −24 ps and is back inside the 62 ps 
 
 `pll_ctrl` (`rtl/pll_ctrl.sv` with its submodules) runs at the reference rate. It trims the resistors on the rc_cal count in parallel with band search, searches the band by successive approximation at the middle tap and then compares both neighbours, trims the pump from counts at the low and high taps, trims the monitor offset in cal mode, acquires, tracks with loss of lock, relocks from band search, runs the self-test and holds an 8-bit register block. Bad inputs end in a flagged state. Its ports, sequence and rules are in `doc/control_logic.md`.
 
+The `flow` bench (`flow/run.py`) takes `pll_ctrl` through the kit's stock OpenROAD flow on the ASAP7 cells, synthesised at the slow library corner and repaired and timed at the slow and fast corners together, with the 250 MHz reference, a 1 GHz bound on the feedback clock, port budgets and a 5% derate early and late in `flow/constraint.sdc`. It prints the violations after routing, the worse setup and hold slack of the two corners and the derate, read from the flow's own reports (`pll/flow_reports.py`). The settings, constraints and results are in `doc/flow.md`. In run `build/runs/flow/main` (`make flow`) the block holds 4049 cells, 322 of them flip-flops, in a core of 1130 µm² at 39% utilisation, with setup slack of 279 and 291 ps and hold slack of 47 and 23 ps at the slow and fast corners.
+
+![routed pll_ctrl](doc/plots/pll_ctrl_routed.png)
+
 ## Model
 
 `pll/model.py` steps the loop once per reference edge and integrates the filter exactly between events. Its parameters come only from block runs at the same corner (`pll/characterise.py`), never from a loop transient. `pll_ctrl` closes around it through cocotb on Icarus for the cold starts, so calibration runs the real RTL. The parameter set, the loop figures and what the model leaves out are in `doc/model.md`.
@@ -234,8 +267,26 @@ After the bleed the error swings to about −24 ps and is back inside the 62 ps 
 | review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.0 to 1.3 |
 | selftest | the model bench's characterisation, settling runs at N = 10 and 14 side by side, ten transistor cycles at each; at typ only, and it ends at once at the other corners | 41.4 at typ in T1 (10.4 characterisation, 9.4 and 9.9 settling, 5.7 and 5.9 transistor), 46.6 in C2 |
 | logic | 17 cocotb cases of `pll_ctrl` around the model (no corner) | 0.3 |
+| flow | `pll_ctrl` through the stock OpenROAD flow on one core, then its reports (no corner) | 11.5 in R1, 14.7 in `build/runs/flow/main` |
 
-Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
+Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). R1, the release run with the flow bench and its fault, took 3821 s of signoff wall time (rows 2892 s, faults 929 s) while the crossing runs shared the machine, and its rows 253.4 CPU-minutes (flow 11.5, selftest 34.3). The faults print no CPU, and the same benches among the rows put them near 50 CPU-minutes, so all of CI stands near the 300 CPU-minute ceiling. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
+
+## Open items
+
+These items stand in `signoff/pending`. Each design attempt is recorded in the note named, with its runs. A trial is a run of the attempt's circuit on a private copy of the tree (schematic), and no trial circuit is in the tree yet.
+
+| item | figure in the tree | budget or limit | best figure in a trial | why the trial is not in the tree | note |
+|---|---|---|---|---|---|
+| jitter, stretch row | 4.16 ps at typ (R1, model estimate) | 4 ps | 2.82 ps with the V-to-I mirror ratio at 6.875 (attempt 1), 3.05 ps with the tuning change below as well | on that circuit the transistor loop at typ overshoots 19.6% against the model's 23.2%, so the overshoot agreement goes from 11.0 to 18.7% of its 20% limit (`build/runs/lead/loop_noise_typ`); the model has to follow first | noise-jitter-stretch |
+| noise budget, ring with V-to-I | 3.71 ps (R1) | 2.5 ps | 2.11 ps (attempt 1) | as above | noise-jitter-stretch |
+| noise budget, filter resistors | 1.80 ps (R1) | 1 ps | 1.24 ps with R3 at 5 kΩ (attempt 2, 0.55° less phase margin), 1.31 ps with C2 traded for C3 (attempt 3) | R alone gives 0.97 ps, so the line is out of reach within R3 and C3; it needs a smaller R with C1 and the pump current larger | noise-jitter-stretch |
+| tuning ratio | 1.389, 1.359, 1.360 at typ, slow_hot, fast_cold (C3, vco) | 1.25 to 1.35 | 1.258 to 1.349 at every corner and crossing (attempt 3: share from a weakly inverted device, 14 kΩ input, 15-fin band unit) | jitter rises to 4.73 ps, fast_hot sits 0.001 inside the budget, and the loop, pfd_pump and monitor benches and mismatch were not run on it | vco-tuning-ratio |
+| oscillator at the crossings | half span over step 0.90, K_VCO flatness 10.3%, tuning ratio 1.54 (X1) | ≥ 1, ±8%, 1.25 to 1.35 | 1.07, 6.4%, 1.324 (attempt 3) | as above | vco-crossings |
+| pump trim top | 1.72 at slow_hot (pump_currents) | 1.8 | 1.805 (attempt 2: rvt bit switches, wider switches and mirrors, a switch copy under the diode) | static phase error with mismatch rises to 15.84 ps at fast_cold (10.47 now), the spur to −66.7 dBc (−90.6 now), and the planted trim fault would stop the model bench instead of lowering its bandwidth | pump-trim-top |
+| bleed spread | 5.8, 4.2, 7.7% (pump_currents) | about 5% | 3.19, 2.40, 4.14% (attempt 2) | the same cell as above | pump-bleed-spread |
+| monitor trim range and step | ±19 mV at fast_cold, step 1.04 mV at slow_hot (trim scans) | ±20 mV, about 0.7 mV | ±21 mV, step 0.68 to 0.70 mV (attempt 1: beta-multiplier tail, trim units on a line of their own) | the four-cycle scan keeps a neighbouring code at one seed at slow_hot, the flag falls later after power-up (78 against 35 ns at typ), seven runs stop on the step size, and the bench costs more CPU | monitor-trim-range |
+| CI time | 3821 s of signoff wall time in R1 on a machine shared with the crossing runs, 253.4 CPU-minutes of rows and about 50 more in the faults (estimated from the same benches among the rows, since the faults print none) | about 30 minutes, 300 CPU-minutes with the faults | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
+| crossings | the misses in the crossing table above | every row | | not mended yet | the crossing notes |
 
 ## Definitions
 

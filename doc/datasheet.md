@@ -1,0 +1,352 @@
+# Clock PLL with phase-error monitor, datasheet
+
+The IP is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 8, 10, 12, 14 or 16, which gives 2.0 to 4.0 GHz in 500 MHz steps, for the PHY of a wide stacked-memory interface. A phase-error monitor in the IP flags a static phase error of 70 ps or more and stays quiet at 30 ps or less, so the loop can be checked by built-in self-test. The IP is designed on the ASAP7 FinFET kit at 0.7 V. The analog core is a pre-layout design on predictive models, with no layout drawn or extracted, and the control logic is placed and routed by the stock flow. The control logic `pll_ctrl` runs at the reference rate and calibrates the loop from reset without outside help.
+
+A tristate PFD drives a current-steering charge pump into a passive second-order filter with a third pole. A V-to-I converter feeds a four-stage pseudo-differential ring whose 4-bit MOS-capacitor bank selects one of 16 bands. The output buffer clocks a TSPC divide-by-2, which drives a divide-by-4-to-8 counter. The loop resistor, the pump's bias resistor and a replica RC share one trim code set against the reference period, so the filter zero and the product I_CP·R hold over the ±20% spread of passives. The monitor reads rising edges only, so the 40% feedback duty of odd counter ratios does not bias it.
+
+Every figure in this datasheet comes from the schematic, either directly or through the behavioural model fitted to schematic block runs at the same corner, and each row says which (schematic, model or model estimate). The runs named are:
+
+| run | what was run | commit |
+|---|---|---|
+| R1 | `signoff run signoff/pll.toml --release`, with the flow of the logic and the divider and buffer noise | d7b2992 |
+| C3 | `.ci/run` in a fresh clone, which runs `signoff run signoff/pll.toml` whole | 88bfc01 |
+| X1 | `make crossings`, every bench's shortest case at the four crossings | aa9e029 to b24f40d |
+| S1 | `make signoff`, with the same circuits, logic and parameter sets as C3 | 3cfcd0e |
+| params | `make params`, the schematic characterisation of each corner for the model's parameter sets | 6932466 |
+| trim scans | monitor trim scans on the schematic, recorded with the monitor circuit that C3 uses unchanged | 0236794 |
+
+## Block diagram
+
+```
+              ┌─────────────────────── pll_ctrl (reference rate) ◄── ref_ok, fb_ok, flag, done ──┐
+              │ en        icp, bleed    rtrim, preset       band                ratio           │
+              ▼           ▼             ▼                   ▼                   ▼               │
+ ref ──┬───► pfd ─up,dn─► cp ─────────► lpf ─vctrl─► v2i ─► ring + bandbank ─► outbuf ─► out    │
+       │      ▲                                                                  │              │
+       │      └────────────────── fb ◄─ counter ◄─ div2 ◄────────────────────────┘              │
+       ├───► lockwin (ref, fb) ──► ref_ok, fb_ok ───────────────────────────────────────────────┤
+       ├───► monitor (ref, fb) ──► flag ────────────────────────────────────────────────────────┤
+       └───► rc_cal (rtrim) ─────► done ────────────────────────────────────────────────────────┘
+```
+
+| block | function |
+|---|---|
+| pfd | tristate phase-frequency detector whose flip-flops hold until reset, with a resistor-set reset delay |
+| cp | current-steering charge pump with a replica-bias amplifier, 5-bit current trim, trimmed bias resistor and self-test bleed |
+| lpf | second-order filter with a third pole (trimmed R, C1, C2, R3, C3) and a preset buffer to three divider taps |
+| v2i | converts the control voltage to the ring current |
+| ring, bandbank | four pseudo-differential stages with one fixed and four binary switched MOS capacitors on each of the eight nodes |
+| outbuf | output buffer that drives 20 fF and clocks the divider |
+| div2, counter | TSPC divide-by-2, then a synchronous divide-by-4-to-8 counter with Gray-coded state bits |
+| lockwin | lock window in which each clock, delayed through a resistor, samples the other in a static flip-flop |
+| monitor | toggle flip-flops, XOR, two-pole RC average and a comparator with a signed offset trim |
+| rc_cal | replica of the loop resistor with the same trim, charging 9.75 pF against a comparator at 1 − 1/e of vdd |
+| pll_ctrl | sequencer, band search, resistor, pump and monitor trims, lock detection, self-test and register block |
+
+The analog core holds 717 transistors (run C3, loop bench).
+
+## Pins
+
+### Analog core
+
+The analog core is the subcircuit `pll_core` in `analog/pll_core.sp`. Control inputs are 0.7 V CMOS levels.
+
+| name | direction | width | function |
+|---|---|---|---|
+| ref | in | 1 | reference clock, 250 MHz |
+| en | in | 1 | phase detector enable, low holds both detector flip-flops reset |
+| icp0 to icp4 | in | 5 | pump current code, icp4 the most significant bit |
+| rtrim0 to rtrim4 | in | 5 | resistor trim code shared by the pump, filter and rc_cal |
+| bleed | in | 1 | high sinks about 2.5% of the pump current from the filter for the self-test |
+| preset | in | 1 | high drives the filter to the tap that psel selects |
+| psel0, psel1 | in | 2 | preset tap 0, 1 or 2 (0.30, 0.464 and 0.61 of vdd) |
+| band0 to band3 | in | 4 | oscillator band, 0 the fastest and 15 the slowest |
+| ratio0 to ratio2 | in | 3 | counter ratio code, N = 8 + 2·code |
+| cal | in | 1 | monitor cal mode, holds both monitor flip-flops and zeroes the threshold |
+| clear | in | 1 | high holds both monitor flip-flops cleared |
+| trim0 to trim5 | in | 6 | monitor offset trim, signed about code 32, trim5 the most significant bit |
+| start | in | 1 | rc_cal start, low resets the replica capacitor |
+| out | out | 1 | output clock, 2.0 to 4.0 GHz into 20 fF |
+| fb | out | 1 | feedback clock from the counter |
+| state0 to state3 | out | 4 | counter state, one bit changing per divide-by-2 cycle |
+| ref_ok, fb_ok | out | 1 each | lock window outputs |
+| flag | out | 1 | monitor comparator output |
+| done | out | 1 | rc_cal comparator output |
+| vin | analog | 1 | pump output and filter input node, for observation |
+| vctrl | analog | 1 | oscillator control voltage, for observation |
+| vdd, vss | supply | 1 each | 0.7 V supply and ground |
+
+### Control logic
+
+The control logic is the module `pll_ctrl` in `rtl/pll_ctrl.sv`, clocked by the rising edge of the reference. `rst_n` is asserted asynchronously and released through a two-flop synchroniser.
+
+| name | direction | width | function | after reset |
+|---|---|---|---|---|
+| ref_clk | in | 1 | reference clock, 250 MHz | |
+| rst_n | in | 1 | asynchronous reset, active low | |
+| fb | in | 1 | feedback clock from the counter | |
+| state | in | 4 | counter state, asynchronous to ref_clk | |
+| ref_ok, fb_ok | in | 1 each | lock window outputs | |
+| flag | in | 1 | monitor comparator | |
+| done | in | 1 | rc_cal comparator | |
+| reg_addr | in | 4 | register address | |
+| reg_wdata | in | 8 | register write data | |
+| reg_write | in | 1 | write strobe, sampled on the rising edge of ref_clk | |
+| reg_rdata | out | 8 | register read data, registered | 0 |
+| en | out | 1 | phase detector enable | 0 |
+| preset, psel | out | 1, 2 | filter preset and tap | 1, 1 |
+| band | out | 4 | oscillator band | 8 |
+| icp | out | 5 | pump current code | 12 |
+| rtrim | out | 5 | resistor trim code | 20 |
+| bleed | out | 1 | self-test bleed | 0 |
+| ratio | out | 3 | counter ratio code | 4 (N = 16) |
+| start | out | 1 | rc_cal start | 0 |
+| cal, clear, trim | out | 1, 1, 6 | monitor cal mode, flip-flop clear and offset trim | 0, 1, 32 |
+| locked | out | 1 | lock flag | 0 |
+| cal_fail | out | 1 | a calibration step missed its target | 0 |
+
+## Registers
+
+The register block sits on the reference clock. A write is taken on the rising edge at which `reg_write` is high. Read data is registered, so `reg_rdata` shows the register addressed at the previous rising edge. Addresses 0xb to 0xf read 0.
+
+| address | name | access | reset | fields | function |
+|---|---|---|---|---|---|
+| 0x0 | control | write | 0x00 | bit 0 restart, bit 1 self-test | bit 0 restarts the whole calibration from the reset step, bit 1 starts the self-test in track, reads 0 |
+| 0x1 | status | read, write 1 to clear | 0x04 | bits 7:0, see below | lock, failure, calibration and self-test status |
+| 0x2 | fail | read | 0x00 | bit 0 resistor, bit 1 band, bit 2 pump, bit 3 monitor | cause of `cal_fail` |
+| 0x3 | band | read, write | 0x08 | bits 3:0 | band code |
+| 0x4 | icp | read, write | 0x0c | bits 4:0 | pump current code |
+| 0x5 | rtrim | read, write | 0x14 | bits 4:0 | resistor trim code |
+| 0x6 | trim | read, write | 0x20 | bits 5:0 | monitor trim code |
+| 0x7 | ratio | read, write | 0x04 | bits 2:0 | ratio code, legal values 0 to 4 |
+| 0x8 | count_low | read | 0x00 | bits 7:0 | low byte of the last window count, and stores the high bits for count_high |
+| 0x9 | count_high | read | 0x00 | bits 3:0 | bits 11:8 of the count taken with the last read of count_low |
+| 0xa | sequence | read | 0x00 | bits 3:0 | sequencer step, see Start-up and calibration |
+
+| status bit | name | access | meaning |
+|---|---|---|---|
+| 0 | locked | read | copy of the `locked` output |
+| 1 | cal_fail | read | copy of the `cal_fail` output |
+| 2 | calibrating | read | a calibration step is running, so the code registers refuse writes |
+| 3 | selftest_done | read, write 1 to clear | a self-test has finished since the last clear |
+| 4 | selftest_flag | read | monitor flag read at the end of the last self-test's bleed phase |
+| 5 | ratio_refused | read, write 1 to clear | an illegal ratio code was written |
+| 6 | write_refused | read, write 1 to clear | a code write or self-test request was refused |
+| 7 | relocked | read, write 1 to clear | a relock has run since the last clear |
+
+A write to band, icp, rtrim or trim takes effect at once in track or in the failed state and is kept until the next calibration. In track a band or icp write can lead to a relock that replaces it. A legal ratio code written after the reset step clears the band and pump failures, clears the monitor and starts a relock at the new ratio. A ratio code above 4 is refused and sets `ratio_refused`.
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| supply vdd | 0.7 V ±5% (0.665 to 0.735 V) |
+| temperature | −40 to 125 °C |
+| reference | 250 MHz |
+| feedback ratio | N = 8, 10, 12, 14 or 16 |
+| output load | 20 fF |
+| resistors and capacitors | ideal elements with ±20% spread over corners |
+| wire load | 0.15 fF on a local net, 0.5 fF on a net between blocks |
+| mismatch | threshold offset of 15 mV sigma on a one-fin 20 nm device, scaled by √(20 nm/(nfin·L)) |
+| control window | 0.20 to 0.45 V |
+
+Signoff runs every bench at the three corners of `signoff/pll.limits.toml`. Every ideal resistor is multiplied by res_scale and every ideal capacitor, wire loads included, by cap_scale. ring_wire_factor multiplies the wire loads of the ring and band bank alone, and is set to 2.0 in a second run of the oscillator, detector and pump, and model benches.
+
+| corner | process | vdd (V) | temperature (°C) | res_scale | cap_scale | ring_wire_factor | what it covers |
+|---|---|---|---|---|---|---|---|
+| typ | tt | 0.70 | 25 | 1.0 | 1.0 | 1.0 (2.0) | nominal design point |
+| slow_hot | ss | 0.665 | 125 | 1.2 | 1.2 | 1.0 (2.0) | slow devices, low supply, hot, large passives |
+| fast_cold | ff | 0.735 | −40 | 0.8 | 0.8 | 1.0 (2.0) | fast devices, high supply, cold, small passives |
+
+The crossings of these ranges (slow and cold, fast and hot at 0.665 V, slow devices with fast passives, fast devices with slow passives) were run once outside signoff. Their misses are listed under Known limitations.
+
+## Start-up and calibration
+
+After the release of `rst_n` the logic calibrates the loop and locks without outside help. The resistor trim and the monitor trim start with the reset step and run beside band search and pump trim. The sequence register reads the step's code.
+
+| code | step | action | budget | time at typ, N = 16 |
+|---|---|---|---|---|
+| 0 | reset | preset the filter to the middle tap, detector off, band 8, icp 12, rtrim 20, monitor trim 32, monitor cleared | 8 cycles | 8 cycles (32 ns) |
+| 0 to 3 | resistor trim | successive approximation of rtrim on the rc_cal count against 83 half-periods (166 ns) | 1.0 µs | about 1.3 µs |
+| 0 to 3 | monitor trim | cal mode, scans of the signed trim up and down for the trip at zero error, centre kept, cal left, monitor cleared | in parallel | about 1.1 µs |
+| 1 | band search | successive approximation of band at the middle tap, then both neighbours counted, 32 cycles a count against 16·N | 0.96 µs | about 1.0 µs |
+| 2 | pump trim | 64 cycles counted at the low and at the high tap, icp = round(144·N/Δ) − 11 | 0.58 µs | about 0.6 µs |
+| 3 | wait for trims | both trims finished and the middle tap settled for 8 cycles | | |
+| 4 | acquire | preset released, detector enabled, lock after 16 good cycles of the lock window, monitor cleared | 0.3 µs | about 0.2 µs |
+| 5 | track | loss of lock after 4 misses in 16 cycles or a count more than 2 steps from 16·N, then relock | | |
+| 6 | self-test | see Self-test | | |
+| 7 | relock | detector off, monitor cleared, middle tap for 8 cycles, then band search, pump trim and acquire again | | |
+| 8 | failed | filter at the middle tap, detector off, `cal_fail` high, cause in the fail register | | |
+
+The budgets are those of the architecture, 1.9 µs in all against the specification's 3 µs. The step times come from the logic bench at the typ parameter set, N = 16 (RTL closed around the model). The resistor trim takes longer than its budget, but band search and pump trim take longer still, so it does not lengthen the lock time. In run C3 the cold start of `pll_ctrl` around the model locks 1.738 to 1.946 µs after the release of `rst_n` over the five ratios and three corners, and 1.842 µs at typ, N = 16.
+
+A calibration step that misses its target sets `cal_fail` and ends in the failed state: a resistor trim whose final count is more than 4 half-periods from the target, a band search whose best count is more than 8% from the target, an unrounded pump size below 10.5 or above 42.5 trim units or no rise between the taps, or a monitor scan without a change. A restart through the control register or a legal ratio write leads out of the failed state. An acquisition that has not locked after 512 cycles starts a relock.
+
+The codes that `pll_ctrl` picked in the cold starts of run C3 (model, with its counts taken on the fitted oscillator) are:
+
+| corner | rtrim | monitor trim | band at N = 8, 10, 12, 14, 16 | icp at N = 8, 10, 12, 14, 16 |
+|---|---|---|---|---|
+| typ | 20 | 32 | 14, 10, 7, 5, 3 | 5, 5, 6, 6, 6 |
+| slow_hot | 9 | 32 | 13, 8, 5, 3, 1 | 6, 7, 7, 8, 8 |
+| fast_cold | 29 | 32 | 15, 11, 8, 6, 4 | 5, 6, 6, 6, 6 |
+
+The detector and pump bench, which counts the transistor oscillator, picks the same codes at N = 16 except icp 7 at slow_hot, because its unrounded pump size of 18.43 trim units rounds down (run C3).
+
+## Self-test
+
+A write of 0x02 to the control register in track starts the self-test. A request out of lock is refused and sets `write_refused`. The bleed sinks a share of the pump current from the filter, so the loop settles with a static offset of about 100 ps, which the monitor must flag.
+
+| phase | length | action |
+|---|---|---|
+| bleed | 128 cycles (512 ns) | `bleed` high, loss of lock masked, lock flag held |
+| read | end of the bleed phase | the synchronised monitor flag is stored in `selftest_flag` |
+| recovery | 32 cycles (128 ns) | `bleed` low, loss of lock still masked, the lock detector's miss history emptied |
+| clear | 4 cycles (16 ns) | tracking resumes with a new count window, `selftest_done` is set and the monitor is held cleared |
+
+The self-test passes when `selftest_done` and `selftest_flag` both read 1. The `selftest` bench of run C3 runs it in the closed loop at N = 10 and 14 at typ in two runs. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor with an oscillator and divider fitted to the same bench's characterisation and `pll_ctrl` co-simulated. A bench wrapper places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the request. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 717-transistor core with the bleed on.
+
+| figure (run C3, typ) | N = 10 | N = 14 | run |
+|---|---|---|---|
+| codes: band, icp, rtrim, monitor trim | 10, 5, 20, 32 | 5, 6, 20, 32 | characterisation |
+| phase error before the bleed (ps) | −0.09 | −0.41 | settling |
+| monitor flag before the bleed | low | low | settling |
+| phase offset under the bleed, last 16 cycles (ps) | 101.45 | 101.16 | settling |
+| monitor reading there (ps) | 101.02 | 100.72 | settling |
+| `selftest_flag`, `selftest_done` | 1, 1 | 1, 1 | settling |
+| lock lost | no | no | settling |
+| phase offset under the bleed (ps) | 99.58 | 99.34 | transistors |
+| monitor reading and flag at the end (ps) | 97.07, high | 94.63, high | transistors |
+
+The transistor run's monitor reads a few ps low because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
+
+## Electrical characteristics
+
+Min and max are taken over the corners typ, slow_hot and fast_cold, and over N = 8 to 16 where a row is judged at every ratio. Typ is the typ corner, given as a range over N where the row has one. Every binding row of the specification that the benches judge is met in run C3, and the flow rows of the logic in run R1. The misses of stretch rows and budgets are listed under Known limitations.
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| lowest output frequency | band 15, vctrl 0.20 V | 1.575 | 1.628 | 1.706 | GHz | schematic | C3 |
+| highest output frequency | band 0, vctrl 0.45 V | 5.251 | 6.060 | 6.828 | GHz | schematic | C3 |
+| bands | band bank codes 0 to 15 | | 16 | | | schematic | C3 |
+| adjacent-band overlap | worst pair, as a share of the wider band's span | 51.3 | 59.8 | 62.1 | % | schematic | C3 |
+| ratios missed by the dividers | N = 8 to 16, oscillator at its highest frequency | 0 | 0 | 0 | ratios | schematic | C3 |
+| control voltage for 4.0 GHz | N = 16, band picked by the logic | 0.277 | 0.337 | 0.341 | V | schematic | C3 |
+| K_VCO at 4.0 GHz | runs 25 mV either side of the control voltage for 4.0 GHz | 4.66 | 4.88 | 4.92 | GHz/V | schematic | C3 |
+| K_VCO at 4.0 GHz | open-loop probes of the whole core at 0.30 and 0.35 V | 4.67 | 4.92 | 4.92 | GHz/V | schematic | C3 |
+| loop bandwidth | open-loop unity gain of the sampled loop after pump trim | 9.16 | 9.18 to 9.64 | 9.76 | MHz | model | C3 |
+| phase margin | sampled loop after pump trim | 56.46 | 56.54 to 57.33 | 57.57 | ° | model | C3 |
+| damping | sampled loop after pump trim | 0.654 | 0.656 to 0.678 | 0.684 | | model | C3 |
+| lock time from reset | release of `rst_n` to the lock flag, `pll_ctrl` RTL around the model | 1.738 | 1.842 to 1.946 | 1.946 | µs | model | C3 |
+| frequency step settling | +0.1% reference step in lock, N = 16, to within 2% of the step | 115.9 | 119.9 | 119.9 | ns | model | C3 |
+| lock on transistors | N = 16, from a 100 ps phase error, reference cycle of the lock flag | 17.5 | 17.5 | 18.5 | cycles | schematic | C3 |
+| settling agreement | 100 ps phase step at N = 16, model against transistors | 0.67 | 6.12 | 6.12 | % | model and schematic | C3 |
+| overshoot agreement | the same step | 5.16 | 11.04 | 11.04 | % | model and schematic | C3 |
+| jitter | 4.0 GHz, integrated 100 kHz to 125 MHz | | 4.16 | | ps rms | model estimate | R1 |
+| reference spur | 4.0 GHz, in lock | −90.6 | −90.6 | −72.7 | dBc | schematic | C3 |
+| static phase error, loop | transistor loop at N = 16, before any trim, last 8 compared edges | 1.34 | 1.77 | 4.92 | ps | schematic | C3 |
+| static phase error with mismatch | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds | 6.89 | 9.77 | 10.47 | ps | schematic | C3 |
+| output duty | 4.0 GHz at the buffer | 50.64 | 50.86 | 50.92 | % | schematic | C3 |
+| analog power | in lock at 4.0 GHz | 0.69 | 0.94 | 1.33 | mW | schematic | C3 |
+| monitor trip | after offset trim, nominal devices, fb late and early | 48.77 | 49.58 to 50.10 | 50.10 | ps | schematic | C3 |
+| monitor trip | after offset trim, nominal and 5 seeds | 45.14 | 47.68 to 54.49 | 56.32 | ps | schematic | C3 |
+| monitor false flags | 0, 20 and 30 ps, fb duty 40 to 60%, fb early and late, nominal and 5 seeds | 0 | 0 | 0 | cases | schematic | C3 |
+| monitor missed flags | 70 and 100 ps, the same duties, directions and seeds | 0 | 0 | 0 | cases | schematic | C3 |
+| bleed share | of the pump down current, nominal devices | 2.47 | 2.51 | 2.57 | % | schematic | C3 |
+| self-test offset | N = 10 and 14 under the bleed, settling run | | 101.16 to 101.45 | | ps | schematic, fitted oscillator | C3 |
+| self-test offset | N = 10 and 14 under the bleed, ten cycles of the whole core | | 99.34 to 99.58 | | ps | schematic | C3 |
+| self-test false flags | N = 10 and 14, monitor flag before the bleed | | 0 of 2 | | runs | schematic, fitted oscillator | C3 |
+| self-test missed flags | N = 10 and 14, `selftest_flag` and the transistor run's flag | | 0 of 2 | | runs | schematic | C3 |
+| pump current | icp code 12 at the rtrim code picked | 23.0 | 27.0 | 30.6 | µA | schematic | C3 |
+| pump trim top | icp code 31 against code 12, budget 1.8 | 1.72 | 1.78 | 1.79 | ratio | schematic | C3 |
+| pump trim bottom | icp code 0 against code 12, budget 0.5 | 0.49 | 0.49 | 0.50 | ratio | schematic | C3 |
+| loop resistor | at the rtrim code picked (9 at slow_hot, 20 at typ, 29 at fast_cold) | 6.86 | 8.20 | 10.24 | kΩ | schematic | C3 |
+| filter trim range | rtrim codes 0 and 31 against code 20 at every corner, budget 0.55 to 1.8 | | 0.556 to 1.786 | | ratio | schematic | C3 |
+| rc_cal reach, low end | code 0 with R·C at 1.5 of nominal, margin to the count target | 13.71 | 14.96 | 15.35 | % | schematic | C3 |
+| rc_cal reach, high end | code 31 with R·C at 0.6 of nominal, margin to the count target | 1.34 | 6.23 | 6.79 | % | schematic | C3 |
+| monitor trim step | budget about 0.7 mV | 0.59 | 0.75 | 1.04 | mV | schematic | trim scans |
+| monitor trim range | budget ±20 mV | ±19 | ±24 | ±33 | mV | schematic | trim scans |
+
+The two K_VCO rows measure different spans. The detector and pump bench reads the gain 25 mV either side of the 4.0 GHz point, while the loop bench's probes stay at 0.30 and 0.35 V, which lie above that point at slow_hot (0.277 V). The jitter estimate is made at the codes picked at N = 16 (band 3, icp 6, rtrim 20). It is built from .noise of the V-to-I, filter resistors, pump and detector input stages at their operating points in lock, of each divider and buffer stage at its crossing, and from the ring's impulse sensitivity function, each shaped by the sampled loop.
+
+| jitter source (run R1, typ) | jitter (ps rms) |
+|---|---|
+| V-to-I | 3.58 |
+| R3 | 1.52 |
+| ring | 0.98 |
+| R | 0.97 |
+| pump | 0.45 |
+| dividers | 0.18 |
+| detector input stages | 0.06 |
+| output buffer | 0.06 |
+
+### Doubled ring wires
+
+With the wire loads of the ring and band bank doubled (ring_wire_factor = 2.0), the rows that the specification asks again read as follows in run C3. At N = 16 the model and the detector and pump bench both pick band 3 and icp 6 at typ, band 1 and icp 8 at slow_hot, and band 4 and icp 6 at fast_cold.
+
+| parameter | typ | slow_hot | fast_cold | unit | source |
+|---|---|---|---|---|---|
+| lowest output frequency | 1.617 | 1.559 | 1.699 | GHz | schematic |
+| highest output frequency | 5.955 | 5.124 | 6.752 | GHz | schematic |
+| adjacent-band overlap, worst pair | 60.4 | 63.0 | 51.8 | % | schematic |
+| loop bandwidth, N = 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 | MHz | model |
+| phase margin, N = 8 to 16 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 | ° | model |
+| reference spur at 4.0 GHz | −80.0 | −72.6 | −81.2 | dBc | schematic |
+| K_VCO at 4.0 GHz, N = 16 | 4.80 | 4.78 | 4.63 | GHz/V | model |
+| control voltage for 4.0 GHz, N = 16 | 0.348 | 0.295 | 0.348 | V | model |
+
+## Plots
+
+![tuning of the 16 bands](plots/tuning.png)
+
+The tuning plot draws each band's frequency at the seven control voltages that the model reads, as measured on the schematic by run params at the three corners, whose analog circuits C3 uses unchanged.
+
+![lock transient at typ](plots/lock_typ.png)
+
+The lock transient is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic), with the phase error, the control voltage and the co-simulated lock flag over 40 reference cycles.
+
+![phase noise by source at typ](plots/phase_noise_typ.png)
+
+The phase noise by source is drawn by `make noise-plot` from the typ model run of R1 (model estimate).
+
+## Logic implementation
+
+`pll_ctrl` is placed and routed by the kit's stock OpenROAD flow on the ASAP7 standard cells, synthesised at the slow library corner and repaired and timed at the slow and fast corners together with a 5% derate early and late. The reference is constrained at 4000 ps and the feedback at 1000 ps, and the two are asynchronous. `doc/flow.md` gives the constraints and the flow's settings.
+
+| figure | value | run |
+|---|---|---|
+| violations after detailed routing | 0 | R1 |
+| setup slack, worse of slow and fast | 0.279 ns | R1 |
+| hold slack, worse of slow and fast | 0.023 ns | R1 |
+| derate that the flow timed with | 5 % | R1 |
+| setup slack at slow, fast | 279.2, 290.5 ps | `make flow` |
+| hold slack at slow, fast | 47.5, 22.7 ps | `make flow` |
+| cells without fill | 4049, of which 322 flip-flops | `make flow` |
+| core area, utilisation | 1130 µm², 39.3% | `make flow` |
+
+The runs time the routed block on the flow's own extraction. The `make flow` figures come from `build/runs/flow/main`.
+
+![routed pll_ctrl](plots/pll_ctrl_routed.png)
+
+The picture is drawn by `tools/plot_routed.py` from the routed GDS of `build/runs/flow/main`.
+
+## Known limitations
+
+The analog blocks have no layout, so every analog figure is pre-layout and no row is judged on an extracted netlist. The items below are open in `signoff/pending`. A trial is a run of a proposed circuit on a private copy of the tree, and no trial circuit is in the design that this datasheet describes.
+
+| item | figure | budget or limit | best figure in a trial | source | run |
+|---|---|---|---|---|---|
+| jitter, stretch row | 4.16 ps rms at typ | 4 ps | 2.82 ps | model estimate | R1 |
+| jitter budget, ring with V-to-I | 3.71 ps | 2.5 ps | 2.11 ps | model estimate | R1 |
+| jitter budget, filter resistors | 1.80 ps | 1 ps | 1.24 ps | model estimate | R1 |
+| oscillator tuning ratio | 1.389 at typ, 1.359 at slow_hot, 1.360 at fast_cold | 1.25 to 1.35 | 1.258 to 1.349 | schematic | C3 |
+| oscillator at the crossings | half span over step 0.90 with fast devices and slow passives, K_VCO flatness 10.3% with slow devices and fast passives, tuning ratio 1.54 at slow_cold | at least 1, ±8%, 1.25 to 1.35 | 1.07, 6.4%, 1.324 | schematic | X1 |
+| pump trim top | 1.72 times nominal at code 31 at slow_hot | 1.8 | 1.805 | schematic | pump current runs |
+| bleed spread | 5.8, 4.2 and 7.7% (1σ of the share) at typ, slow_hot and fast_cold over 20 seeds | about 5% | 3.19, 2.40, 4.14% | schematic | pump current runs |
+| monitor trim range | ±19 mV at fast_cold | ±20 mV | ±21 mV | schematic | trim scans |
+| monitor trim step | 1.04 mV at slow_hot | about 0.7 mV | 0.68 to 0.70 mV | schematic | trim scans |
+| rc_cal range at the fast_hot crossing | code 31 with R·C at 0.6 ends 1.14% ahead of its target | at least 0 | | schematic | X1 |
+| overshoot agreement at two crossings | 29.0% at fast_hot, 28.8% with slow devices and fast passives | 20% | | model and schematic | X1 |
+| self-test quiet window at slow_cold | one false flag from the comparator's bias start-up | none | | schematic, fitted oscillator | X1 |
+| CI time | 3821 s of signoff wall time in R1 on a machine shared with the crossing runs, 253.4 CPU-minutes of rows and about 50 more in the faults (estimated from the same benches among the rows, since the faults print none) | about 30 minutes, 300 CPU-minutes with the faults | | | R1 |
+
+Each trial trades against another figure, which the README's Open items give. The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. The bleed spread comes from the pump's 40-fin mirrors.
