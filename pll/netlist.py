@@ -7,7 +7,7 @@ class NetlistError(ValueError):
     pass
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(" $ ")[0].rstrip()
@@ -26,7 +26,7 @@ def subcircuits(text):
     """Map each subcircuit name to (transistor count, Counter of instantiated subcircuits)."""
     table = {}
     name = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

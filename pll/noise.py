@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import block_runs, characterise, deck, divider_measure, divider_run, loop_gain, measure, spice
+from pll import netlist as netlist_text
 from pll.measure import MeasurementError
 from pll.model import Loop
 
@@ -636,22 +637,9 @@ def edge_time_density(edge, frequency, period):
 
 # dividers and output buffer
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def cell_nodes(netlist, cell, prefix):
     """Flattened names of the nodes inside one instance of `cell`, its ports left out."""
-    body = logical_lines(characterise.subcircuit(netlist, cell))
+    body = netlist_text.logical_lines(characterise.subcircuit(netlist, cell))
     ports = {word.lower() for word in body[0].split()[2:] if "=" not in word}
     nodes, found = set(), []
     for line in body[1:]:
