@@ -1,0 +1,133 @@
+# Results in detail
+
+These figures extend the results table of Clock PLL with phase-error monitor, ASAP7 (Results), whose run names they share. Every analog figure is from the schematic, directly or through the model fitted to schematic block runs at the same corner.
+
+## Doubled ring wires, review rows and codes
+
+With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1, and C1 for the gain, control and codes), the same rows read as follows, with the change from the single loads in parentheses. The heavier nodes lower the top of band 0 by up to 2.4% and the gain by up to 2.7%, so the same band serves at a control voltage up to 19 mV higher. The pump code is unchanged except at slow_hot, where the pfd_pump bench's own counts now give code 8 as the model's do.
+
+| row | limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| lowest frequency (GHz) | ≤ 2.0 | 1.617 (−0.011) | 1.559 (−0.016) | 1.699 (−0.007) |
+| highest frequency (GHz) | ≥ 4.0 | 5.955 (−0.105) | 5.124 (−0.127) | 6.752 (−0.076) |
+| worst overlap (%) | ≥ 20 | 60.4 (+0.6) | 63.0 (+0.9) | 51.8 (+0.5) |
+| bandwidth (MHz) | 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 |
+| phase margin (°) | ≥ 55 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 |
+| reference spur (dBc) | ≤ −33 | −80.0 (+10.6) | −72.6 (+0.1) | −81.2 (+0.6) |
+| K_VCO at 4.0 GHz, model (GHz/V) | | 4.80 (−0.07) | 4.78 (−0.13) | 4.63 (−0.03) |
+| control for 4.0 GHz at N = 16 (V) | | 0.348 (+0.011) | 0.295 (+0.019) | 0.348 (+0.006) |
+| band and icp code at N = 16, model / pfd_pump | | 3, 6 / 6 | 1, 8 / 8 | 4, 6 / 6 |
+
+The rows of the project's own, from the design review, are met at all three corners in S1:
+
+| row | limit | typ | slow_hot | fast_cold | run |
+|---|---|---|---|---|---|
+| R1, rc_cal at code 0 with R·C at 1.5, margin to the count target (%) | ≥ 0 | 14.96 | 15.35 | 13.71 | review |
+| R1, rc_cal at code 31 with R·C at 0.6, margin (%) | ≥ 0 | 6.23 | 1.34 | 6.79 | review |
+| R5, monitor cleared on a falling reference edge reads in phase | 1 | 1 | 1 | 1 | review |
+| R7, signed trim crosses zero at nominal and two seeds | 1 | 1 | 1 | 1 | review |
+| R10, ring starts from the equal-complement state that fail | 0 of 4 | 0 | 0 | 0 | vco |
+
+The transistor loop runs from the codes that `pll_ctrl` picks around the model at its corner, and the pfd_pump bench from the codes that the logic's rules give on its own transistor counts.
+
+| corner | band | icp (loop) | icp (pfd_pump) | rtrim | control for 4.0 GHz (V) | K_VCO there (GHz/V) | input skew (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | 3 | 6 | 6 | 20 | 0.337 | 4.88 | +0.53 |
+| slow_hot | 1 | 8 | 7 | 9 | 0.277 | 4.92 | −2.82 |
+| fast_cold | 4 | 6 | 6 | 29 | 0.341 | 4.66 | +2.03 |
+
+The pump code differs at slow_hot because the pfd_pump bench counts the transistor oscillator, whose unrounded size of 18.43 trim units rounds to code 7, while the model's counts give a size above 18.5 and so code 8. The input skew is the shift of the detector's balance point from the loop's own edges, which the model takes from a block deck (`doc/model.md`).
+
+## Blocks
+
+Each block is one hand-written subcircuit in `analog/`, and `analog/pll_core.sp` joins them. Devices carry the kit's BSIM-CMG cards with a threshold offset for mismatch, and every net carries its stated wire load. The conventions are in `doc/conventions.md`. The block figures below come from the characterisation that `make params` ran for the parameter sets in `tests/cases/` (schematic, runs `build/params/CORNER`), except where the bench is named.
+
+| cell | function | transistors | measured at typ (slow_hot, fast_cold) | block bench |
+|---|---|---|---|---|
+| pfd | tristate PFD whose flip-flops hold until reset, resistor-set reset delay | 41 | reset pulse 52.5 ps (67.5, 42.8); offset −1.02 ps (−1.45, −1.00) | `benches/pfd.cir` |
+| cp | current-steering pump, replica-bias amplifier, dump buffer, 5-bit current trim, trimmed bias resistor, bleed | 64 | 27.0 µA at icp code 12 at the picked rtrim (30.6, 23.0); bleed 2.51% of the down current (2.57, 2.47) | `benches/pump_currents.py` |
+| lpf | trimmed R, C1, C2, R3, C3, preset buffer to three divider taps | 45 | R 8.20 kΩ at rtrim code 20 (6.86 kΩ at code 9, 10.24 kΩ at code 29); taps 0.210, 0.325, 0.428 V | `benches/filter_lpf.py` |
+| rc_cal | replica R with the same trim, 9.75 pF, reset switch, comparator at 1 − 1/e of vdd | 36 | 165.5 ns at the picked code 20 (165.3 at code 9, 165.5 at code 29) | `benches/filter_rc_cal.py` |
+| v2i | control voltage to ring current, degenerated input plus fixed share | 4 | input capacitance, read by AC at 100 MHz, is part of C3 | `benches/vco.py` |
+| ring | four pseudo-differential stages, l = 40 nm, cross-coupled inverters at half the main size | 32 | K_VCO at 4.0 GHz 4.92 GHz/V (4.76, 4.67), from the loop bench's open-loop probes | `benches/vco.py` |
+| bandbank | one fixed and four binary switched MOS capacitors on each of the eight nodes | 40 | 16 bands, see the tuning plot | `benches/vco.py` |
+| outbuf | two cross-coupled inverter chains from p0 and p4, driver for 20 fF | 20 | duty at 4.0 GHz in the results | `benches/vco.py` |
+| div2 | TSPC divide-by-2 | 13 | every ratio with band 0 at the top of its control | `benches/divider_bench.py`, `vco` |
+| counter | synchronous divide-by-4-to-8, dynamic flip-flops, four state bits, one bit changing per step | 266 | output to feedback delay 87 ps (136, 58) at the top of band 0 | `benches/divider_bench.py` |
+| lockwin | resistor-delayed clocks sampling the other input in static flip-flops | 48 | window 62.5 ps (73.8, 53.8) | `benches/lockwin.cir` |
+| monitor | toggle flip-flops, XOR, two-pole RC, PMOS-input comparator with signed trim | 108 | trim step 0.72 mV (0.96, 0.57); input offset −0.42 mV (−1.07, −0.36) | `benches/monitor.py` |
+
+The whole core holds 717 transistors. The tuning plot draws each band's frequency at the seven control voltages that the model reads, from the same parameter sets.
+
+![tuning of the 16 bands](doc/plots/tuning.png)
+
+## Loop
+
+The loop is type 2 with a third pole, ω_n = √(I_CP·K_VCO/(2π·N·C1)) and ζ = (R/2)·√(I_CP·K_VCO·C1/(2π·N)). Bandwidth, phase margin and damping are always read from the sampled loop, whose alias sum is given in `doc/model.md`. The pump trim sets I_CP·K_VCO to 24.3 µA × 4 GHz/V from two frequency counts, which puts the sampled damping inside 0.6 to 0.7.
+
+| quantity | value at typ, N = 16 |
+|---|---|
+| control window | 0.20 to 0.45 V |
+| C1, R | 4 pF, 8.2 kΩ at rtrim code 20 |
+| C2 | 30.9 fF with the pump output and its wire |
+| R3, C3 | 20 kΩ, 13.1 fF with the V-to-I input and its wire |
+| reference spur ripple filter | R3·C3 pole at 610 MHz |
+
+The transistor loop run (`loop` bench) starts from the codes that `pll_ctrl` picks around the model at the same corner, with the filter preset to the control voltage that gives 4.0 GHz and the reference 100 ps ahead of the feedback at the first compared edge. It runs 40 reference cycles with the lock detector co-simulated from `rtl/` through d_cosim.
+
+![lock transient at typ](doc/plots/lock_typ.png)
+
+The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic).
+
+## Jitter
+
+The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock. The dividers and the output buffer are read by .noise at each stage's crossing, turned into edge jitter through the stage's slew. Every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16, the dividers as a source at the reference side and the buffer at the oscillator side. In run R1 the total is 4.16 ps rms, which meets the 5 ps row and misses the 4 ps stretch row (N1, without the dividers and buffer, gave 4.15 ps).
+
+| source | jitter (ps rms) | share of the variance (%) |
+|---|---|---|
+| V-to-I | 3.58 | 74.2 |
+| R3 | 1.52 | 13.4 |
+| ring | 0.98 | 5.6 |
+| R | 0.97 | 5.4 |
+| pump | 0.45 | 1.2 |
+| dividers | 0.18 | 0.2 |
+| detector input stages | 0.06 | 0.02 |
+| output buffer | 0.06 | 0.02 |
+
+Against the budget lines of the architecture, the ring with its V-to-I gives 3.71 ps (budget 2.5), the filter resistors 1.80 ps (budget 1), the pump and detector 0.45 ps (budget 2), and the dividers and buffer 0.19 ps (budget 1). The V-to-I's share comes from the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. A mirror ratio of 6.875 with the input side four times wider gives 2.82 ps in a trial (see Open items), and is not yet in the tree.
+
+![phase noise by source at typ](doc/plots/phase_noise_typ.png)
+
+The plot is drawn by `make noise-plot NOISE_RUN=build/signoff/pll/spec/model/typ` from the typ model run of R1.
+
+## Self-test in the loop
+
+The `selftest` bench runs the self-test of `pll_ctrl` in the closed loop at N = 10 and 14 at typ, in the two-run form of the architecture, because one transistor run of the whole sequence (about 250 reference cycles) would take hours. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor (306 transistors) with the wire loads of the core, an oscillator and divider fitted to the same bench's characterisation (the picked band's curve, the divider delay and the counter's state bits), and `pll_ctrl` co-simulated through d_cosim. A bench wrapper (`benches/pll_ctrl_cosim.sv`) places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the self-test request to the control register. The run goes through the quiet window (reference edges 29.5 to 49, after the monitor is cleared and settled), 128 cycles of bleed, 32 of recovery, 4 of clear and 40 of tracking. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 717-transistor deck with the bleed on.
+
+| figure (T1, typ) | N = 10 | N = 14 | run |
+|---|---|---|---|
+| codes: band, icp, rtrim, monitor trim | 10, 5, 20, 32 | 5, 6, 20, 32 | model bench characterisation |
+| phase error before the bleed (ps) | −0.09 | −0.41 | settling |
+| monitor flag in the quiet window | low | low | settling |
+| phase offset under the bleed, last 16 cycles (ps) | 101.45 | 101.16 | settling |
+| monitor reading there (ps) | 101.02 | 100.72 | settling |
+| `selftest_flag`, `selftest_done` | 1, 1 | 1, 1 | settling |
+| lock lost or relock after the bleed | no | no | settling |
+| phase offset under the bleed (ps) | 99.58 | 99.34 | transistor |
+| monitor reading and flag at the end | 97.07 ps, high | 94.63 ps, high | transistor |
+
+After the bleed the error swings to about −24 ps and is back inside the 62 ps lock window well before the detector is unmasked. The transistor run's monitor reads a few ps low because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
+
+## Definitions
+
+The model bench's own figures are defined in `doc/model.md`, and the detector and pump bench's in `doc/pfd_pump.md`.
+
+| figure | definition |
+|---|---|
+| `static_phase_error_ps` (loop bench) | largest magnitude of the feedback-minus-reference error over the last 8 compared edges of the transistor loop, the signed mean printed beside it |
+| `settling_difference_pct` | 100 × \|settling time of the model − that of the transistors\| / that of the transistors, for the 100 ps phase step at N = 16. The settling time runs from the first compared edge to where \|error\| last falls through 10% of the first error, interpolated between edges |
+| `overshoot_difference_pct` | the same for the overshoot, which is the largest error of the opposite sign to the first error, as a percentage of the first error |
+| `jitter_ps` (model bench, typ) | rms jitter at 4.0 GHz from the output phase noise integrated over 100 kHz to 125 MHz, σ = √(2∫L(f)df)/(2π·4 GHz), an estimate |
+| `false_flags` (selftest bench) | runs at N = 10 and 14 in which the monitor flag is high at any time in the quiet window of the settling run |
+| `missed_flags` (selftest bench) | runs in which `pll_ctrl`'s `selftest_flag` is 0 at the end of the bleed in the settling run, or in which the monitor flag is low at the end of the ten transistor cycles |
+| `frequency_step_settling_ns` | time from a +0.1% step of the reference frequency in lock at N = 16 to the end of the last reference period whose output frequency, averaged over that period, lies more than 2% of the step from N times the new reference |
