@@ -347,6 +347,6 @@ The analog blocks have no layout, so every analog figure is pre-layout and no ro
 | rc_cal range at the fast_hot crossing | code 31 with R·C at 0.6 ends 1.14% ahead of its target | at least 0 | | schematic | X1 |
 | overshoot agreement at two crossings | 29.0% at fast_hot, 28.8% with slow devices and fast passives | 20% | | model and schematic | X1 |
 | self-test quiet window at slow_cold | one false flag from the comparator's bias start-up | none | | schematic, fitted oscillator | X1 |
-| CI time | 3821 s of signoff wall time in R1 on a machine shared with the crossing runs, 253.4 CPU-minutes of rows and about 50 more in the faults (estimated from the same benches among the rows, since the faults print none) | about 30 minutes, 300 CPU-minutes with the faults | | | R1 |
+| CI time | 2944 s of CI wall time in C4, 237.1 CPU-minutes of rows and 702 s of wall time in the faults, which print no CPU | about 30 minutes, 180 CPU-minutes with the faults | | | C4 |
 
-Each trial trades against another figure, which the README's Open items give. The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. The bleed spread comes from the pump's 40-fin mirrors.
+Each trial trades against another figure, which Open items gives. The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. The bleed spread comes from the pump's 40-fin mirrors.
