@@ -12,5 +12,5 @@ These items stand in `signoff/pending`. Each design attempt is recorded in the n
 | pump trim top | 1.72 at slow_hot (pump_currents) | 1.8 | 1.805 (attempt 2: rvt bit switches, wider switches and mirrors, a switch copy under the diode) | static phase error with mismatch rises to 15.84 ps at fast_cold (10.47 now), the spur to −66.7 dBc (−90.6 now), and the planted trim fault would stop the model bench instead of lowering its bandwidth | pump-trim-top |
 | bleed spread | 5.8, 4.2, 7.7% (pump_currents) | about 5% | 3.19, 2.40, 4.14% (attempt 2) | the same cell as above | pump-bleed-spread |
 | monitor trim range and step | ±19 mV at fast_cold, step 1.04 mV at slow_hot (trim scans) | ±20 mV, about 0.7 mV | ±21 mV, step 0.68 to 0.70 mV (attempt 1: beta-multiplier tail, trim units on a line of their own) | the four-cycle scan keeps a neighbouring code at one seed at slow_hot, the flag falls later after power-up (78 against 35 ns at typ), seven runs stop on the step size, and the bench costs more CPU | monitor-trim-range |
-| CI time | 3821 s of signoff wall time in R1 on a machine shared with the crossing runs, 253.4 CPU-minutes of rows and about 50 more in the faults (estimated from the same benches among the rows, since the faults print none) | about 30 minutes, 300 CPU-minutes with the faults | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
+| CI time | 2944 s of CI wall time in C4 on an idle machine, 237.1 CPU-minutes of rows and 702 s of wall time in the faults, which print no CPU | about 30 minutes, 180 CPU-minutes with the faults and no simulator run over 20 | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest, monitor and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
 | crossings | the misses of run X1 in Crossings | every row | | not mended yet | the crossing notes |
