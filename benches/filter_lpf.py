@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import deck, filter_measure, netlist, spice
+from pll import characterise, deck, filter_measure, netlist, spice
 from pll.measure import MeasurementError
 
 BENCHES = Path(__file__).resolve().parent
@@ -18,6 +18,7 @@ UNITS = (14, 1, 2, 4, 8, 16)
 UNIT_RESISTANCE = 202.4e3
 NOMINAL_CODE = 20
 MIDDLE = 0.325
+WINDOW = tuple(round(0.2 + 0.025 * index, 6) for index in range(11))
 TAPS = (0.30, 0.464, 0.61, 0.61)
 SETTLING_BAND = 2e-3
 PRESET_START = 1e-9
@@ -44,13 +45,10 @@ def simulate(bench, context):
     return folder, log, cpu
 
 
-def trim_figures(folder, res_scale):
-    codes, volts, values = [], [], []
-    for code in range(32):
-        table = spice.read_table(folder / f"lpf_trim_{code}.txt")
-        volts += list(table["v-sweep"])
-        codes += [code] * len(table["v-sweep"])
-        values += list(table["resistance"])
+def trim_figures(context, res_scale):
+    steps = [(code, level) for code in range(32) for level in WINDOW]
+    values, cpu = characterise.trim_resistances(context, Path(context["folder"]) / "lpf_trim", steps)
+    codes, volts = zip(*steps)
     code_list, volt_list, matrix = filter_measure.trim_resistance(codes, volts, values)
     middle = int(np.argmin(np.abs(volt_list - MIDDLE)))
     if abs(volt_list[middle] - MIDDLE) > 1e-6:
@@ -72,7 +70,7 @@ def trim_figures(folder, res_scale):
         "switch_share_max_pct": 100 * max(shares),
         "r_window_change_pct": 100 * swing[NOMINAL_CODE],
         "r_window_change_max_pct": 100 * swing.max(),
-    }, at_middle
+    }, at_middle, cpu
 
 
 def preset_figures(folder, vdd):
@@ -103,9 +101,8 @@ def run_corner(name):
     context = corner_context(name)
     res_scale = float(context["params"].get("res_scale", 1.0))
     figures, cpu = {}, 0.0
-    folder, _, seconds = simulate("lpf_trim", context)
+    trim, table, seconds = trim_figures(context, res_scale)
     cpu += seconds
-    trim, table = trim_figures(folder, res_scale)
     figures.update(trim)
     folder, _, seconds = simulate("lpf_preset", context)
     cpu += seconds

@@ -295,36 +295,36 @@ def without_section(text, begin, end):
 TRIM_HOLD = 2e-9
 
 
-def filter_trim(context, folder):
-    """Loop filter resistance of every rtrim code with 10 mV across it at the middle of the window.
+def trim_resistances(context, folder, steps):
+    """Trim network resistance with 10 mV across it at each (code, node voltage) step.
 
-    The codes are stepped in one transient, because separate operating points of the trim
-    network's inverters can land on a wrong state (codes 29 and 31 at the fast-devices,
-    slow-passives crossing).
+    The steps are held in turn in one transient and each is read at the end of its hold, because
+    separate operating points of the network's inverters can land on a wrong state (codes 29 and
+    31 at the fast-devices, slow-passives crossing, codes 6 and 7 at slow_cold).
     """
     vdd = float(context["vdd"])
-    codes = list(range(CODES))
-    starts = np.arange(CODES) * TRIM_HOLD
-    stop = CODES * TRIM_HOLD
-    lines = ["loop filter resistance of every rtrim code, stepped in one transient", "vsup vdd 0 {vdd}",
-             "vdrop top mid 10m", f"vmid mid 0 {PUMP_MIDDLE}", "emid bottom 0 mid 0 1",
-             *code_sources("b", codes, 5, starts, vdd),
+    starts = np.arange(len(steps)) * TRIM_HOLD
+    stop = len(steps) * TRIM_HOLD
+    lines = ["loop filter trim network resistance, stepped in one transient", "vsup vdd 0 {vdd}",
+             "vdrop top mid 10m", held_levels("vmid", "mid", [level for _, level in steps], starts),
+             "emid bottom 0 mid 0 1",
+             *code_sources("b", [code for code, _ in steps], 5, starts, vdd),
              "xnet top bottom b0 b1 b2 b3 b4 vdd 0 lpf_trim",
              ".option method=trap rshunt=1e12",
              ".control", f"tran 2p {stop:.9g} 0 20p", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", "wrdata trim.txt i(vdrop)", "echo bench done", ".endc", ".end"]
     text = deck.assemble("\n".join(lines), context["header"], context["netlist"])
-    spice.run(text, Path(folder), "lpf_trim")
+    _, cpu = spice.run(text, Path(folder), "lpf_trim")
     table = spice.read_table(Path(folder) / "trim.txt")
-    values = []
-    for start in starts:
-        end = min(start + TRIM_HOLD, table["time"][-1])
-        current = pump_measure.settled_mean(table["time"], -table["i(vdrop)"], end - 0.4 * TRIM_HOLD, end,
-                                            1e-12, 1e-4)
-        values.append(0.01 / current)
+    return filter_measure.held_resistances(table["time"], -table["i(vdrop)"], starts, TRIM_HOLD, 0.01), cpu
+
+
+def filter_trim(context, folder):
+    """Loop filter resistance of every rtrim code at the middle of the window."""
+    values, _ = trim_resistances(context, folder, [(code, PUMP_MIDDLE) for code in range(CODES)])
     if np.any(np.diff(values) <= 0):
         raise MeasurementError("filter resistance does not rise with every rtrim code")
-    return values
+    return list(values)
 
 
 def charging_resistance(time, value, final, start, capacitance):

@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from pll.measure import MeasurementError, _arrays
+from pll.pump_measure import settled_mean
 
 
 def settled_value(time, value, window):
@@ -62,6 +63,30 @@ def trim_resistance(codes, voltages, resistances, code_count=32):
     if np.any(np.diff(matrix, axis=0) <= 0):
         raise MeasurementError("resistance does not rise with every code step")
     return code_list, volt_list, matrix
+
+
+def held_resistances(time, current, starts, hold, drop, tolerance=1e-12, relative=1e-4):
+    """drop / current over the last 40% of each hold of a stepped transient.
+
+    The current is the one flowing through the network from the drop source. The record must
+    reach the end of the last hold, and each hold must have settled.
+    """
+    time, current = _arrays(time, current)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0 or not hold > 0 or not drop > 0:
+        raise MeasurementError("need hold starts, a positive hold and a positive drop")
+    if np.any(np.diff(starts) < hold * (1 - 1e-9)):
+        raise MeasurementError("holds overlap")
+    if time[-1] < starts[-1] + hold * (1 - 1e-3):
+        raise MeasurementError("record ends before the last hold")
+    values = []
+    for start in starts:
+        end = min(start + hold, time[-1])
+        settled = settled_mean(time, current, end - 0.4 * hold, end, tolerance, relative)
+        if not settled > 0:
+            raise MeasurementError(f"no current into the network in the hold at {start:.4g} s")
+        values.append(drop / settled)
+    return np.array(values)
 
 
 def step_sizes(resistance_by_code):

@@ -89,6 +89,45 @@ def test_trim_table_rejects_holes_and_a_falling_step():
         fm.trim_resistance(codes, volts, [float("nan")] * len(values))
 
 
+def stepped_current(resistances, hold=2e-9, drop=0.01, tau=50e-12, step=5e-12):
+    time = np.arange(0.0, len(resistances) * hold + step / 2, step)
+    current = np.zeros_like(time)
+    before = drop / resistances[0]
+    for index, value in enumerate(resistances):
+        start = index * hold
+        inside = time >= start
+        target = drop / value
+        current[inside] = target + (before - target) * np.exp(-(time[inside] - start) / tau)
+        before = target
+    return time, current, np.arange(len(resistances)) * hold
+
+
+def test_held_resistances_reads_each_hold():
+    values = [6.5e3, 13.0e3, 4.1e3, 8.2e3]
+    time, current, starts = stepped_current(values)
+    held = fm.held_resistances(time, current, starts, 2e-9, 0.01)
+    assert held == pytest.approx(values, rel=1e-6)
+    assert fm.held_resistances(time, 2 * current, starts, 2e-9, 0.01) == pytest.approx(
+        [value / 2 for value in values], rel=1e-6)
+
+
+def test_held_resistances_fails_on_a_short_record_a_slow_hold_or_a_reversed_current():
+    values = [6.5e3, 13.0e3, 4.1e3, 8.2e3]
+    time, current, starts = stepped_current(values)
+    short = time < 7e-9
+    with pytest.raises(MeasurementError):
+        fm.held_resistances(time[short], current[short], starts, 2e-9, 0.01)
+    _, slow, _ = stepped_current(values, tau=1e-9)
+    with pytest.raises(MeasurementError):
+        fm.held_resistances(time, slow, starts, 2e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        fm.held_resistances(time, -current, starts, 2e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        fm.held_resistances(time, current, starts, 4e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        fm.held_resistances(time, np.where(time > 3e-9, np.nan, current), starts, 2e-9, 0.01)
+
+
 def test_step_sizes():
     steps = fm.step_sizes([100.0, 104.0, 110.24])
     assert steps == pytest.approx([0.04, 0.06])

@@ -8,10 +8,23 @@ The circuit is monotonic at both cold crossings. Operating points of the same de
 
 Each code's `dc` sweep starts from the solution of the code before, and the control inverters of the trim network land on a wrong state. At slow_cold, codes 6 and 7 leave `on4` at 0.05 V where it must be at vdd, so the 16-unit leg conducts through its p-channel device alone, and the resistance at 0.2 V comes out 8% high. With fast devices and slow passives, code 29 leaves `on2` at vdd where it must be at 0 V, so an off leg conducts and the resistance comes out 20% low. The same state was seen before at codes 29 and 31 of that crossing, which is why the model's characterisation steps the codes in one transient.
 
+## Attempts
+
+1. The bench now steps the trim network through every code and node voltage in one transient (32 codes by 11 voltages from 0.2 to 0.45 V, 2 ns a step) and reads each step at the end of its hold, with the same deck as the model's characterisation. Every solution follows on from the last as the bits change, so the inverters cannot land on a wrong state. The schematic bench then runs at all four crossings, with the resistance rising at every code.
+
+At typ, slow_hot and fast_cold the resistance at every code and voltage agrees with the dc sweep within 0.02%, and every figure of the bench stays within 0.5% except the change of resistance over the control window. That figure is a difference of about 0.25% of the resistance and moves by up to 0.006 points (4.5% of itself at fast_cold). The old dc sweep at the default tolerances was off by up to 0.9·10⁻⁴ of the resistance, rising with the node voltage. The same sweep with `reltol=1e-6` agrees with the transient within 1.3·10⁻⁵ at every point of the three corners, so the new figures stand and the old ones carried the sweep's convergence error. The bench takes about 34 s of CPU at each corner against 26 s before.
+
+| crossing | R at code 20 (kΩ) | code 0, code 31 | steps (%) | window change, worst code (%) | preset settling (ns) | leakage (nA) |
+|---|---|---|---|---|---|---|
+| slow_cold | 9.854 | 0.556, 1.786 | 2.27 to 7.14 | 0.502 | 29.0 | −0.11 |
+| fast_hot | 6.578 | 0.556, 1.786 | 2.27 to 7.14 | 0.307 | 13.2 | −4.68 |
+| slow devices, fast passives | 6.635 | 0.556, 1.786 | 2.27 to 7.14 | 0.747 | 17.7 | −2.14 |
+| fast devices, slow passives | 9.790 | 0.556, 1.786 | 2.27 to 7.14 | 0.093 | 15.4 | −0.18 |
+
 ## Fix
 
-Not made, because it changes the deck at the corners of the limits as well. The bench can step the codes in one transient as the characterisation does, or start each code from an operating point of its own. The model's characterisation measures the filter's resistance in its own transient deck and is not affected.
+Attempt 1 is in the bench. `benches/lpf_trim.cir` is gone, and the bench and the characterisation share one stepped deck.
 
 ## Runs
 
-`build/runs/crossings/filter_lpf/<crossing>` with the logs beside them, from `tools/crossings.py`. The operating-point and sweep checks are `check.sp` and `sweep.sp` in `build/runs/crossings/filter_lpf/check_slow_cold` and `check_fdsp`, run by hand.
+The dc sweep's misses are in `build/runs/crossings/filter_lpf/<crossing>` with the logs beside them, from `tools/crossings.py`, and its operating-point and sweep checks are `check.sp` and `sweep.sp` in `build/runs/crossings/filter_lpf/check_slow_cold` and `check_fdsp`, run by hand. Attempt 1 was run on the schematic. The dc sweep and the transient ran back to back at typ, slow_hot and fast_cold in `build/runs/filter_before/<corner>` and `build/runs/filter_after/<corner>`, the sweep with tight tolerances in `build/runs/filter_check/<corner>`, and the crossings again by `tools/crossings.py` into `build/runs/crossings/filter_lpf/<crossing>`.
