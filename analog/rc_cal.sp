@@ -13,24 +13,26 @@ Ninv4n on4 rtrim4 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic o
 Ninv4p on4 rtrim4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
 
 * the filter's legs at twice the resistance and half the switch fins, so the on-resistance share is the same
+* the p-channel switches are lvt, because an off leg here holds most of the supply across its
+* p-channel device at zero gate drive, and slvt ones made code 31 6.5% short at 125 C with fast devices
 Rbase top legb {28.92k*res_scale}
 Nbasen legb vdd bottom vss nmos_slvt l=20n nfin=14 delvtrand={dvt(14,20n)} $ fourteen units, always on
-Nbasep legb vss bottom vdd pmos_slvt l=20n nfin=14 delvtrand={dvt(14,20n)} $ fourteen units, always on
+Nbasep legb vss bottom vdd pmos_lvt l=20n nfin=14 delvtrand={dvt(14,20n)} $ fourteen units, always on
 Rleg0 top leg0 {404.8k*res_scale}
 Nleg0n leg0 on0 bottom vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one unit
-Nleg0p leg0 rtrim0 bottom vdd pmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one unit
+Nleg0p leg0 rtrim0 bottom vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one unit
 Rleg1 top leg1 {202.4k*res_scale}
 Nleg1n leg1 on1 bottom vss nmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two units
-Nleg1p leg1 rtrim1 bottom vdd pmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two units
+Nleg1p leg1 rtrim1 bottom vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ two units
 Rleg2 top leg2 {101.2k*res_scale}
 Nleg2n leg2 on2 bottom vss nmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ four units
-Nleg2p leg2 rtrim2 bottom vdd pmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ four units
+Nleg2p leg2 rtrim2 bottom vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ four units
 Rleg3 top leg3 {50.6k*res_scale}
 Nleg3n leg3 on3 bottom vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ eight units
-Nleg3p leg3 rtrim3 bottom vdd pmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ eight units
+Nleg3p leg3 rtrim3 bottom vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ eight units
 Rleg4 top leg4 {25.3k*res_scale}
 Nleg4n leg4 on4 bottom vss nmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ sixteen units
-Nleg4p leg4 rtrim4 bottom vdd pmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ sixteen units
+Nleg4p leg4 rtrim4 bottom vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ sixteen units
 
 * wire loads
 Cwb legb vss {wire_local*cap_scale}

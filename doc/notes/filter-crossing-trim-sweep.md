@@ -27,4 +27,4 @@ Attempt 1 is in the bench. `benches/lpf_trim.cir` is gone, and the bench and the
 
 ## Runs
 
-The dc sweep's misses are in `build/runs/crossings/filter_lpf/<crossing>` with the logs beside them, from `tools/crossings.py`, and its operating-point and sweep checks are `check.sp` and `sweep.sp` in `build/runs/crossings/filter_lpf/check_slow_cold` and `check_fdsp`, run by hand. Attempt 1 was run on the schematic. The dc sweep and the transient ran back to back at typ, slow_hot and fast_cold in `build/runs/filter_before/<corner>` and `build/runs/filter_after/<corner>`, the sweep with tight tolerances in `build/runs/filter_check/<corner>`, and the crossings again by `tools/crossings.py` into `build/runs/crossings/filter_lpf/<crossing>`.
+The dc sweep's misses were found by `tools/crossings.py` in `build/runs/crossings/filter_lpf/<crossing>`, which now holds later runs, and its operating-point and sweep checks are `check.sp` and `sweep.sp` in `build/runs/crossings/filter_lpf/check_slow_cold` and `check_fdsp`, run by hand. Attempt 1 was run on the schematic. The dc sweep and the transient ran back to back at typ, slow_hot and fast_cold in `build/runs/filter_before/<corner>` and `build/runs/filter_after/<corner>`, the sweep with tight tolerances in `build/runs/filter_check/<corner>`, and the crossings again by `tools/crossings.py`, kept in `build/runs/crossings_slvt/filter_lpf`. After the p-channel switches of the trim network became lvt (see the note on the rc_cal trim range), the bench ran again at the four crossings into `build/runs/crossings/filter_lpf` and rose with every code there too.
