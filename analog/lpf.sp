@@ -13,8 +13,8 @@ Ninv4n on4 rtrim4 vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives 
 Ninv4p on4 rtrim4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives the widest leg
 
 * legs in units of conductance, switch fins scaled with the leg so every leg has the same on-resistance share
-* p-channel switches lvt as in the rc_cal replica, which must keep the same share. The n-channel ones
-* stay slvt, because lvt raises their drain leakage into vss when off.
+* p-channel switches lvt as in the rc_cal replica, which must keep the same share, and n-channel ones
+* slvt, because lvt raises their drain leakage into vss when off
 Rbase top legb {14.46k*res_scale}
 Nbasen legb vdd bottom vss nmos_slvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on
 Nbasep legb vss bottom vdd pmos_lvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on

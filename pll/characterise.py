@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import (deck, detector_edges, divider_measure, divider_run, filter_measure, measure,
-                 monitor_deck, monitor_measure, oscillator, pump_measure, spice)
+                 monitor_deck, monitor_measure, oscillator, pump_measure, rc_cal_deck, spice)
 from pll.measure import MeasurementError
 
 BANDS = 16
@@ -369,7 +369,12 @@ RC_CAL_EDITS = [("let code = 0\n", "let code = 0\nset last = 1\n"),
 
 
 def rc_cal_delays(context, folder):
-    log = block_deck(context, folder, "rc_cal", replaced(RC_CAL_EDITS))
+    edit = replaced(RC_CAL_EDITS)
+
+    def make_deck(setting):
+        return deck.assemble(edit(rc_cal_deck.bench_text(setting=setting)), context["header"], context["netlist"])
+
+    log, _, _ = pump_measure.run_with_fallback(make_deck, Path(folder), "rc_cal", rc_cal_deck.SOLVER_SETTINGS)
     rows = filter_measure.rc_cal_rows(log)
     return [rows[code][0] for code in range(CODES)]
 

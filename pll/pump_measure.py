@@ -15,13 +15,13 @@ SOLVER_SETTINGS = ("noopiter", "pivrel=1e-2", "", "noopiter pivrel=1e-2")
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
-def run_with_fallback(make_deck, folder, name):
+def run_with_fallback(make_deck, folder, name, settings=SOLVER_SETTINGS):
     """Run make_deck(setting) for each solver setting until the operating point is found.
 
     Returns (log, cpu seconds of every attempt, attempts). Any other failure is raised at once.
     """
     cpu = 0.0
-    for attempt, setting in enumerate(SOLVER_SETTINGS, 1):
+    for attempt, setting in enumerate(settings, 1):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             log, _ = spice.run(make_deck(setting), folder, name)

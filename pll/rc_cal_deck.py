@@ -5,10 +5,14 @@ from pathlib import Path
 
 from pll import deck, filter_measure, spice
 from pll.measure import MeasurementError
+from pll.pump_measure import run_with_fallback
 
 BENCHES = spice.ROOT / "benches"
 NOMINAL_CODE = 20
 LOOP = "let code = 0\nwhile code < 32\n"
+# the deck's own options come first, so a deck that finds its operating point runs as it stands
+# (code 18 found none with p-channel lvt legs at the fast-devices, slow-passives crossing)
+SOLVER_SETTINGS = ("", "pivrel=1e-2", "noopiter", "noopiter pivrel=1e-2")
 
 # R·C spread that the trim must absorb, each split both ways between R and C
 RANGE_CASES = (
@@ -38,21 +42,26 @@ def corner_context(name, overrides=None):
     }
 
 
-def bench_text(code=None, seed=None):
+def bench_text(code=None, seed=None, setting=""):
     text = (BENCHES / "rc_cal.cir").read_text()
-    if LOOP not in text:
+    if LOOP not in text or ".control\n" not in text:
         raise MeasurementError("rc_cal.cir no longer holds the code loop this script edits")
     if code is not None:
         text = text.replace(LOOP, f"let code = {code}\nwhile code < {code + 1}\n")
     if seed is not None:
         text = text.replace(".control\n", f".option seed={seed}\n.control\n", 1)
+    if setting:
+        text = text.replace(".control\n", f".option {setting}\n.control\n", 1)
     return text
 
 
 def simulate(context, label, code=None, seed=None):
     params = {"mismatch": 1} if seed is not None else None
-    text = deck.assemble(bench_text(code, seed), context["header"], context["netlist"], params)
-    log, cpu = spice.run(text, Path(context["folder"]) / label, "rc_cal")
+
+    def make_deck(setting):
+        return deck.assemble(bench_text(code, seed, setting), context["header"], context["netlist"], params)
+
+    log, cpu, _ = run_with_fallback(make_deck, Path(context["folder"]) / label, "rc_cal", SOLVER_SETTINGS)
     codes = range(32) if code is None else [code]
     return filter_measure.rc_cal_rows(log, codes), cpu
 

@@ -196,3 +196,24 @@ def test_worst_keeps_the_sign_in_either_order():
         fm.worst([])
     with pytest.raises(MeasurementError):
         fm.worst([1.0, float("nan")])
+
+
+def test_rc_cal_deck_puts_a_solver_setting_ahead_of_the_control_block():
+    from pll import rc_cal_deck
+
+    plain = rc_cal_deck.bench_text(code=18)
+    assert rc_cal_deck.bench_text(code=18, setting="") == plain
+    assert rc_cal_deck.SOLVER_SETTINGS[0] == ""
+    tried = rc_cal_deck.bench_text(code=18, seed=4, setting="pivrel=1e-2")
+    assert tried.count(".option pivrel=1e-2\n.control\n") == 1
+    assert tried.count(".option seed=4\n") == 1
+    assert "let code = 18\nwhile code < 19\n" in tried
+
+
+def test_characterisation_runs_the_rc_cal_deck_as_it_stands_first():
+    from pll import characterise, rc_cal_deck
+
+    edit = characterise.replaced(characterise.RC_CAL_EDITS)
+    text = (characterise.BENCHES / "rc_cal.cir").read_text()
+    assert edit(rc_cal_deck.bench_text(setting="")) == edit(text)
+    assert ".option noopiter\n.control\n" in edit(rc_cal_deck.bench_text(setting="noopiter"))

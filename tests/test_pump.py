@@ -249,6 +249,13 @@ def test_a_failed_operating_point_is_tried_with_the_next_setting(monkeypatch, tm
     assert log == "bench done"
 
 
+def test_the_settings_are_tried_in_the_order_given(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["op", "op", "ok"])
+    _, _, attempts = pump_measure.run_with_fallback(lambda setting: setting, tmp_path, "case", ("", "b", "c", "d"))
+    assert attempts == 3
+    assert calls == ["", "b", "c"]
+
+
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, ["other", "ok"])
     with pytest.raises(spice.SimulationError):

@@ -33,6 +33,8 @@ The high side at the crossings was 13.7 to 15.5% before. The filter's resistance
 
 The model bench at typ picks rtrim 20 at every ratio as before. Its bandwidth rose by 0.11% (9.177 to 9.187 MHz at N = 14, the lowest), its phase margin by 0.06° (56.54 to 56.60° at N = 14) and its damping by 0.001 to 0.002, and the lock times (1.84 to 1.95 µs) and the frequency-step settling (119.9 ns) are unchanged. The rc_cal residual at the picked code went from −0.23 to −0.06 half periods. Attempt 1 had given the same codes, a bandwidth 0.35% higher and a residual of +0.20.
 
+With the p-channel switches in lvt, the rc_cal deck found no operating point for code 18 at the fast-devices, slow-passives crossing, whether it started afresh or from code 17, and the rc_cal bench stopped there. The same deck converges with `pivrel=1e-2`, `noopiter` or KLU. The rc_cal decks of the bench, the review and the characterisation now run again with the next solver setting when the operating point fails, with the deck's own options tried first, as the pump benches do. Decks that converge are therefore run exactly as before. Code 18 then takes 220.9 ns, between 213.4 and 229.0 ns for codes 17 and 19, in the bench and in the characterisation's deck alike. The model bench at that crossing then ran through (rtrim 8 at every ratio, phase margin 55.8 to 56.3°, lock in 1.87 to 1.88 µs), in `build/runs/model_plvt/fast_devices_slow_passives`. The rc_cal bench at the crossings, against its own target of 165.9 ns, now gives a code 31 margin of 6.94% at slow_cold, 3.77% at fast_hot (−1.17% before), 4.88% with slow devices and fast passives and 6.70% with fast devices and slow passives.
+
 ## Runs
 
-All figures are from the schematic. The misses were found by `tools/crossings.py` with the review bench and the rc_cal bench (`filter_rc_cal.py --no-seeds`, which gave −1.167% for the same margin at fast_hot), in `build/runs/crossings/review` and `build/runs/crossings/filter_rc_cal`, which now hold the runs of the fix. The run with the legs removed and the flavour trials of rc_cal are in `build/runs/offlegs`, the leakage splits of the filter in `build/runs/leak_split`. Before the change, from a copy of the tree: `build/runs/review_before/<corner>`, `build/runs/rccal_before` and `build/runs/model_before/typ`, with the filter bench in `build/runs/filter_after/<corner>` and the crossings' filter runs in `build/runs/crossings_slvt/filter_lpf`. Attempt 1: `build/runs/filter_lvt`, `build/runs/review_lvt`, `build/runs/rccal_lvt`, `build/runs/model_lvt/typ` and the crossings in `build/runs/crossings_lvt`. The fix: `build/runs/filter_plvt`, `build/runs/review_plvt`, `build/runs/rccal_plvt`, `build/runs/model_plvt/typ`, and the crossings in `build/runs/crossings/{review,filter_lpf,filter_rc_cal}`, from `tools/crossings.py`. The model bench ran with its two characterisation workers one at a time.
+All figures are from the schematic. The misses were found by `tools/crossings.py` with the review bench and the rc_cal bench (`filter_rc_cal.py --no-seeds`, which gave −1.167% for the same margin at fast_hot), in `build/runs/crossings/review` and `build/runs/crossings/filter_rc_cal`, which now hold the runs of the fix. The run with the legs removed and the flavour trials of rc_cal are in `build/runs/offlegs`, the leakage splits of the filter in `build/runs/leak_split`. Before the change, from a copy of the tree: `build/runs/review_before/<corner>`, `build/runs/rccal_before` and `build/runs/model_before/typ`, with the filter bench in `build/runs/filter_after/<corner>` and the crossings' filter runs in `build/runs/crossings_slvt/filter_lpf`. Attempt 1: `build/runs/filter_lvt`, `build/runs/review_lvt`, `build/runs/rccal_lvt`, `build/runs/model_lvt/typ` and the crossings in `build/runs/crossings_lvt`. The fix: `build/runs/filter_plvt`, `build/runs/review_plvt`, `build/runs/rccal_plvt`, `build/runs/model_plvt/typ`, and the crossings in `build/runs/crossings/{review,filter_lpf,filter_rc_cal}`, from `tools/crossings.py`. The rc_cal bench's failed run at the fast-devices, slow-passives crossing is in the last of these, its rerun with the solver fallback in `build/runs/rccal_fdsp_plvt`, the old netlist's run there in `build/runs/rccal_fdsp_before`, the operating-point trials of code 18 in `build/runs/rc18` and the characterisation's deck in `build/runs/rccal_char_fdsp`. The model bench ran with its two characterisation workers one at a time.
