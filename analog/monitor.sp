@@ -84,15 +84,40 @@ Rtop dividertop threshold {1.58meg*res_scale}
 Rbottom threshold vss {20k*res_scale}
 Cthreshold threshold vss {25f*cap_scale}
 
-* bias, every matched current source at 400 nm and sixteen fins a trim unit, so the units match
-* to a few percent and the trim step follows the input pair's current
-Rbias bias vss {1.25meg*res_scale}
+* tail from a beta multiplier whose narrow device is one input device at the pair's current, so the
+* pair's gm is set by the multiplier's resistor
+Rmult vdd multsource {12k*res_scale}
+Npmultnarrow multgate multgate vdd vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ one input device
+Npmultwide multn multgate multsource vdd pmos_rvt l=100n nfin=32 delvtrand={dvt(32,100n)} $ four input devices
+Nnmultdiode multn multn vss vss nmos_rvt l=400n nfin=80 delvtrand={dvt(80,400n)} $ long, so its copies match
+Nnmultsink multgate multn vss vss nmos_rvt l=400n nfin=80 delvtrand={dvt(80,400n)} $ same as the diode
+
+* multiplier start-up
+Rstart vdd startgate {2meg*res_scale}
+Nnstartsense startgate multn vss vss nmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ outsinks the resistor once the multiplier runs
+Nnstart multgate startgate vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ minimum, off in operation
+
+* tail line
 * the second stage's source swings its drain rail to rail, and its gate-drain coupling would move
 * every current on the bias line while the comparator switches, so it is kept short and the line
-* is held by this capacitor
-Cbiashold bias vdd {200f*cap_scale}
-Npbias bias bias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units of current
-Nptail tail bias vdd vdd pmos_rvt l=400n nfin=2560 delvtrand={dvt(2560,400n)} $ 80 trim units a side
+* is held by this capacitor. It goes to vss, so that at power-up the line starts low with the tail
+* on and the diode charges it from below. Against vdd the line started high with the tail off, and
+* the flag stayed high until the sink had pulled it down.
+Cbiashold bias vss {200f*cap_scale}
+Nnbiassink bias multn vss vss nmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ a tenth of the multiplier's current
+Npbias bias bias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ a twentieth of the tail
+Nptail tail bias vdd vdd pmos_rvt l=400n nfin=2560 delvtrand={dvt(2560,400n)} $ the multiplier's current a side
+
+* trim line: the supply less one gate voltage across a resistor, less a copy of the multiplier's
+* current, which grows with temperature and takes most off at slow_hot, so that the unit over the
+* pair's gm varies little between corners
+Rtrimline vdd trimref {760k*res_scale}
+Nntrimref trimref trimref vss vss nmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ regular threshold, sets the drop
+Nnptat trimref multn vss vss nmos_rvt l=400n nfin=1 delvtrand={dvt(1,400n)} $ an eightieth of the multiplier's current
+Nntrimsink trimbias trimref vss vss nmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ same as the diode
+* every matched source on this line is at 400 nm with sixteen fins a trim unit, so the units match
+* to a few percent
+Nptrimbias trimbias trimbias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units
 
 * pmos input pair, both inputs near vss
 Npinput firstb average tail vdd pmos_rvt l=100n nfin=8 delvtrand={dvt(8,100n)} $ area for about 4 mv of offset
@@ -103,13 +128,13 @@ Nnload first firstb vss vss nmos_slvt l=400n nfin=192 delvtrand={dvt(192,400n)} 
 * signed trim: code 32 is zero, each unit into first moves the trip point down by one step
 * an unselected unit flows into a diode at the first stage's own voltage, so its drain stays
 * put when its bit changes and a code change injects little charge into first
-Npfixed firstb bias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ half scale of the trim
-Nptrim0 trimsource0 bias vdd vdd pmos_rvt l=400n nfin=16 delvtrand={dvt(16,400n)} $ one trim unit
-Nptrim1 trimsource1 bias vdd vdd pmos_rvt l=400n nfin=32 delvtrand={dvt(32,400n)} $ two trim units
-Nptrim2 trimsource2 bias vdd vdd pmos_rvt l=400n nfin=64 delvtrand={dvt(64,400n)} $ four trim units
-Nptrim3 trimsource3 bias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units
-Nptrim4 trimsource4 bias vdd vdd pmos_rvt l=400n nfin=256 delvtrand={dvt(256,400n)} $ sixteen trim units
-Nptrim5 trimsource5 bias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ thirty-two trim units
+Npfixed firstb trimbias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ half scale of the trim
+Nptrim0 trimsource0 trimbias vdd vdd pmos_rvt l=400n nfin=16 delvtrand={dvt(16,400n)} $ one trim unit
+Nptrim1 trimsource1 trimbias vdd vdd pmos_rvt l=400n nfin=32 delvtrand={dvt(32,400n)} $ two trim units
+Nptrim2 trimsource2 trimbias vdd vdd pmos_rvt l=400n nfin=64 delvtrand={dvt(64,400n)} $ four trim units
+Nptrim3 trimsource3 trimbias vdd vdd pmos_rvt l=400n nfin=128 delvtrand={dvt(128,400n)} $ eight trim units
+Nptrim4 trimsource4 trimbias vdd vdd pmos_rvt l=400n nfin=256 delvtrand={dvt(256,400n)} $ sixteen trim units
+Nptrim5 trimsource5 trimbias vdd vdd pmos_rvt l=400n nfin=512 delvtrand={dvt(512,400n)} $ thirty-two trim units
 Nnspill spill spill vss vss nmos_slvt l=400n nfin=48 delvtrand={dvt(48,400n)} $ current density of the loads at mid code
 Nptrimb0 trimb0 trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
 Nntrimb0 trimb0 trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives one switch
@@ -138,13 +163,13 @@ Nntrim5 trimsource5 trim5 first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)}
 
 * half a unit into first in cal mode only: the cal scan then keeps the code nearest the null
 * rather than the first code past it, so the trip is not biased half a step low
-Nphalf halfsource bias vdd vdd pmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ half a trim unit
+Nphalf halfsource trimbias vdd vdd pmos_rvt l=400n nfin=8 delvtrand={dvt(8,400n)} $ half a trim unit
 Npdumphalf vss cal halfsource vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ dumps the half unit outside cal
 Nnhalf halfsource cal first vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ switch, small charge
 
 * second stage and output
 Nnsecond second first vss vss nmos_slvt l=100n nfin=20 delvtrand={dvt(20,100n)} $ sinks the source below near balance
-Npsecond second bias vdd vdd pmos_rvt l=100n nfin=192 delvtrand={dvt(192,100n)} $ about 48 units, short for a small drain
+Npsecond second bias vdd vdd pmos_rvt l=100n nfin=192 delvtrand={dvt(192,100n)} $ six times the bias diode's current, short for a small drain
 Npflag flag second vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one logic input of load
 Nnflag flag second vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one logic input of load
 
@@ -186,4 +211,10 @@ Ctrimb4 trimb4 vss {wire_local*cap_scale}
 Ctrimb5 trimb5 vss {wire_local*cap_scale}
 Chalfsource halfsource vss {wire_local*cap_scale}
 Csecond second vss {wire_local*cap_scale}
+Cmultsource multsource vss {wire_local*cap_scale}
+Cmultgate multgate vss {wire_local*cap_scale}
+Cmultn multn vss {wire_local*cap_scale}
+Cstartgate startgate vss {wire_local*cap_scale}
+Ctrimref trimref vss {wire_local*cap_scale}
+Ctrimbias trimbias vss {wire_local*cap_scale}
 .ends monitor

@@ -287,8 +287,10 @@ RAMP_CYCLES = 20
 JUDGE_CYCLES = 4
 SETTLED_CYCLES = 6
 SWEEP_START_CYCLE = 4
-# against a 50 ps cap the trips at typ moved by 0.03 ps, for a fifth more CPU
-SWEEP_STEP_CAP = "200p"
+# against a 50 ps cap the trips at typ moved by 0.03 ps. Under a 200 ps cap most sweeps of the
+# multiplier-biased comparator stopped on the step size at the first decision after cal, and their
+# reruns under method=gear cost more than the finer cap.
+SWEEP_STEP_CAP = "100p"
 CAL_FALL_CYCLE = 1
 CLEAR_RELEASE_CYCLE = 3
 

@@ -16,7 +16,7 @@ REF_PERIOD = loop_deck.REF_PERIOD
 MONITOR_SPAN = 8e-9
 MONITOR = "xcore.xmon"
 
-# the two poles of the average and the comparator's bias line, which takes about 250 ns to settle
+# the two poles of the average and the comparator's tail line, the slowest of its bias lines
 MONITOR_NODES = ("filtermid", "average", "bias")
 BIAS = f"{MONITOR}.bias"
 
@@ -145,9 +145,9 @@ def locked_cycles(context, folder, codes, ratio_code, start, cycles=CYCLES):
     phase = dict(settings, clear_cycle=loop_deck.DEFAULTS["clear_cycle"])
     fb_edge, fb_frequency = loop_deck.feedback_phase(context, phase, core, folder, vvp, cpu)
 
-    # Under uic the supply steps up at the first time point, and the monitor's bias line, held to
-    # vdd by 200 fF, steps with it. The comparator then flags for tens of nanoseconds whatever its
-    # input. The phase pass shows the step, and the locked run presets the line that much lower.
+    # Under uic the supply steps up at the first time point, and the gates on the monitor's bias line
+    # couple part of the step into it (about 100 mV at typ). The phase pass shows the step, and the
+    # locked run presets the line that much lower.
     handed = settings["initial"][BIAS]
     bias_step = float(column(spice.read_table(folder / "loop.txt"), f"v({BIAS})")[0]) - handed
     settings["initial"] = {**settings["initial"], BIAS: handed - bias_step}
