@@ -10,8 +10,10 @@ The window was set from the average, which settles within about 70 ns of the rel
 
 ## Fix
 
-None made. The settling run can start the bias line at its operating point, as the transistor run does with the state that it is handed, or open the quiet window only once the flag has fallen after power-up. The circuit needs no change for the self-test, because the self-test comes microseconds after power-up. The monitor trim in cal mode runs in parallel with the resistor trim from reset, though, and at slow_cold its first decisions would fall inside this start-up. The cold start of the logic on the transistor monitor at slow_cold has not been run to check this.
+At first none was made. The settling run can start the bias line at its operating point, as the transistor run does with the state that it is handed, or open the quiet window only once the flag has fallen after power-up. The circuit needs no change for the self-test, because the self-test comes microseconds after power-up. The monitor trim in cal mode runs in parallel with the resistor trim from reset, though, and at slow_cold its first decisions would fall inside this start-up. The cold start of the logic on the transistor monitor at slow_cold has not been run to check this.
+
+The fix came with attempt 2 of the note on the monitor trim range, whose tail line is held by its capacitor to vss, so that under `uic` the line starts low with the tail on. In the monitor alone, from a start with the clocks idle, cal low and clear held at code 32, the flag falls 0.8 ns into the run at slow_cold in place of 126.6 ns. The selftest bench at slow_cold, N = 10, then gives no false and no missed flag. The quiet flag stays low, the monitor reads 98.8 ps under the bleed, and the ten transistor cycles give 92.5 ps with the monitor at 94.5 ps and the flag set. The quiet window was left as it is.
 
 ## Runs
 
-`build/runs/crossings/selftest/slow_cold` (`n10/settling.txt`, `n10_transistor`) and its log `build/runs/crossings/selftest/slow_cold.log`, against the signoff run at typ in `build/signoff/pll.sim.selftest/spec/selftest/typ/n10`.
+`build/runs/crossings/selftest/slow_cold` (`n10/settling.txt`, `n10_transistor`) and its log `build/runs/crossings/selftest/slow_cold.log`, against the signoff run at typ in `build/signoff/pll.sim.selftest/spec/selftest/typ/n10`. The run on the fix is in `build/runs/monitor-trim-range/a2_selftest_slow_cold` with its log `a2_selftest_slow_cold.log`, and the starts of the monitor alone in `a2_start` and `base_start` there.
