@@ -14,10 +14,10 @@ xnode7 p7 band0 band1 band2 band3 vdd vss bandbank_node
 * the fixed capacitor makes most of the node capacitance oxide capacitance, like the steps,
 * so that the band ratio moves less with the process corner
 .subckt bandbank_node p band0 band1 band2 band3 vdd vss
-Nfixed vdd p vdd vdd pmos_slvt l=160n nfin=60 delvtrand={dvt(60,160n)} $ always on, sets the base of the band ratio
-Ncap0 band0 p band0 band0 pmos_slvt l=160n nfin=17 delvtrand={dvt(17,160n)} $ unit step, long for a high on to off ratio
-Ncap1 band1 p band1 band1 pmos_slvt l=160n nfin=34 delvtrand={dvt(34,160n)} $ two units
-Ncap2 band2 p band2 band2 pmos_slvt l=160n nfin=68 delvtrand={dvt(68,160n)} $ four units
-Ncap3 band3 p band3 band3 pmos_slvt l=160n nfin=136 delvtrand={dvt(136,160n)} $ eight units
+Nfixed vdd p vdd vdd pmos_slvt l=160n nfin=64 delvtrand={dvt(64,160n)} $ always on, sets the base of the band ratio
+Ncap0 band0 p band0 band0 pmos_slvt l=160n nfin=16 delvtrand={dvt(16,160n)} $ unit step, long for a high on to off ratio
+Ncap1 band1 p band1 band1 pmos_slvt l=160n nfin=32 delvtrand={dvt(32,160n)} $ two units
+Ncap2 band2 p band2 band2 pmos_slvt l=160n nfin=64 delvtrand={dvt(64,160n)} $ four units
+Ncap3 band3 p band3 band3 pmos_slvt l=160n nfin=128 delvtrand={dvt(128,160n)} $ eight units
 Cwire p vss {wire_local*cap_scale*ring_wire_factor}
 .ends

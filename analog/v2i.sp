@@ -1,16 +1,20 @@
 .subckt v2i vctrl iring vdd vss
-Ninput mirror vctrl source vss nmos_slvt l=40n nfin=32 delvtrand={dvt(32,40n)} $ wide so that the resistor sets the slope
-Rinput source vss {10k*res_scale}
+Ninput mirror vctrl source vss nmos_slvt l=40n nfin=128 delvtrand={dvt(128,40n)} $ wide so that the resistor sets the slope
+Rinput source vss {3.5k*res_scale}
 
-* fixed share of the ring current, so the ring is only lightly starved
-* the transistor lowers this share in the slow corner and raises it in the fast one, which
-* holds the tuning ratio against the ring's own change of gain
-Noffset mirror vdd offset vss nmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ long, a resistor that tracks the process
-Roffset offset vss {2.8k*res_scale}
+* fixed share of the ring current
+* the share is the gate voltage of a weakly inverted device across Roffset, so it scales with 1/R
+* and falls with temperature, which holds the tuning ratio against the ring's own change of gain
+Nfeed sense vss vdd vdd pmos_rvt l=1u nfin=16 delvtrand={dvt(16,1u)} $ long, a feed that rises on fast devices
+Nsense sense offset vss vss nmos_lvt l=100n nfin=512 delvtrand={dvt(512,100n)} $ weak inversion at the feed current
+Nfollow mirror sense offset vss nmos_slvt l=40n nfin=256 delvtrand={dvt(256,40n)} $ low gate drive for headroom at the diode
+Roffset offset vss {2.12k*res_scale}
 
-Ndiode mirror mirror vdd vdd pmos_slvt l=40n nfin=64 delvtrand={dvt(64,40n)} $ low gate drive for headroom at the ring
-Noutput iring mirror vdd vdd pmos_slvt l=40n nfin=1760 delvtrand={dvt(1760,40n)} $ gain of 27.5 into the ring
+* the input side is four times the width of a 27.5 mirror, so the copied noise power is four times lower
+Ndiode mirror mirror vdd vdd pmos_slvt l=40n nfin=256 delvtrand={dvt(256,40n)} $ low gate drive for headroom at the ring
+Noutput iring mirror vdd vdd pmos_slvt l=40n nfin=1760 delvtrand={dvt(1760,40n)} $ gain of 6.875 into the ring
 Cwire0 mirror vss {wire_local*cap_scale}
 Cwire1 source vss {wire_local*cap_scale}
 Cwire2 offset vss {wire_local*cap_scale}
+Cwire3 sense vss {wire_local*cap_scale}
 .ends

@@ -88,6 +88,7 @@ def top_deck(context, steps_per_period=STEPS_PER_PERIOD):
     saves = "v(out) v(xdivider.half) v(fb) v(state0) v(state1) v(state2) v(state3)"
     total = sum(segment_clocks(code) for code in CODES)
     half = float(context["vdd"]) / 2
+    probe_step = PROBE_STEP * STEPS_PER_PERIOD / steps_per_period
     return f"""dividers at the top of band 0
 {spice.without_seed(context['header'])}.include {spice.ANALOG / 'params.inc'}
 {context['netlist']}
@@ -114,7 +115,7 @@ xdivider out ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdda 0 pll_divi
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran {PROBE_STEP:.3e} {PROBE:.3e} 0 {PROBE_STEP:.3e} uic
+tran {probe_step:.3e} {PROBE:.3e} 0 {probe_step:.3e} uic
 meas tran probe_span trig v(out) val={half} rise=3 targ v(out) val={half} rise=9
 let period = probe_span / 6
 let counter_clock = 2 * {MARGIN} * period
@@ -190,8 +191,8 @@ def top_ratio_errors(context, folder=None):
     `folder` (default: the context's folder) as top_ratios.sp. A failed simulation raises
     spice.SimulationError, and a run that cannot be judged, for instance an oscillator that
     slows by more than MARGIN after the probe, raises MeasurementError. A run that ends in
-    "timestep too small" runs once more with twice the steps. It takes about 50 s of CPU at
-    each of the three corners.
+    "timestep too small" runs once more with twice the steps, in the probe as well. It takes
+    about 50 s of CPU at each of the three corners.
 
     Returns a dict: "missed" (list of N), "f_out_ghz" (output frequency over the run),
     "lines" (one text line per ratio), "cpu_s".

@@ -288,3 +288,13 @@ def test_a_netlist_without_the_counter_is_refused(tmp_path):
                "header": "", "folder": tmp_path}
     with pytest.raises(spice.SimulationError):
         divider_run.top_ratio_errors(context)
+
+
+def test_the_rerun_halves_the_probe_step_as_well():
+    context = {"netlist": "", "vdd": 0.7, "header": ""}
+    first = divider_run.top_deck(context)
+    second = divider_run.top_deck(context, 2 * divider_run.STEPS_PER_PERIOD)
+    probe = f"{divider_run.PROBE:.3e} 0"
+    assert f"tran {divider_run.PROBE_STEP:.3e} {probe}" in first
+    assert f"tran {divider_run.PROBE_STEP / 2:.3e} {probe}" in second
+    assert f"let step = period / {2 * divider_run.STEPS_PER_PERIOD}" in second

@@ -215,7 +215,8 @@ def test_deck_starts_in_lock_at_the_codes(params):
     control = Loop(params).control_for(2.5e9, 9)
     assert f"v(vctrl)={control:.6f}" in text and f"v(xlpf.c1top)={control:.6f}" in text
     assert "xmon ref fb cal clear trim0" in text and "cw_fb fb 0 {wire_block*cap_scale}" in text
-    assert "cvtoi vctrl 0 6.0" in text
+    share = float(re.search(r"^cvtoi vctrl 0 (\S+)$", text, re.M).group(1))
+    assert share == pytest.approx(2.2e-15, rel=0.1)
     assert "pulse(0 {vdd} 9.875000e-10" in text
     assert "chgtol=1e-16" in text and 'sim_args=["logic.vvp"]' in text
     assert re.search(r"cos\(1\.256637061436e\+00\*\(", text)
