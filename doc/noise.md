@@ -66,48 +66,48 @@ which is high-pass. The sum holds the noise at the reference harmonics that the 
 
 ## Results at typ
 
-The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/noise/model3 .venv/bin/python benches/model.py` (run N3) on the tree of commit bd7745e with this estimate, the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 3, icp 6 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3369 V. The loop figures that the bench prints beside the jitter are those of run S1 in the README. Every source but the dividers and the buffer gives the same figure as in run N1, which had no estimate of those two.
+The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/a3/model_typ .venv/bin/python benches/model.py` (run V1) on the work tree of the V-to-I with the mirror ratio of 6.875 and the fixed share from a weakly inverted device, the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 2, icp 10 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3208 V. Run N3 on the tree of commit bd7745e, with the mirror ratio of 27.5, gave 4.16 ps, of which 3.58 ps came from the V-to-I.
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
-| V-to-I | 3.58 | 74.2 |
-| R3 | 1.52 | 13.4 |
-| ring | 0.98 | 5.6 |
-| R | 0.97 | 5.4 |
-| pump | 0.45 | 1.2 |
-| dividers | 0.18 | 0.2 |
-| output buffer | 0.06 | 0.02 |
-| reference input | 0.04 | 0.01 |
-| pfd (feedback flip-flop) | 0.04 | 0.01 |
-| total | 4.16 | |
+| V-to-I | 2.13 | 56.0 |
+| R3 | 1.26 | 19.6 |
+| ring | 1.06 | 13.9 |
+| R | 0.80 | 7.9 |
+| pump | 0.41 | 2.1 |
+| dividers | 0.18 | 0.4 |
+| output buffer | 0.06 | 0.04 |
+| reference input | 0.04 | 0.02 |
+| pfd (feedback flip-flop) | 0.04 | 0.02 |
+| total | 2.85 | |
 
 The architecture's budget lines group the sources as follows. The budget's ring line is taken to hold the V-to-I as well, as the power budget does.
 
 | budget line | sources | estimate (ps) | budget (ps) |
 |---|---|---|---|
-| ring | ring, V-to-I | 3.71 | 2.5 |
-| pump and PFD | pump, reference input, pfd | 0.45 | 2 |
-| filter | R, R3 | 1.80 | 1 |
+| ring | ring, V-to-I | 2.38 | 2.5 |
+| pump and PFD | pump, reference input, pfd | 0.41 | 2 |
+| filter | R, R3 | 1.49 | 1 |
 | dividers and buffer | dividers, output buffer | 0.19 | 1 |
-| total | | 4.16 | 5, stretch 4 |
+| total | | 2.85 | 5, stretch 4 |
 
 | figure | value |
 |---|---|
-| ring frequency in the kicked run | 4.0065 GHz |
-| Γ_rms, Γ_dc | 0.324, 0.186 |
-| q_max | 25.7 fC (C = 55.5 fF, swing 0.464 V) |
-| crossing fit residual, Fourier series against its 32 samples | 0.0007 ps rms, 2.8% rms |
-| free-running L at 1 MHz, ring and V-to-I | −87.6 and −76.3 dBc/Hz |
-| K_I at 1.075 mA into the ring | 2.217 GHz/mA |
-| K_VCO, I_CP | 4.871 GHz/V, 20.16 µA |
+| ring frequency in the kicked run | 4.0062 GHz |
+| Γ_rms, Γ_dc | 0.328, 0.190 |
+| q_max | 22.8 fC (C = 51.3 fF, swing 0.444 V) |
+| crossing fit residual, Fourier series against its 32 samples | 0.0004 ps rms, 3.0% rms |
+| free-running L at 1 MHz, ring and V-to-I | −86.8 and −81.0 dBc/Hz |
+| K_I at 0.942 mA into the ring | 2.553 GHz/mA |
+| K_VCO, I_CP | 4.105 GHz/V, 24.72 µA |
 | pump duty | 1.31% (reset pulse 52.5 ps) |
 | detector window τ and current I, reference and feedback flip-flop | 7.10 ps at 40.8 µA, 7.47 ps at 44.1 µA |
-| white time error of an edge, dividers (state3 up and down) and output buffer | 456 and 423 fs rms, 118 fs rms |
+| white time error of an edge, dividers (state3 up and down) and output buffer | 456 and 423 fs rms, 119 fs rms |
 | largest divider stage | `xcount.slave3`, 351 fs rms (τ = 11.8 ps at 10.3 µA) |
-| peak of the total, offset | −93.7 dBc/Hz, 6.5 MHz |
-| CPU of the estimate, as the bench prints it | 145 s |
+| peak of the total, offset | −97.2 dBc/Hz, 6.7 MHz |
+| CPU of the estimate, as `phase_noise.json` records it | 176 s |
 
-The whole bench took 15.2 CPU-minutes, 12.8 of them in the characterisation. The dividers and the buffer add about one CPU-minute to the estimate, most of it in the 12.5 ns transient. The run shared one core with other runs, so its wall time is not given.
+The characterisation took 7.9 CPU-minutes. The run shared the machine with other runs, so its wall time is not given.
 
 ![phase noise by source at typ](plots/phase_noise_typ.png)
 
@@ -115,7 +115,7 @@ Each run of the bench at typ writes `phase_noise.json` and `phase_noise.png` int
 
 ## The dominant source
 
-The estimate meets the 5 ps limit and misses the 4 ps stretch. The V-to-I carries three quarters of the variance. A .noise run of the same deck with the share of each device (`build/runs/noise/scratch/v2i_contrib`, at 10 MHz) gives 80 pA/√Hz of the 93 pA/√Hz output noise from the mirror's diode device `Ndiode`, then 28 pA/√Hz each from `Rinput` and `Noffset`, 17 from `Roffset` and 15 from the output device. The diode carries 39 µA and the mirror copies it 27.5 times, so the channel noise of the diode reaches the ring multiplied by the mirror ratio. At a fixed output current that noise power grows with the mirror ratio and falls with the diode's overdrive. A smaller ratio with a larger input branch current, or degeneration resistors in the PMOS mirror, would therefore lower it. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.52 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. The design attempts on the mirror ratio and on R3 and C3 are recorded in `doc/notes/noise-jitter-stretch.md`.
+The estimate meets the 5 ps limit and the 4 ps stretch, and the ring line with the V-to-I meets its 2.5 ps budget. The V-to-I still carries more than half of the variance. A .noise run of the V-to-I held at the operating point of run V1 (0.3208 V, ring node at 0.4353 V, `build/scratch/contrib/v2i_final/typ`, at 10 MHz) gives 49 pA/√Hz of output noise, against 93 pA/√Hz for the mirror ratio of 27.5. Of it, 39 pA/√Hz come from the mirror's diode device `Ndiode`, then 19 from `Roffset`, 15 from the output device `Noutput`, 12 from `Rinput`, 11 from the sensing device `Nsense` and 6 from its feed `Nfeed`. The diode carries about 137 µA and the mirror copies it 6.875 times, so the diode's channel noise power reaches the ring multiplied by the mirror ratio. A lower gm/I of the mirror would lower both the diode's and the output device's share, but it costs headroom at the ring node. A mirror of l=160n lowers the output noise to 42 pA/√Hz, but with slow devices at 125 °C and fast passives K_VCO is then flat only within 11.3% and band 0 tunes 1.245. The trials are recorded in the note Jitter stretch row and the noise budget lines. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.26 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. The design attempts on the mirror ratio and on R3 and C3 are recorded in the same note.
 
 ## What is left out
 

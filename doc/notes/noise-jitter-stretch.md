@@ -27,9 +27,23 @@ Attempt 3 keeps attempt 1 and trades C2 for C3, so that C2 + C3 (44 fF) and R3·
 
 Neither filter attempt meets the line, because R alone gives 0.97 ps of the 1 ps. The line needs a smaller R with C1 and the pump current larger in the same proportion, or a lower K_VCO, none of which lies in R3 and C3.
 
+Attempt 4 builds attempt 1 into the cells together with the tuning fix of the note Tuning ratio of 1.389 at typ against the 1.25 to 1.35 budget, whose share branch is scaled with the rest of the input side (`Nsense` 512 fins, `Nfeed` 16 fins, `Nfollow` 256 fins, `Roffset` 2.12 kΩ, `Rinput` 3.5 kΩ). `Cthree` is 10.4 fF for the V-to-I input of 2.24 fF at typ. At the operating point of the noise estimate (0.3208 V, ring node at 0.4353 V) the output noise at 10 MHz is 49 pA/√Hz: 39 from `Ndiode`, 19 from `Roffset`, 15 from `Noutput`, 12 from `Rinput`, 11 from `Nsense` and 6 from `Nfeed`. The model bench at typ (run V1, `build/runs/a3/model_typ`) gives 2.85 ps, with 2.13 ps from the V-to-I and 1.06 ps from the ring, so the ring line is 2.38 ps against 2.5 ps and the stretch row is met. The filter line is 1.49 ps (R3 1.26 ps, R 0.80 ps), lower than before because the pump runs at code 10 (24.7 µA) against K_VCO of 4.11 GHz/V. The bandwidth is 9.29 to 9.50 MHz, the phase margin 56.75 to 57.10°, the damping 0.661 to 0.671 and the lock time 1.87 to 1.92 µs, with no missed ratio.
+
+The V-to-I share is still above its 1.2 ps budget. The architecture's remaining lever is a lower gm/I of the mirror, which lowers the diode's copied noise and the output device's own together, at the cost of headroom at the ring node. Each trial below keeps the mirror ratio and changes the diode and the output device alike. The noise is at 10 MHz at the same operating point, and the droop is the loss of output current from a ring node of 0.30 V to one of 0.48 V with slow devices at 125 °C and fast passives, against 7.5% for the mirror in the tree (`build/scratch/head`).
+
+| mirror | output noise (pA/√Hz) | droop (%) | vco bench with slow devices and fast passives |
+|---|---|---|---|
+| l=40n, 256 and 1760 fins (in the tree) | 47.7 | 7.5 | flatness 6.52%, band 0 tunes 1.261 (2.175 kΩ) |
+| l=80n, same fins | 45.2 | 8.0 | flatness 7.83%, band 0 tunes 1.259 (2.175 kΩ) |
+| l=160n, same fins | 42.0 | 9.9 | flatness 11.28%, band 0 tunes 1.245 (fails) |
+| l=40n, 128 and 880 fins | 44.2 | 9.7 | not run |
+| l=40n, 64 and 440 fins | 40.2 | 13.7 | not run |
+
+The noise figures of this table were taken with the share resistor at 2.175 kΩ. The mirror of l=80n would lower the V-to-I share by about 5% (0.1 ps) and leaves 0.2 points of the 8% flatness budget at that crossing, before the 2.6% larger share of the tree, which lowers the headroom further. None of these is therefore in the tree. The next step down is a lower mirror ratio still. The architecture puts a ratio near 4 at about 1.5 ps, at about 110 µA more supply current than 6.875, and the wider input device would add about 1.6 fF more to C3. It was not tried.
+
 ## Fix
 
-Attempt 1 meets the stretch row and the ring line at typ with the tuning, coverage and overlap rows met at typ, slow_hot and fast_cold and K_VCO unchanged. Its circuit change is kept as a patch and is not in the tree. The filter line is out of reach within R3 and C3.
+Attempt 4 is in the tree. It meets the stretch row and the ring line at typ, with the V-to-I at 2.13 ps against its 1.2 ps budget. The filter line is out of reach within R3 and C3.
 
 ## Runs
 
@@ -50,3 +64,5 @@ Every run is at typ unless named otherwise, in `build/runs/noise/`. The estimate
 | `a3_pfd_pump_typ` | attempt 3, the pfd_pump bench |
 
 The circuit changes are `a1.patch`, `a2_lpf.patch` and `a3_lpf.patch` in the same folder (the last two on top of the first).
+
+The runs of attempt 4 are in `build/runs` of the tree that holds it: `a3/model_typ` (run V1), `gm/l80_sdfp`, `gm/l160_sdfp` and `gm/l160_slow_hot` (the mirror trials in the vco bench), and the V-to-I alone by .noise, DC and headroom sweeps in `build/scratch/contrib`, `build/scratch/noise`, `build/scratch/dc` and `build/scratch/head`.

@@ -23,10 +23,24 @@ The third attempt feeds the sensing device from a long p-channel device, so that
 | half span over step | 1.37 | 1.20 | 1.33 | 1.07 |
 | ratios missed at the top of band 0 | 0 | 0 | 0 | 0 |
 
+The fourth attempt is the third built into the cells with the mirror ratio of 6.875, the input side four times wider, a share resistor of 2.12 kΩ (2.6% more share than the third attempt scaled) and a unit capacitor of 16 fins, as the note on the tuning ratio at typ gives. Its crossings were run by `tools/crossings.py --only vco` (`build/runs/crossings/vco`). Every row of the vco bench is met at every crossing, every band tunes 1.255 to 1.344, and no ratio is missed at the top of band 0. The smallest margins are fast and hot at 0.006 below 1.35, slow devices with fast passives at 0.005 above 1.25 with K_VCO flat within 6.6%, and fast devices with slow passives at a half span over step of 1.033.
+
+| figure, attempt 4 (schematic, vco bench) | slow and cold | fast and hot | slow devices, fast passives | fast devices, slow passives |
+|---|---|---|---|---|
+| tuning ratio, band 0 to band 15 | 1.275 to 1.318 | 1.301 to 1.344 | 1.255 to 1.294 | 1.285 to 1.316 |
+| K_VCO flatness (%) | 4.91 | 3.22 | 6.62 | 1.92 |
+| K_VCO at 4.0 GHz (GHz/V) | 4.17 | 4.44 | 3.48 | 4.16 |
+| lowest frequency (GHz) | 1.802 | 1.406 | 1.844 | 1.243 |
+| highest frequency (GHz) | 5.731 | 5.089 | 5.560 | 4.739 |
+| worst overlap (%) | 59.8 | 55.8 | 59.5 | 49.2 |
+| half span over step | 1.30 | 1.19 | 1.29 | 1.033 |
+| duty at 4.0 GHz (%) | 50.87 | 50.72 | 51.11 | 50.54 |
+| ratios missed at the top of band 0, static start failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
 ## Fix
 
-The circuit of the third attempt, described in the note on the tuning ratio at typ, is the fix.
+The circuit of the fourth attempt, described in the note on the tuning ratio at typ, is in the tree.
 
 ## Runs
 
-The crossings before the attempts are in `build/runs/crossings/vco`. The attempts are in the work trees `/work/wt/vco` (`build/runs/vco/quick/a1` for attempt 1, `build/runs/vco/attempt2/<crossing>` for attempt 2), `/work/wt/vco3` (`build/runs/vco/attempt3/<crossing>`, the band bank change alone) and `/work/wt/vco4` (`build/runs/vco/attempt3b/<crossing>` for attempt 3, `build/runs/vco/attempt3c/<crossing>` with the 128-fin sensing device). The probe of band 0 at the supply was repeated with its waveforms saved, from the second attempt and from the crossings run before the attempts, in `build/runs/vco/probe` of `/work/wt/vco`.
+The crossings before the attempts are in `build/runs/crossings/vco`. The attempts are in the work trees `/work/wt/vco` (`build/runs/vco/quick/a1` for attempt 1, `build/runs/vco/attempt2/<crossing>` for attempt 2), `/work/wt/vco3` (`build/runs/vco/attempt3/<crossing>`, the band bank change alone) and `/work/wt/vco4` (`build/runs/vco/attempt3b/<crossing>` for attempt 3, `build/runs/vco/attempt3c/<crossing>` with the 128-fin sensing device). The probe of band 0 at the supply was repeated with its waveforms saved, from the second attempt and from the crossings run before the attempts, in `build/runs/vco/probe` of `/work/wt/vco`. The fourth attempt's crossings are in `build/runs/crossings/vco` of the tree that holds it.
