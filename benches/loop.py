@@ -87,6 +87,7 @@ def main(argv=None):
     first = loop_deck.first_pass(context, settings, core, folder, vvp, cpu)
     print(f"probe_kvco_ghz_per_v = {first['gain'] / 1e9:.3f}")
     print(f"preset_vctrl_v = {first['vlock']:.4f}")
+    print(f"open_loop_fb_first_mhz = {first['first_fb_frequency'] / 1e6:.2f}")
     print(f"open_loop_fb_mhz = {first['fb_frequency'] / 1e6:.2f}")
     settings = loop_deck.filter_preset(settings, first["vlock"])
     ref_first = first["fb_edge"] - PHASE_ERROR

@@ -39,6 +39,7 @@ PROBE_CONTROLS = (0.30, 0.35)
 PHASE_STOP = 14e-9
 PHASE_ENABLE = 15e-9
 PHASE_FROM = 6e-9
+PRESET_TOLERANCE = 2e-4
 
 
 def ratio(code):
@@ -210,8 +211,21 @@ def feedback_phase(context, settings, core, folder, vvp, cpu, name="phase"):
 
 
 def first_pass(context, settings, core, folder, vvp, cpu):
-    """The control voltage for N times the reference from two probes, then the feedback phase there."""
+    """The control voltage for N times the reference from two probes, then the feedback phase there.
+
+    The probes read the ring from 1.5 ns after its start, so a start-up transient of the oscillator
+    moves their control voltage off. When the phase pass, read from 6 ns on, misses the reference
+    frequency by more than PRESET_TOLERANCE, the control voltage is corrected once with the probes'
+    gain and the phase pass runs again there.
+    """
     target = target_frequency(settings.get("ratio_code", LOOP_RATIO_CODE))
     vlock, gain = probe_control(context, settings, core, folder, vvp, cpu, target)
     edge, frequency = feedback_phase(context, filter_preset(settings, vlock), core, folder, vvp, cpu)
-    return {"vlock": vlock, "gain": gain, "fb_edge": edge, "fb_frequency": frequency}
+    first_frequency = frequency
+    error = frequency / REF_FREQUENCY - 1.0
+    if abs(error) > PRESET_TOLERANCE:
+        vlock -= error * target / gain
+        edge, frequency = feedback_phase(context, filter_preset(settings, vlock), core, folder, vvp,
+                                         cpu)
+    return {"vlock": vlock, "gain": gain, "fb_edge": edge, "fb_frequency": frequency,
+            "first_fb_frequency": first_frequency}

@@ -177,3 +177,46 @@ def test_feedback_phase_without_an_edge_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         loop_deck.feedback_phase(CONTEXT, settings(), "", tmp_path, "rtl.vvp", [])
+
+
+@pytest.mark.parametrize("bias", [1e-3, -1.5e-3])
+def test_first_pass_corrects_a_preset_that_the_probes_misplace(monkeypatch, tmp_path, bias):
+    def frequency(preset):
+        return 3.0e9 + 5e9 * (preset - 0.30)
+
+    passes = []
+
+    def run(deck, folder, name):
+        preset = float(re.search(r"v\(vctrl\)=([0-9.]+)", deck).group(1))
+        if name.startswith("probe"):
+            time, value = clock(frequency(preset) * (1 + bias), 0.0, stop=4e-9, step=0.1e-12)
+            write_table(folder, {"time": time, "v(out)": value})
+        else:
+            passes.append(preset)
+            time, value = clock(frequency(preset) / 16, 0.3e-9, step=0.1e-12, high=0.4)
+            write_table(folder, {"time": time, "v(fb)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    first = loop_deck.first_pass(CONTEXT, settings(ratio_code=4), "", tmp_path, "rtl.vvp", [])
+    assert len(passes) == 2
+    assert first["vlock"] == pytest.approx(0.50, abs=2e-4)
+    assert first["fb_frequency"] == pytest.approx(250e6, rel=loop_deck.PRESET_TOLERANCE)
+    assert (first["first_fb_frequency"] < 250e6) == (bias > 0)
+
+
+def test_first_pass_keeps_a_preset_on_the_reference(monkeypatch, tmp_path):
+    passes = []
+
+    def run(deck, folder, name):
+        preset = float(re.search(r"v\(vctrl\)=([0-9.]+)", deck).group(1))
+        scale = 16 if name.startswith("phase") else 1
+        if scale == 16:
+            passes.append(preset)
+        time, value = clock((3.0e9 + 5e9 * (preset - 0.30)) / scale, 0.3e-9, step=0.1e-12, high=0.4)
+        write_table(folder, {"time": time, "v(out)": value, "v(fb)": value})
+        return "bench done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    first = loop_deck.first_pass(CONTEXT, settings(ratio_code=4), "", tmp_path, "rtl.vvp", [])
+    assert len(passes) == 1 and first["vlock"] == pytest.approx(0.50, abs=2e-4)
