@@ -31,3 +31,44 @@ corner once):
 
 The edge deck adds about 200 CPU-seconds to each characterisation; a 50 ps step cap, which the
 equal-edge deck uses for its seeds, ends the start from zero in "timestep too small".
+
+## Preset frequency of the transistor loop
+
+**Seen.** With the V-to-I of mirror ratio 6.875 and the fixed share of a weakly inverted device
+(the fourth attempt of the note on the tuning ratio at typ), the loop bench at typ gave an overshoot
+of 19.41% on the transistors and 23.38% on the model, a difference of 20.5%, with the band bank's
+unit capacitor at 15 fins (band 3, icp 10, `build/runs/f/loop_typ`). With the 16-fin unit of the
+tree the figures were 20.49 and 22.82%, a difference of 11.35% (band 2, icp 10,
+`build/runs/g/loop_typ`). An earlier trial of the lower mirror ratio alone gave 18.7% at the codes
+of S1.
+
+**Cause.** The transistor loop did not start at the reference frequency. At the preset control
+voltage its open-loop feedback ran at 249.73 MHz (−1.08‰) in the first run and at 249.80 MHz
+(−0.80‰) in the second. The bench takes that voltage from two 4 ns probes at 0.30 and 0.35 V, each
+read from 1.5 ns after the ring's start under `uic`. The V-to-I's share branch starts from zero
+there, and a start of the oscillator alone at typ runs 5.2‰ fast at 1 ns and 0.7‰ at 2 ns before
+it settles by 3 ns (`build/scratch/kick/new_uic`; the former V-to-I runs 2.5‰ slow at 1 ns). Both
+probes therefore read high and place the control voltage low. A frequency 1‰ low adds 4 ps to the
+phase error in each reference cycle until the loop takes it up, which is the difference between the
+first steps of the two sequences (17.0 against 21.1 ps, and 19.2 against 22.3 ps). The model starts
+in lock. The V-to-I itself leaves nothing that the model misses: its small-signal response into a
+held ring node is flat within 0.2% up to 300 MHz (its pole moved from 1.8 to 5.6 GHz with the
+wider diode), a charge of 2.47 fC into the filter moves the oscillator by 24.7 ps against 25.1 ps
+from the static K_VCO (95% of the static figure for the former V-to-I,
+`build/scratch/kick/{base,new}_{ref,kick}`), and the characterisation reads its 2.24 fF into C3.
+
+**Fix.** The first pass of the loop bench checks the feedback frequency of its phase pass, which it
+reads from 6 ns on. When that misses the reference by more than 2·10⁻⁴, the control voltage is
+corrected once with the probes' gain and the phase pass runs again. At typ the preset moved from
+0.3186 to 0.3193 V and the open-loop feedback from 249.80 to 249.98 MHz, for 67 CPU-seconds more.
+The first steps then agree within 1 ps, and the loop bench gives (`build/runs/h/loop_typ`):
+
+| corner | overshoot, transistors / model | overshoot agreement | settling agreement |
+|---|---|---|---|
+| typ | 26.04 / 22.82% | 12.4% | 5.2% |
+
+The transistor loop settles at +0.9 ps and the model at +2.9 ps, and the overshoot is read from
+zero, not from the settled error. Below each sequence's own settled error the swing is 26.9 ps on
+the transistors and 25.7 ps on the model, 4.7% apart. Most of the difference is therefore the
+model's static offset at icp 10, which comes from the detector and pump figures of the
+characterisation.
