@@ -23,7 +23,7 @@ The third attempt feeds the sensing device from a long p-channel device, so that
 | half span over step | 1.37 | 1.20 | 1.33 | 1.07 |
 | ratios missed at the top of band 0 | 0 | 0 | 0 | 0 |
 
-The fourth attempt is the third built into the cells with the mirror ratio of 6.875, the input side four times wider, a share resistor of 2.12 kΩ (2.6% more share than the third attempt scaled) and a unit capacitor of 16 fins, as the note on the tuning ratio at typ gives. Its crossings were run by `tools/crossings.py --only vco` (`build/runs/crossings/vco`). Every row of the vco bench is met at every crossing, every band tunes 1.255 to 1.344, and no ratio is missed at the top of band 0. The smallest margins are fast and hot at 0.006 below 1.35, slow devices with fast passives at 0.005 above 1.25 with K_VCO flat within 6.6%, and fast devices with slow passives at a half span over step of 1.033.
+The fourth attempt is the third built into the cells with the mirror ratio of 6.875, the input side four times wider, a share resistor of 2.12 kΩ (2.6% more share than the third attempt scaled) and a unit capacitor of 16 fins beside a 64-fin fixed capacitor, as the note on the tuning ratio at typ gives. Its crossings were run by `tools/crossings.py --only vco` (`build/runs/crossings/vco`). Every row of the vco bench is met at every crossing, every band tunes 1.255 to 1.344, and no ratio is missed at the top of band 0. The smallest margins are fast and hot at 0.006 below 1.35, slow devices with fast passives at 0.005 above 1.25 with K_VCO flat within 6.6%, and fast devices with slow passives at a half span over step of 1.033.
 
 | figure, attempt 4 (schematic, vco bench) | slow and cold | fast and hot | slow devices, fast passives | fast devices, slow passives |
 |---|---|---|---|---|

@@ -35,7 +35,7 @@ The fourth attempt builds the third into the cells together with the mirror rati
 
 1. The vco bench at fast_cold stopped in its run of band 0 at the supply through the dividers (`build/runs/a1/vco_fast_cold`). ngspice gave up with "timestep too small" 0.75 ns into the 2 ns probe, while the ring ran normally, and the same deck stopped with the former V-to-I and the 15-fin band bank as well. The bench's rerun after such a stop doubled the steps of the main run but kept the probe's 5 ps step cap. The rerun now halves the probe's step too, and the probe passes at 2.5 ps.
 2. With the unit capacitor at 16 fins and the share resistor scaled from the third attempt (2.175 kΩ, the 8.7 kΩ of the narrow input side), band 15 tuned 1.3504 at fast_hot. That run's folder was overwritten by a later run, and the two crossings of devices and passives of the same circuit are kept in `build/runs/f/crossings_vco_killed`. `Roffset` is 2.12 kΩ, which raises the share by 2.6%. Fast and hot then tunes up to 1.344 and slow devices with fast passives down to 1.255 (`build/runs/gm/r212_fast_hot`, `build/runs/gm/r212_sdfp`).
-3. The unit capacitor has 16 fins (16, 32, 64, 128) in place of 15. With 15 fins and 2.12 kΩ every budget of this note was met as well (half span over step 1.020 at fast_cold, `build/runs/f/vco_fast_cold`), but the logic's pump trim then left the sampled loop at N = 10 with 1.5% less gain than the other ratios, and the model's phase margin at typ fell to 56.34° against the 56.45° of the first loop (`build/runs/f/model_typ`). With 16 fins the codes fall differently, and the margin is 56.75 to 57.10° (`build/runs/a3/model_typ`). The margin moves by about 0.14° for each 1% of loop gain, so either figure is a matter of the rounding of the pump code.
+3. The unit capacitor has 16 fins (16, 32, 64, 128) in place of 15, and the fixed capacitor 64 fins in place of 60. The edit that moved the unit to 16 fins moved the fixed capacitor as well, and every run of the 16-fin unit has it, so the bank in the tree is the 15-fin bank of the third attempt scaled by 16/15. With 15 fins and 2.12 kΩ every budget of this note was met as well (half span over step 1.020 at fast_cold, `build/runs/f/vco_fast_cold`), but the logic's pump trim then left the sampled loop at N = 10 with 1.5% less gain than the other ratios, and the model's phase margin at typ fell to 56.34° against the 56.45° of the first loop (`build/runs/f/model_typ`). With 16 fins the codes fall differently, and the margin is 56.75 to 57.10° (`build/runs/a3/model_typ`). The margin moves by about 0.14° for each 1% of loop gain, so either figure is a matter of the rounding of the pump code.
 
 Every band now tunes 1.255 to 1.344 at the three corners and the four crossings, K_VCO is flat within 6.6%, and the half span over step is at least 1.003. The vco bench meets every row at the three corners, with doubled ring wires and at the crossings. The largest margin that is left is small at two places: fast_cold has a half span over step of 1.003, and slow devices with fast passives tune down to 1.255 with K_VCO flat within 6.6%.
 
@@ -59,7 +59,7 @@ Mismatch was not run. The share's devices are four times wider than in the third
 
 ## Fix
 
-The circuit of the fourth attempt is in the tree. The fixed share of the ring current is the gate voltage of a weakly inverted lvt device (l=100n, 512 fins, fed with about 16 µA by a 16-fin rvt p-channel device of l=1u) across 2.12 kΩ, buffered by a 256-fin slvt follower. The input device has 128 fins over 3.5 kΩ, the mirror copies a 256-fin diode into 1760 fins (6.875), and the band bank's unit capacitor has 16 fins. `Cthree` is 10.4 fF, so that the third pole keeps its 13.1 fF with the wider input device (2.24 fF at typ).
+The circuit of the fourth attempt is in the tree. The fixed share of the ring current is the gate voltage of a weakly inverted lvt device (l=100n, 512 fins, fed with about 16 µA by a 16-fin rvt p-channel device of l=1u) across 2.12 kΩ, buffered by a 256-fin slvt follower. The input device has 128 fins over 3.5 kΩ, the mirror copies a 256-fin diode into 1760 fins (6.875), and the band bank's unit capacitor has 16 fins beside a 64-fin fixed capacitor. `Cthree` is 10.4 fF, so that the third pole keeps its 13.1 fF with the wider input device (2.24 fF at typ).
 
 ## Runs
 
