@@ -61,11 +61,15 @@ from the static K_VCO (95% of the static figure for the former V-to-I,
 reads from 6 ns on. When that misses the reference by more than 2·10⁻⁴, the control voltage is
 corrected once with the probes' gain and the phase pass runs again. At typ the preset moved from
 0.3186 to 0.3193 V and the open-loop feedback from 249.80 to 249.98 MHz, for 67 CPU-seconds more.
-The first steps then agree within 1 ps, and the loop bench gives (`build/runs/h/loop_typ`):
+At slow_hot and fast_cold the first passes ran at 249.56 and 249.83 MHz and the corrected ones at
+250.02 and 250.00 MHz. The first steps at typ then agree within 1 ps, and the loop bench gives
+(`build/runs/h/loop_<corner>`, each corner once):
 
 | corner | overshoot, transistors / model | overshoot agreement | settling agreement |
 |---|---|---|---|
 | typ | 26.04 / 22.82% | 12.4% | 5.2% |
+| slow_hot | 28.65 / 26.37% | 8.0% | 3.7% |
+| fast_cold | 23.47 / 21.16% | 9.9% | 5.2% |
 
 The transistor loop settles at +0.9 ps and the model at +2.9 ps, and the overshoot is read from
 zero, not from the settled error. Below each sequence's own settled error the swing is 26.9 ps on

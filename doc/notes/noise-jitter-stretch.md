@@ -29,7 +29,7 @@ Neither filter attempt meets the line, because R alone gives 0.97 ps of the 1 ps
 
 Attempt 4 builds attempt 1 into the cells together with the tuning fix of the note Tuning ratio of 1.389 at typ against the 1.25 to 1.35 budget, whose share branch is scaled with the rest of the input side (`Nsense` 512 fins, `Nfeed` 16 fins, `Nfollow` 256 fins, `Roffset` 2.12 kΩ, `Rinput` 3.5 kΩ). `Cthree` is 10.4 fF for the V-to-I input of 2.24 fF at typ. At the operating point of the noise estimate (0.3208 V, ring node at 0.4353 V) the output noise at 10 MHz is 49 pA/√Hz: 39 from `Ndiode`, 19 from `Roffset`, 15 from `Noutput`, 12 from `Rinput`, 11 from `Nsense` and 6 from `Nfeed`. The model bench at typ (run V1, `build/runs/a3/model_typ`) gives 2.85 ps, with 2.13 ps from the V-to-I and 1.06 ps from the ring, so the ring line is 2.38 ps against 2.5 ps and the stretch row is met. The filter line is 1.49 ps (R3 1.26 ps, R 0.80 ps), lower than before because the pump runs at code 10 (24.7 µA) against K_VCO of 4.11 GHz/V. The bandwidth is 9.29 to 9.50 MHz, the phase margin 56.75 to 57.10°, the damping 0.661 to 0.671 and the lock time 1.87 to 1.92 µs, with no missed ratio.
 
-The model bench at slow_hot and fast_cold gives a bandwidth of 9.19 to 9.70 and 9.22 to 9.60 MHz, a phase margin of 56.53 to 57.39 and 56.66 to 57.30°, a damping of 0.656 to 0.680 and 0.659 to 0.676, a lock time of at most 1.88 and 1.94 µs and no missed ratio (`build/runs/g/model_slow_hot`, `build/runs/g/model_fast_cold`). The pfd_pump bench at typ picks icp 9 from its own counts (20.39 trim units, where the model's counts give code 10), reads K_VCO of 4.12 GHz/V at 0.320 V and gives a spur of −85.9 dBc and a static phase error of 9.08 ps over nominal and 20 seeds (`build/runs/g/pfd_pump_typ`), against −90.6 dBc and 9.77 ps in S1. The loop bench at typ locks at cycle 17.5 with a static phase error of 1.35 ps and 0.944 mW in lock at 4.0 GHz, and the model agrees with the transistors within 5.2% on settling and 12.4% on overshoot (`build/runs/h/loop_typ`, after the change to the bench's preset that the note on the overshoot at fast_cold records).
+The model bench at slow_hot and fast_cold gives a bandwidth of 9.19 to 9.70 and 9.22 to 9.60 MHz, a phase margin of 56.53 to 57.39 and 56.66 to 57.30°, a damping of 0.656 to 0.680 and 0.659 to 0.676, a lock time of at most 1.88 and 1.94 µs and no missed ratio (`build/runs/g/model_slow_hot`, `build/runs/g/model_fast_cold`). The pfd_pump bench at typ picks icp 9 from its own counts (20.39 trim units, where the model's counts give code 10), reads K_VCO of 4.12 GHz/V at 0.320 V and gives a spur of −85.9 dBc and a static phase error of 9.08 ps over nominal and 20 seeds (`build/runs/g/pfd_pump_typ`), against −90.6 dBc and 9.77 ps in S1. The loop bench at typ locks at cycle 17.5 with a static phase error of 1.35 ps and 0.944 mW in lock at 4.0 GHz, and the model agrees with the transistors within 5.2% on settling and 12.4% on overshoot (`build/runs/h/loop_typ`, after the change to the bench's preset that the note on the overshoot at fast_cold records). At slow_hot and fast_cold the loop bench locks at cycle 17.5 and 18.5 with 1.04 and 4.60 ps and 0.685 and 1.324 mW, and agrees within 3.7 and 5.2% on settling and 8.0 and 9.9% on overshoot (`build/runs/h/loop_slow_hot`, `build/runs/h/loop_fast_cold`).
 
 The V-to-I share is still above its 1.2 ps budget. The architecture's remaining lever is a lower gm/I of the mirror, which lowers the diode's copied noise and the output device's own together, at the cost of headroom at the ring node. Each trial below keeps the mirror ratio and changes the diode and the output device alike. The noise is at 10 MHz at the same operating point, and the droop is the loss of output current from a ring node of 0.30 V to one of 0.48 V with slow devices at 125 °C and fast passives, against 7.5% for the mirror in the tree (`build/scratch/head`).
 
