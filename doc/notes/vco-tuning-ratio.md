@@ -37,7 +37,7 @@ The fourth attempt builds the third into the cells together with the mirror rati
 2. With the unit capacitor at 16 fins and the share resistor scaled from the third attempt (2.175 kΩ, the 8.7 kΩ of the narrow input side), band 15 tuned 1.3504 at fast_hot. That run's folder was overwritten by a later run, and the two crossings of devices and passives of the same circuit are kept in `build/runs/f/crossings_vco_killed`. `Roffset` is 2.12 kΩ, which raises the share by 2.6%. Fast and hot then tunes up to 1.344 and slow devices with fast passives down to 1.255 (`build/runs/gm/r212_fast_hot`, `build/runs/gm/r212_sdfp`).
 3. The unit capacitor has 16 fins (16, 32, 64, 128) in place of 15, and the fixed capacitor 64 fins in place of 60. The edit that moved the unit to 16 fins moved the fixed capacitor as well, and every run of the 16-fin unit has it, so the bank in the tree is the 15-fin bank of the third attempt scaled by 16/15. With 15 fins and 2.12 kΩ every budget of this note was met as well (half span over step 1.020 at fast_cold, `build/runs/f/vco_fast_cold`), but the logic's pump trim then left the sampled loop at N = 10 with 1.5% less gain than the other ratios, and the model's phase margin at typ fell to 56.34° against the 56.45° of the first loop (`build/runs/f/model_typ`). With 16 fins the codes fall differently, and the margin is 56.75 to 57.10° (`build/runs/a3/model_typ`). The margin moves by about 0.14° for each 1% of loop gain, so either figure is a matter of the rounding of the pump code.
 
-Every band now tunes 1.255 to 1.344 at the three corners and the four crossings, K_VCO is flat within 6.6%, and the half span over step is at least 1.003. The vco bench meets every row at the three corners, with doubled ring wires and at the crossings. The largest margin that is left is small at two places: fast_cold has a half span over step of 1.003, and slow devices with fast passives tune down to 1.255 with K_VCO flat within 6.6%.
+Every band now tunes 1.255 to 1.344 at the three corners and the four crossings, K_VCO is flat within 6.6%, and the half span over step is at least 1.003. The vco bench meets every row at the three corners, with doubled ring wires and at the crossings. Two margins are small. At fast_cold the half span over step is 1.003, and slow devices with fast passives tune down to 1.255 with K_VCO flat within 6.6%.
 
 | figure, attempt 4 (schematic, vco bench) | typ | slow_hot | fast_cold |
 |---|---|---|---|
