@@ -49,7 +49,7 @@ def main(folder, target):
     axis.legend(fontsize=7, loc="lower left")
     codes = estimate["codes"]
     axis.set_title(f"phase noise at {estimate['carrier'] / 1e9:.1f} GHz by source, {estimate['corner']}, "
-                   f"band {codes['band']}, icp {codes['icp']}, rtrim {codes['rtrim']}, estimate "
+                   f"band {codes['band']}, icp {codes['icp']}, rtrim {codes['rtrim']}, estimate\n"
                    f"({where})", fontsize=8)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)

@@ -24,47 +24,45 @@ Every analog figure is from the schematic (pre-layout, no extraction), either di
 
 | run | what was run | commit | logs |
 |---|---|---|---|
-| S1 | `make signoff` (`signoff run signoff/pll.toml`) | 3cfcd0e | `build/signoff/pll` |
-| C1 | `.ci/run` in a fresh clone, same design as S1 | a6123aa | `build/signoff/pll` of the clone |
-| C2 | `.ci/run` in a fresh clone, with the noise budget and the selftest bench | 17e4f08 | `build/signoff/pll` of the clone |
-| C3 | `.ci/run` in a fresh clone, with the selftest bench's CPU in the report (same design as C2) | 88bfc01 | `build/signoff/pll` of the clone |
-| R1 | `signoff run signoff/pll.toml --release`, with the flow bench, the layout fault, the shorter characterisation and the divider and buffer noise | d7b2992 | `build/signoff/pll` |
-| X1 | `make crossings` (`tools/crossings.py`), every bench's shortest case at the four crossings, outside signoff | aa9e029 to b24f40d, `analog/` unchanged | `build/runs/crossings` |
-| C4 | `.ci/run` in a fresh clone with an empty HOME, same design as R1 | 2ff4b78 | `build/signoff/pll` of the clone |
-| N1 | `PLL_CORNER=typ benches/model.py` with the noise budget | work tree of f559a3d | `build/runs/noise/model` |
-| T1 | `PLL_CORNER=typ benches/selftest.py` | work tree of 0c5277b | `build/runs/selftest/typ` |
+| C5 | `.ci/run` in a fresh clone with an empty HOME, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 | `build/signoff/pll` of the clone |
+| R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow bench and the layout fault | d7b2992 | `build/signoff/pll` |
+| X1, X2, X3 | `make crossings` (`tools/crossings.py`), every bench's shortest case at the four crossings, outside signoff (Crossings) | as named there | `build/runs/crossings` |
+
+Runs named in the manuals and notes before C5 (S1, C1 to C4, N1, T1) are listed in Runs and CPU (`doc/runs.md`, Earlier runs).
 
 | row of the specification | limit | typ | slow_hot | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 at 0.20 V (GHz) | ≤ 2.0 | 1.628 | 1.575 | 1.706 | schematic | S1, vco |
-| highest frequency, band 0 at 0.45 V (GHz) | ≥ 4.0 | 6.060 | 5.251 | 6.828 | schematic | S1, vco |
-| worst adjacent-band overlap (%) | ≥ 20 | 59.8 | 62.1 | 51.3 | schematic | S1, vco |
-| output duty at 4.0 GHz (%, stretch) | 48 to 52 | 50.86 | 50.92 | 50.64 | schematic | S1, vco |
-| bandwidth (MHz) | 8 to 16 | 9.18 to 9.64 | 9.16 to 9.76 | 9.32 to 9.76 | model | S1, model |
-| phase margin (°) | ≥ 55 | 56.54 to 57.33 | 56.46 to 57.48 | 56.83 to 57.57 | model | S1, model |
-| damping | 0.6 to 0.7 at typ | 0.656 to 0.678 | 0.654 to 0.683 | 0.663 to 0.684 | model | S1, model |
-| lock time from reset (µs) | ≤ 3 | 1.84 to 1.95 | 1.83 to 1.93 | 1.74 to 1.93 | model with `pll_ctrl` | S1, model |
-| ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | S1, model and vco |
-| frequency step settling (ns, stretch, no limit) | | 119.9 | 115.9 | 115.9 | model | S1, model |
-| jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 4.15 | | | model estimate from schematic noise | N1, model |
-| reference spur at 4.0 GHz (dBc) | ≤ −33 | −90.6 | −72.7 | −81.8 | schematic | S1, pfd_pump |
-| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 9.77 | 6.89 | 10.47 | schematic | S1, pfd_pump |
-| monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | S1, monitor |
-| monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | S1, monitor |
-| lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | S1, loop |
-| static phase error of the transistor loop (ps) | ≤ 30 | 1.77 | 1.34 | 4.92 | schematic | S1, loop |
-| analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 0.94 | 0.69 | 1.33 | schematic | S1, loop |
-| settling agreement, model against transistors (%) | ≤ 20 | 6.1 | 3.5 | 0.67 | model and schematic | S1, loop |
-| overshoot agreement, model against transistors (%) | ≤ 20 | 11.0 | 5.2 | 7.7 | model and schematic | S1, loop |
-| self-test false flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run (schematic cells, fitted oscillator) | T1, selftest |
-| self-test missed flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run and ten transistor cycles | T1, selftest |
-| logic bench failures | 0 | 0 of 17 cases | | | RTL and model | S1, logic |
-| calibration failure flagged | 1 | 1 | | | RTL and model | S1, logic |
-| unknown outputs after reset | 0 | 0 | | | RTL | S1, logic |
-| violations left after routing `pll_ctrl` | 0 | 0 | | | layout of the logic, stock flow | R1, flow |
-| setup slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.279 | | | layout of the logic, flow's own extraction | R1, flow |
-| hold slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.023 | | | layout of the logic, flow's own extraction | R1, flow |
-| derate that the flow timed with (%) | ≥ 5 | 5 | | | constraints written by the flow | R1, flow |
+| lowest frequency, band 15 at 0.20 V (GHz) | ≤ 2.0 | 1.617 | 1.487 | 1.635 | schematic | C5, vco |
+| highest frequency, band 0 at 0.45 V (GHz) | ≥ 4.0 | 5.476 | 4.677 | 6.016 | schematic | C5, vco |
+| worst adjacent-band overlap (%) | ≥ 20 | 55.5 | 62.1 | 48.2 | schematic | C5, vco |
+| output duty at 4.0 GHz (%, stretch) | 48 to 52 | 50.80 | 50.85 | 50.62 | schematic | C5, vco |
+| bandwidth (MHz) | 8 to 16 | 9.31 to 9.51 | 9.20 to 9.71 | 9.23 to 9.61 | model | C5, model |
+| phase margin (°) | ≥ 55 | 56.81 to 57.16 | 56.59 to 57.45 | 56.71 to 57.36 | model | C5, model |
+| damping | 0.6 to 0.7 at typ | 0.663 to 0.672 | 0.657 to 0.681 | 0.660 to 0.678 | model | C5, model |
+| lock time from reset (µs) | ≤ 3 | 1.87 to 1.92 | 1.74 to 1.88 | 1.87 to 1.94 | model with `pll_ctrl` | C5, model |
+| ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | C5, model and vco |
+| frequency step settling (ns, stretch, no limit) | | 115.9 | 115.9 | 115.9 | model | C5, model |
+| jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 2.84 | | | model estimate from schematic noise | C5, model |
+| reference spur at 4.0 GHz (dBc) | ≤ −33 | −85.9 | −72.3 | −83.0 | schematic | C5, pfd_pump |
+| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 9.08 | 6.54 | 10.42 | schematic | C5, pfd_pump |
+| monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C5, monitor |
+| monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C5, monitor |
+| lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | C5, loop |
+| static phase error of the transistor loop (ps) | ≤ 30 | 1.35 | 1.07 | 4.48 | schematic | C5, loop |
+| analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 0.96 | 0.70 | 1.34 | schematic | C5, loop |
+| settling agreement, model against transistors (%) | ≤ 20 | 5.3 | 3.8 | 4.8 | model and schematic | C5, loop |
+| overshoot agreement, model against transistors (%) | ≤ 20 | 13.1 | 5.4 | 8.3 | model and schematic | C5, loop |
+| self-test false flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run (schematic cells, fitted oscillator) | C5, selftest |
+| self-test missed flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run and ten transistor cycles | C5, selftest |
+| logic bench failures | 0 | 0 of 17 cases | | | RTL and model | C5, logic |
+| calibration failure flagged | 1 | 1 | | | RTL and model | C5, logic |
+| unknown outputs after reset | 0 | 0 | | | RTL | C5, logic |
+| violations left after routing `pll_ctrl` | 0 | 0 | | | layout of the logic, stock flow | C5, flow |
+| setup slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.279 | | | layout of the logic, flow's own extraction | C5, flow |
+| hold slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.023 | | | layout of the logic, flow's own extraction | C5, flow |
+| derate that the flow timed with (%) | ≥ 5 | 5 | | | constraints written by the flow | C5, flow |
+
+The jitter's largest share is still the V-to-I (2.13 ps of the 2.84 at typ in C5); the budget lines and the sources are in Results in detail (`doc/results.md`).
 
 ## Sign-off
 
@@ -74,7 +72,13 @@ The project needs `signoff` (see `signoff help`), which judges the benches again
 SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The project's own open items (the stretch jitter row, budgets of the architecture, the crossings and the CI time) are not rows that signoff judges. They stand in `signoff/pending`, and Open items (`doc/open_items.md`) gives the best figure and the attempts of each.
+R1 ran on the first V-to-I. On the revised V-to-I, band bank, filter trim switches and monitor, `.ci/run` (run C5, `signoff run signoff/pll.toml` without `--release`) passed 42 of 42 rows and caught 4 of 4 faults, and ended in this last line:
+
+```
+SIGNOFF PASS pll: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The project's own open items (budget lines of the architecture, the crossings and the cost of CI) are not rows that signoff judges. They stand in `signoff/pending`, and Open items (`doc/open_items.md`) gives the best figure and the attempts of each.
 
 ## Faults
 
@@ -87,7 +91,7 @@ Four planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | `band_search_farther_neighbour` | band search keeps the farther of the two neighbours | logic bench |
 | `late_derate_dropped` | the late derate line lost from the constraints of `pll_ctrl` | derate of the flow (flow bench) |
 
-In S1 each of the first three made its row fail (887 s of wall time for the three reruns). In R1 all four did (929 s of wall time for the four reruns).
+In R1 and in C5 all four made their rows fail (929 and 647 s of wall time for the four reruns).
 
 ## Getting started
 
@@ -112,7 +116,7 @@ The set-up needs ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, th
 |---|---|
 | `doc/datasheet.md` | pins, registers, operating conditions, calibration sequence and electrical characteristics |
 | `doc/results.md` | doubled wires, review rows, codes, block figures, loop values, jitter by source, self-test in the loop, definitions of the figures |
-| `doc/runs.md` | CPU and wall time of each bench and run |
+| `doc/runs.md` | CPU and wall time of each bench and run, and the earlier runs that the manuals name |
 | `doc/crossings.md` | every bench's shortest case at the four crossings |
 | `doc/open_items.md` | the items of `signoff/pending` with their best figures and attempts |
 | `doc/control_logic.md`, `doc/model.md`, `doc/noise.md`, `doc/monitor.md`, `doc/pfd_pump.md`, `doc/flow.md` | manuals of the logic, the model, the noise budget, the monitor, the detector and pump, and the flow |

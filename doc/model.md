@@ -111,7 +111,7 @@ The model runs the two step responses that the README defines. The frequency ste
 
 ## Results
 
-Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor figures of the loop table. They are from run S1 of the README (`make signoff` on commit 3cfcd0e, logs in `build/signoff/pll/spec/model` and `.../loop`). Ranges run over N = 8, 10, 12, 14 and 16.
+Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor figures of the loop table. They are from run S1 (Runs and CPU, Earlier runs) (`make signoff` on commit 3cfcd0e, logs in `build/signoff/pll/spec/model` and `.../loop`). Ranges run over N = 8, 10, 12, 14 and 16.
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|

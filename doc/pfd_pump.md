@@ -61,7 +61,7 @@ At the four crossings of `benches/pump_crossings.py` (`build/runs/pump_crossings
 
 The taps are applied as exact fractions of vdd, so the small offset of the preset amplifier is left out. A code is read once and its count kept, so the neighbours of the band search cost no second run. Where two neighbouring bands lie equally near the target the lower band is kept, as in the resistor trim. An unrounded pump size of exactly 42.5 units rounds to 43 and is held at code 31.
 
-Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic, run S1 of the README, with the pump trim constant of 144):
+Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic, run S1 (Runs and CPU, Earlier runs), with the pump trim constant of 144):
 
 | corner | rtrim (count) | band (count) | icp (unrounded units) |
 |---|---|---|---|
@@ -92,7 +92,7 @@ with K_VCO in Hz/V and f_ref = 250 MHz. A drift of vctrl is taken off as the lin
 | `operating_point_retries` | decks that needed a second solver setting for their operating point |
 | `cpu_s` | CPU time of every ngspice run of the bench |
 
-The bench runs two ngspice processes at most. Its results (schematic, run S1 of the README, logs in `build/signoff/pll/spec/pfd_pump`):
+The bench runs two ngspice processes at most. Its results (schematic, run S1 (Runs and CPU, Earlier runs), logs in `build/signoff/pll/spec/pfd_pump`):
 
 | figure | typ | slow_hot | fast_cold |
 |---|---|---|---|

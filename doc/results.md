@@ -1,65 +1,65 @@
 # Results in detail
 
-These figures extend the results table of Clock PLL with phase-error monitor, ASAP7 (Results), whose run names they share. Every analog figure is from the schematic, directly or through the model fitted to schematic block runs at the same corner.
+These figures extend the results table of Clock PLL with phase-error monitor, ASAP7 (Results), whose run names they share; run T1 is listed in Runs and CPU (Earlier runs). Every analog figure is from the schematic, directly or through the model fitted to schematic block runs at the same corner.
 
 ## Doubled ring wires, review rows and codes
 
-With the ring and band bank wires doubled (`ring_wire_factor = 2`, run S1, and C1 for the gain, control and codes), the same rows read as follows, with the change from the single loads in parentheses. The heavier nodes lower the top of band 0 by up to 2.4% and the gain by up to 2.7%, so the same band serves at a control voltage up to 19 mV higher. The pump code is unchanged except at slow_hot, where the pfd_pump bench's own counts now give code 8 as the model's do.
+With the ring and band bank wires doubled (`ring_wire_factor = 2`, run C5), the same rows read as follows, with the change from the single loads in parentheses. The heavier nodes lower the top of band 0 by up to 2.4% and the gain at 4.0 GHz by up to 3.2%, so the same band serves at a control voltage up to 22 mV higher.
 
 | row | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
-| lowest frequency (GHz) | ≤ 2.0 | 1.617 (−0.011) | 1.559 (−0.016) | 1.699 (−0.007) |
-| highest frequency (GHz) | ≥ 4.0 | 5.955 (−0.105) | 5.124 (−0.127) | 6.752 (−0.076) |
-| worst overlap (%) | ≥ 20 | 60.4 (+0.6) | 63.0 (+0.9) | 51.8 (+0.5) |
-| bandwidth (MHz) | 8 to 16 | 9.13 to 9.55 | 9.28 to 9.54 | 9.25 to 9.72 |
-| phase margin (°) | ≥ 55 | 56.45 to 57.19 | 56.68 to 57.12 | 56.73 to 57.51 |
-| reference spur (dBc) | ≤ −33 | −80.0 (+10.6) | −72.6 (+0.1) | −81.2 (+0.6) |
-| K_VCO at 4.0 GHz, model (GHz/V) | | 4.80 (−0.07) | 4.78 (−0.13) | 4.63 (−0.03) |
-| control for 4.0 GHz at N = 16 (V) | | 0.348 (+0.011) | 0.295 (+0.019) | 0.348 (+0.006) |
-| band and icp code at N = 16, model / pfd_pump | | 3, 6 / 6 | 1, 8 / 8 | 4, 6 / 6 |
+| lowest frequency (GHz) | ≤ 2.0 | 1.606 (−0.011) | 1.473 (−0.015) | 1.628 (−0.006) |
+| highest frequency (GHz) | ≥ 4.0 | 5.383 (−0.093) | 4.566 (−0.111) | 5.950 (−0.066) |
+| worst overlap (%) | ≥ 20 | 56.2 (+0.7) | 63.0 (+0.8) | 48.7 (+0.5) |
+| bandwidth (MHz) | 8 to 16 | 9.22 to 9.41 | 9.05 to 9.57 | 9.33 to 9.60 |
+| phase margin (°) | ≥ 55 | 56.66 to 56.99 | 56.30 to 57.22 | 56.89 to 57.35 |
+| reference spur (dBc) | ≤ −33 | −84.2 (+1.7) | −71.7 (+0.6) | −81.3 (+1.7) |
+| K_VCO at 4.0 GHz, model (GHz/V) | | 4.04 (−0.07) | 4.23 (−0.14) | 3.94 (−0.04) |
+| control for 4.0 GHz at N = 16, model (V) | | 0.335 (+0.014) | 0.308 (+0.022) | 0.355 (+0.008) |
+| band and icp code at N = 16, model / pfd_pump | | 2, 10 / 10 | 0, 10 / 10 | 3, 9 / 9 |
 
-The rows of the project's own, from the design review, are met at all three corners in S1:
+The rows of the project's own, from the design review, are met at all three corners in C5:
 
 | row | limit | typ | slow_hot | fast_cold | run |
 |---|---|---|---|---|---|
-| R1, rc_cal at code 0 with R·C at 1.5, margin to the count target (%) | ≥ 0 | 14.96 | 15.35 | 13.71 | review |
-| R1, rc_cal at code 31 with R·C at 0.6, margin (%) | ≥ 0 | 6.23 | 1.34 | 6.79 | review |
+| R1, rc_cal at code 0 with R·C at 1.5, margin to the count target (%) | ≥ 0 | 14.89 | 15.22 | 13.67 | review |
+| R1, rc_cal at code 31 with R·C at 0.6, margin (%) | ≥ 0 | 6.61 | 5.12 | 6.95 | review |
 | R5, monitor cleared on a falling reference edge reads in phase | 1 | 1 | 1 | 1 | review |
 | R7, signed trim crosses zero at nominal and two seeds | 1 | 1 | 1 | 1 | review |
 | R10, ring starts from the equal-complement state that fail | 0 of 4 | 0 | 0 | 0 | vco |
 
-The transistor loop runs from the codes that `pll_ctrl` picks around the model at its corner, and the pfd_pump bench from the codes that the logic's rules give on its own transistor counts.
+The transistor loop runs from the codes that `pll_ctrl` picks around the model at its corner, and the pfd_pump bench from the codes that the logic's rules give on its own transistor counts. Both columns of the control voltage and gain are from the pfd_pump bench of C5, the input skew from the parameter sets.
 
 | corner | band | icp (loop) | icp (pfd_pump) | rtrim | control for 4.0 GHz (V) | K_VCO there (GHz/V) | input skew (ps) |
 |---|---|---|---|---|---|---|---|
-| typ | 3 | 6 | 6 | 20 | 0.337 | 4.88 | +0.53 |
-| slow_hot | 1 | 8 | 7 | 9 | 0.277 | 4.92 | −2.82 |
-| fast_cold | 4 | 6 | 6 | 29 | 0.341 | 4.66 | +2.03 |
+| typ | 2 | 10 | 9 | 20 | 0.320 | 4.12 | +0.53 |
+| slow_hot | 0 | 10 | 9 | 9 | 0.286 | 4.36 | −2.81 |
+| fast_cold | 3 | 9 | 9 | 29 | 0.346 | 3.97 | +2.03 |
 
-The pump code differs at slow_hot because the pfd_pump bench counts the transistor oscillator, whose unrounded size of 18.43 trim units rounds to code 7, while the model's counts give a size above 18.5 and so code 8. The input skew is the shift of the detector's balance point from the loop's own edges, which the model takes from a block deck (`doc/model.md`).
+With the single wire loads the pump code differs by one at typ and slow_hot. The pfd_pump bench takes it from counts of the transistor oscillator (20.39 trim units at both corners), and the model from its fitted curves. The cause of the difference was not analysed in C5. With doubled wires both pick the same code. The input skew is the shift of the detector's balance point from the loop's own edges, which the model takes from a block deck (`doc/model.md`).
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `analog/`, and `analog/pll_core.sp` joins them. Devices carry the kit's BSIM-CMG cards with a threshold offset for mismatch, and every net carries its stated wire load. The conventions are in `doc/conventions.md`. The block figures below come from the characterisation that `make params` ran for the parameter sets in `tests/cases/` (schematic, runs `build/params/CORNER`), except where the bench is named.
+Each block is one hand-written subcircuit in `analog/`, and `analog/pll_core.sp` joins them. Devices carry the kit's BSIM-CMG cards with a threshold offset for mismatch, and every net carries its stated wire load. The conventions are in `doc/conventions.md`. The block figures below come from the characterisation that `make params` ran on aa044cf for the parameter sets in `tests/cases/` (schematic, runs `build/params/CORNER`), except where a bench is named.
 
 | cell | function | transistors | measured at typ (slow_hot, fast_cold) | block bench |
 |---|---|---|---|---|
 | pfd | tristate PFD whose flip-flops hold until reset, resistor-set reset delay | 41 | reset pulse 52.5 ps (67.5, 42.8); offset −1.02 ps (−1.45, −1.00) | `benches/pfd.cir` |
 | cp | current-steering pump, replica-bias amplifier, dump buffer, 5-bit current trim, trimmed bias resistor, bleed | 64 | 27.0 µA at icp code 12 at the picked rtrim (30.6, 23.0); bleed 2.51% of the down current (2.57, 2.47) | `benches/pump_currents.py` |
-| lpf | trimmed R, C1, C2, R3, C3, preset buffer to three divider taps | 45 | R 8.20 kΩ at rtrim code 20 (6.86 kΩ at code 9, 10.24 kΩ at code 29); taps 0.210, 0.325, 0.428 V | `benches/filter_lpf.py` |
-| rc_cal | replica R with the same trim, 9.75 pF, reset switch, comparator at 1 − 1/e of vdd | 36 | 165.5 ns at the picked code 20 (165.3 at code 9, 165.5 at code 29) | `benches/filter_rc_cal.py` |
-| v2i | control voltage to ring current, degenerated input plus fixed share | 4 | input capacitance, read by AC at 100 MHz, is part of C3 | `benches/vco.py` |
-| ring | four pseudo-differential stages, l = 40 nm, cross-coupled inverters at half the main size | 32 | K_VCO at 4.0 GHz 4.92 GHz/V (4.76, 4.67), from the loop bench's open-loop probes | `benches/vco.py` |
+| lpf | trimmed R, C1, C2, R3, C3, preset buffer to three divider taps | 45 | R 8.22 kΩ at rtrim code 20 (6.87 kΩ at code 9, 10.26 kΩ at code 29); taps 0.210, 0.325, 0.428 V | `benches/filter_lpf.py` |
+| rc_cal | replica R with the same trim, 9.75 pF, reset switch, comparator at 1 − 1/e of vdd | 36 | 165.9 ns at the picked code 20 (166.2 at code 9, 165.7 at code 29) | `benches/filter_rc_cal.py` |
+| v2i | control voltage to ring current: degenerated input into a mirror of ratio 6.875, plus a fixed share from a weakly inverted device | 6 | input capacitance 2.24 fF (2.11, 2.41), read by AC at 100 MHz in the vco bench of C5, is part of C3 | `benches/vco.py` |
+| ring | four pseudo-differential stages, l = 40 nm, cross-coupled inverters at half the main size | 32 | K_VCO at 4.0 GHz 4.14 GHz/V (4.30, 4.01), from the loop bench's open-loop probes in C5 | `benches/vco.py` |
 | bandbank | one fixed and four binary switched MOS capacitors on each of the eight nodes | 40 | 16 bands, see the tuning plot | `benches/vco.py` |
 | outbuf | two cross-coupled inverter chains from p0 and p4, driver for 20 fF | 20 | duty at 4.0 GHz in the results | `benches/vco.py` |
 | div2 | TSPC divide-by-2 | 13 | every ratio with band 0 at the top of its control | `benches/divider_bench.py`, `vco` |
-| counter | synchronous divide-by-4-to-8, dynamic flip-flops, four state bits, one bit changing per step | 266 | output to feedback delay 87 ps (136, 58) at the top of band 0 | `benches/divider_bench.py` |
+| counter | synchronous divide-by-4-to-8, dynamic flip-flops, four state bits, one bit changing per step | 266 | output to feedback delay 87 ps (136, 57) at the top of band 0 | `benches/divider_bench.py` |
 | lockwin | resistor-delayed clocks sampling the other input in static flip-flops | 48 | window 62.5 ps (73.8, 53.8) | `benches/lockwin.cir` |
-| monitor | toggle flip-flops, XOR, two-pole RC, PMOS-input comparator with signed trim | 108 | trim step 0.72 mV (0.96, 0.57); input offset −0.42 mV (−1.07, −0.36) | `benches/monitor.py` |
+| monitor | toggle flip-flops, XOR, two-pole RC, PMOS-input comparator with signed trim, tail from a beta multiplier with a trim line of its own | 119 | trim step 0.62 mV (0.68, 0.68); input offset −0.36 mV (+0.98, +0.04) | `benches/monitor.py` |
 
-The whole core holds 717 transistors. The tuning plot draws each band's frequency at the seven control voltages that the model reads, from the same parameter sets.
+The whole core holds 730 transistors. The tuning plot draws each band's frequency at the seven control voltages that the model reads, from the same parameter sets.
 
-![tuning of the 16 bands](doc/plots/tuning.png)
+![tuning of the 16 bands](plots/tuning.png)
 
 ## Loop
 
@@ -68,55 +68,55 @@ The loop is type 2 with a third pole, ω_n = √(I_CP·K_VCO/(2π·N·C1)) and �
 | quantity | value at typ, N = 16 |
 |---|---|
 | control window | 0.20 to 0.45 V |
-| C1, R | 4 pF, 8.2 kΩ at rtrim code 20 |
+| C1, R | 4 pF, 8.22 kΩ at rtrim code 20 |
 | C2 | 30.9 fF with the pump output and its wire |
 | R3, C3 | 20 kΩ, 13.1 fF with the V-to-I input and its wire |
 | reference spur ripple filter | R3·C3 pole at 610 MHz |
 
 The transistor loop run (`loop` bench) starts from the codes that `pll_ctrl` picks around the model at the same corner, with the filter preset to the control voltage that gives 4.0 GHz and the reference 100 ps ahead of the feedback at the first compared edge. It runs 40 reference cycles with the lock detector co-simulated from `rtl/` through d_cosim.
 
-![lock transient at typ](doc/plots/lock_typ.png)
+![lock transient at typ](plots/lock_typ.png)
 
-The plot is drawn by `tools/plot_lock.py` from the typ loop run of S1 (schematic).
+The plot is drawn by `tools/plot_lock.py` from the typ loop run of C5 (schematic).
 
 ## Jitter
 
-The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock. The dividers and the output buffer are read by .noise at each stage's crossing, turned into edge jitter through the stage's slew. Every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16, the dividers as a source at the reference side and the buffer at the oscillator side. In run R1 the total is 4.16 ps rms, which meets the 5 ps row and misses the 4 ps stretch row (N1, without the dividers and buffer, gave 4.15 ps).
+The jitter at 4.0 GHz is an estimate, made by the model bench at typ (`pll/noise.py`, described in `doc/noise.md`). The ring's impulse sensitivity function comes from 32 charge kicks in one transient at 200 steps a cycle, and its device noise from .noise with the ring held at 16 points of its cycle. The V-to-I, the filter resistors, the pump and the detector's input stages are read by .noise at their operating points in lock. The dividers and the output buffer are read by .noise at each stage's crossing, turned into edge jitter through the stage's slew. Every source is shaped by the sampled loop of the fitted model at the codes that `pll_ctrl` picks at N = 16, the dividers as a source at the reference side and the buffer at the oscillator side. In run C5 the total is 2.84 ps rms, which meets the 5 ps row and the 4 ps stretch row. Run R1, on the first V-to-I with its mirror ratio of 27.5, gave 4.16 ps.
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
-| V-to-I | 3.58 | 74.2 |
-| R3 | 1.52 | 13.4 |
-| ring | 0.98 | 5.6 |
-| R | 0.97 | 5.4 |
-| pump | 0.45 | 1.2 |
-| dividers | 0.18 | 0.2 |
-| detector input stages | 0.06 | 0.02 |
-| output buffer | 0.06 | 0.02 |
+| V-to-I | 2.13 | 56.0 |
+| R3 | 1.26 | 19.6 |
+| ring | 1.06 | 13.9 |
+| R | 0.80 | 7.9 |
+| pump | 0.41 | 2.1 |
+| dividers | 0.18 | 0.4 |
+| detector input stages | 0.06 | 0.04 |
+| output buffer | 0.06 | 0.04 |
 
-Against the budget lines of the architecture, the ring with its V-to-I gives 3.71 ps (budget 2.5), the filter resistors 1.80 ps (budget 1), the pump and detector 0.45 ps (budget 2), and the dividers and buffer 0.19 ps (budget 1). The V-to-I's share comes from the channel noise of its mirror's diode device, which the 27.5 to 1 mirror ratio multiplies. A mirror ratio of 6.875 with the input side four times wider gives 2.82 ps in a trial (see Open items), and is not yet in the tree.
+Against the budget lines of the architecture, the ring with its V-to-I gives 2.38 ps (budget 2.5), the filter resistors 1.49 ps (budget 1, missed, see Open items), the pump and detector 0.42 ps (budget 2), and the dividers and buffer 0.19 ps (budget 1). The V-to-I's share comes mostly from the channel noise of its mirror's diode device, which the mirror ratio of 6.875 multiplies (`doc/noise.md`).
 
-![phase noise by source at typ](doc/plots/phase_noise_typ.png)
+![phase noise by source at typ](plots/phase_noise_typ.png)
 
-The plot is drawn by `make noise-plot NOISE_RUN=build/signoff/pll/spec/model/typ` from the typ model run of R1.
+The plot is drawn by `make noise-plot NOISE_RUN=build/signoff/pll/spec/model/typ` from the typ model run of C5 (model estimate).
 
 ## Self-test in the loop
 
-The `selftest` bench runs the self-test of `pll_ctrl` in the closed loop at N = 10 and 14 at typ, in the two-run form of the architecture, because one transistor run of the whole sequence (about 250 reference cycles) would take hours. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor (306 transistors) with the wire loads of the core, an oscillator and divider fitted to the same bench's characterisation (the picked band's curve, the divider delay and the counter's state bits), and `pll_ctrl` co-simulated through d_cosim. A bench wrapper (`benches/pll_ctrl_cosim.sv`) places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the self-test request to the control register. The run goes through the quiet window (reference edges 29.5 to 49, after the monitor is cleared and settled), 128 cycles of bleed, 32 of recovery, 4 of clear and 40 of tracking. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 717-transistor deck with the bleed on.
+The `selftest` bench runs the self-test of `pll_ctrl` in the closed loop at N = 10 and 14 at typ, in the two-run form of the architecture, because one transistor run of the whole sequence (about 250 reference cycles) would take hours. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor (317 transistors) with the wire loads of the core, an oscillator and divider fitted to the same bench's characterisation (the picked band's curve, the divider delay and the counter's state bits), and `pll_ctrl` co-simulated through d_cosim. A bench wrapper (`benches/pll_ctrl_cosim.sv`) places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the self-test request to the control register. The run goes through the quiet window (reference edges 29.5 to 49, after the monitor is cleared and settled), 128 cycles of bleed, 32 of recovery, 4 of clear and 40 of tracking. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 730-transistor deck with the bleed on.
 
-| figure (T1, typ) | N = 10 | N = 14 | run |
+| figure (C5, typ) | N = 10 | N = 14 | run |
 |---|---|---|---|
-| codes: band, icp, rtrim, monitor trim | 10, 5, 20, 32 | 5, 6, 20, 32 | model bench characterisation |
-| phase error before the bleed (ps) | −0.09 | −0.41 | settling |
+| codes: band, icp, rtrim, monitor trim | 9, 9, 20, 32 | 4, 10, 20, 32 | model bench characterisation |
+| phase error before the bleed (ps) | −0.47 | −0.62 | settling |
 | monitor flag in the quiet window | low | low | settling |
-| phase offset under the bleed, last 16 cycles (ps) | 101.45 | 101.16 | settling |
-| monitor reading there (ps) | 101.02 | 100.72 | settling |
+| phase offset under the bleed, last 16 cycles (ps) | 101.39 | 101.28 | settling |
+| monitor reading there (ps) | 100.97 | 100.81 | settling |
 | `selftest_flag`, `selftest_done` | 1, 1 | 1, 1 | settling |
 | lock lost or relock after the bleed | no | no | settling |
-| phase offset under the bleed (ps) | 99.58 | 99.34 | transistor |
-| monitor reading and flag at the end | 97.07 ps, high | 94.63 ps, high | transistor |
+| phase offset under the bleed (ps) | 101.7 | 93.7 | transistor |
+| monitor reading and flag at the end | 98.18 ps, high | 93.25 ps, high | transistor |
 
-After the bleed the error swings to about −24 ps and is back inside the 62 ps lock window well before the detector is unmasked. The transistor run's monitor reads a few ps low because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
+In run T1 on the first V-to-I, the error swung to about −24 ps after the bleed and was back inside the 62 ps lock window well before the detector was unmasked; C5 prints no lock loss or relock and does not print the swing. The transistor run's offset at N = 14 spans 4.9 ps from its smallest to its largest compared edge (2.4 ps at N = 10), and its monitor reads below the offset because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
 
 ## Definitions
 

@@ -1,15 +1,30 @@
 # Runs and CPU
 
-| bench | what it runs | CPU a corner in S1 (min) |
+| bench | what it runs | CPU a corner in C5 (min) |
 |---|---|---|
-| vco | 16 bands at both window ends, the equal-complement starts, duty at 4.0 GHz, band 0 at the top of its control through the dividers | 1.6 to 2.0, the same again with doubled wires |
-| pfd_pump | the logic's codes from transistor counts, K_VCO, static error at three control voltages over nominal and 20 seeds, ripple and spur in lock | 2.1 to 2.8, the same again with doubled wires |
-| monitor | offset trim in cal mode, then offsets of 0 to 100 ps at duty 40, 50 and 60%, fb early and late, nominal and 5 seeds | 13.4 to 16.4 |
-| model | characterisation of every block, cold starts of `pll_ctrl` around the model at every ratio, loop figures and the frequency step, and the noise budget at typ | 10.0 to 12.0, the same again with doubled wires; the noise budget adds 1.4 at typ (N1) |
-| loop | the model bench's characterisation, three open-loop probes, 40 reference cycles of the 717-transistor deck, the model's phase step | 25.2 to 28.7 |
+| vco | 16 bands at both window ends, the equal-complement starts, duty at 4.0 GHz, band 0 at the top of its control through the dividers | 1.5 to 2.3, the same again with doubled wires |
+| pfd_pump | the logic's codes from transistor counts, K_VCO, static error at three control voltages over nominal and 20 seeds, ripple and spur in lock | 2.0 to 2.4, 1.8 to 2.5 with doubled wires |
+| monitor | offset trim in cal mode, then offsets of 0 to 100 ps at duty 40, 50 and 60%, fb early and late, nominal and 5 seeds | 13.0 to 17.3 |
+| model | characterisation of every block, cold starts of `pll_ctrl` around the model at every ratio, loop figures and the frequency step, and the noise budget at typ | 7.3 to 9.9 (the noise budget included at typ), 7.4 to 9.2 with doubled wires |
+| loop | the model bench's characterisation, three open-loop probes, 40 reference cycles of the 730-transistor deck, the model's phase step | 21.2 to 25.2, of which 11.2 to 13.3 in the closed-loop transient |
 | review | R1 end codes, R5 parity, R7 trim scans at nominal and two seeds | 1.0 to 1.3 |
-| selftest | the model bench's characterisation, settling runs at N = 10 and 14 side by side, ten transistor cycles at each; at typ only, and it ends at once at the other corners | 41.4 at typ in T1 (10.4 characterisation, 9.4 and 9.9 settling, 5.7 and 5.9 transistor), 46.6 in C2 |
+| selftest | the model bench's characterisation, settling runs at N = 10 and 14 side by side, ten transistor cycles at each; at typ only, and it ends at once at the other corners | 32.4 at typ (7.9 characterisation, 7.5 and 7.6 settling, 4.7 and 4.7 transistor) |
 | logic | 17 cocotb cases of `pll_ctrl` around the model (no corner) | 0.3 |
-| flow | `pll_ctrl` through the stock OpenROAD flow on one core, then its reports (no corner) | 11.5 in R1, 14.7 in `build/runs/flow/main` |
+| flow | `pll_ctrl` through the stock OpenROAD flow on one core, then its reports (no corner) | 9.7 |
 
-Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). R1, the release run with the flow bench and its fault, took 3821 s of signoff wall time (rows 2892 s, faults 929 s) while the crossing runs shared the machine, and its rows 253.4 CPU-minutes (flow 11.5, selftest 34.3). The faults print no CPU, and the same benches among the rows put them near 50 CPU-minutes, so all of CI stands near the 300 CPU-minute ceiling. C4, `.ci/run` in a fresh clone of 2ff4b78 with an empty HOME on an otherwise idle machine, took 2944 s of CI wall time and 2911 s of signoff (rows 2208 s, faults 702 s), and its rows 237.1 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up.
+Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). R1, the release run with the flow bench and its fault, took 3821 s of signoff wall time (rows 2892 s, faults 929 s) while the crossing runs shared the machine, and its rows 253.4 CPU-minutes (flow 11.5, selftest 34.3). The faults print no CPU, and the same benches among the rows put them near 50 CPU-minutes, so all of CI stands near the 300 CPU-minute ceiling. C4, `.ci/run` in a fresh clone of 2ff4b78 with an empty HOME on an otherwise idle machine, took 2944 s of CI wall time and 2911 s of signoff (rows 2208 s, faults 702 s), and its rows 237.1 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up. C5, `.ci/run` in a fresh clone of b254637 with an empty HOME on an otherwise idle machine, on the revised V-to-I, band bank, trim switches and monitor, took 2929 s of CI wall time and 2893 s of signoff (rows 2246 s, faults 647 s), and its rows 233.9 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's closed-loop transient, one simulator run, took 11.2 to 13.3 CPU-minutes in C5.
+
+## Earlier runs
+
+Runs that the manuals and notes name beside those of the README's results. All of them ran the first V-to-I, with its mirror ratio of 27.5, the earlier band bank, trim switches and monitor.
+
+| run | what was run | commit | logs |
+|---|---|---|---|
+| S1 | `make signoff` (`signoff run signoff/pll.toml`) | 3cfcd0e | `build/signoff/pll` |
+| C1 | `.ci/run` in a fresh clone, same design as S1 | a6123aa | `build/signoff/pll` of the clone |
+| C2 | `.ci/run` in a fresh clone, with the noise budget and the selftest bench | 17e4f08 | `build/signoff/pll` of the clone |
+| C3 | `.ci/run` in a fresh clone, with the selftest bench's CPU in the report (same design as C2) | 88bfc01 | `build/signoff/pll` of the clone |
+| C4 | `.ci/run` in a fresh clone with an empty HOME, same design as R1 | 2ff4b78 | `build/signoff/pll` of the clone |
+| N1 | `PLL_CORNER=typ benches/model.py` with the noise budget | work tree of f559a3d | `build/runs/noise/model` |
+| T1 | `PLL_CORNER=typ benches/selftest.py` | work tree of 0c5277b | `build/runs/selftest/typ` |
+
