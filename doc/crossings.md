@@ -6,13 +6,14 @@ Every bench's shortest case was run once at the four crossings of the supply, te
 |---|---|---|
 | X1 | every bench | aa9e029 to b24f40d, the first loop's circuits |
 | X2 | the benches of the blocks revised since X1, each on its block's revision before the revisions were merged: vco on the new V-to-I and band bank (fe7c7a3), review, filter_lpf and filter_rc_cal on the new trim switches (2fe27df), the monitor's nominal case and the selftest at slow_cold on the new monitor (6f7a8d2) | as named |
+| X3 | pfd_pump, model and loop on the merged revisions (`tools/crossings.py --only pfd_pump,model,loop --workers 8`, in the clone of run C5) | b254637 |
 
-The rows without a run name are from X1 and were not rerun on the revised circuits. The pfd_pump bench, the model and the loop at the crossings read the oscillator and so await a rerun on the new V-to-I, and the review bench's R5 and R7 at the crossings ran with the earlier monitor. The monitor ran its nominal case alone, the divider bench its start from state 0000, and the selftest N = 10 alone (`benches/selftest.py --ratio 10`).
+The rows without a run name are from X1 and were not rerun on the revised circuits. The review bench's R5 and R7 at the crossings ran with the earlier monitor. The monitor ran its nominal case alone, the divider bench its start from state 0000, and the selftest N = 10 alone (`benches/selftest.py --ratio 10`).
 
 | bench | slow_cold | fast_hot | slow devices, fast passives | fast devices, slow passives |
 |---|---|---|---|---|
 | vco: coverage, overlap, duty, R10, top ratios (X2) | met, 1.80 to 5.73 GHz, overlap 59.8%, tuning ratio 1.275 to 1.318 | met, 1.41 to 5.09 GHz, 55.8%, 1.301 to 1.344 | met, 1.84 to 5.56 GHz, 59.5%, 1.255 to 1.294, K_VCO flat within 6.6% | met, 1.24 to 4.74 GHz, 49.2%, 1.285 to 1.316, half span over step 1.03 |
-| pfd_pump: spur, static error over 20 seeds | met, −77.5 dBc, 12.7 ps | met, −61.0 dBc, 7.1 ps | met, −68.4 dBc, 7.7 ps | met, −79.4 dBc, 12.9 ps |
+| pfd_pump: spur, static error over 20 seeds (X3) | met, −82.2 dBc, 8.3 ps | met, −63.2 dBc, 6.9 ps | met, −70.7 dBc, 6.6 ps | met, −75.8 dBc, 12.9 ps |
 | review: R1, R5, R7 (X2) | met, R1 +14.8 and +7.19% | met, +15.4 and +4.01% | met, +15.2 and +5.12% | met, +13.7 and +6.95% |
 | pfd and pump blocks | reset 62 ps, dump offset ≤ 2.1 mV, bleed 2.50% | reset 47 to 49 ps | reset 53 to 54 ps | reset 56 to 57 ps |
 | lockwin | window 76 to 79 ps | 54 ps | 46 to 49 ps | 84 to 86 ps |
@@ -20,11 +21,11 @@ The rows without a run name are from X1 and were not rerun on the revised circui
 | filter_lpf (X2) | met, steps 2.27 to 7.14%, preset 29.0 ns, leakage 0.10 nA | met, steps 2.27 to 7.14%, 13.2 ns, 4.66 nA | met, 17.7 ns, 2.12 nA | met, 15.4 ns, 0.17 nA |
 | filter_rc_cal: range margins at code 0 and 31 (X2) | +15.0, +6.94% | +15.6, +3.77% | +15.4, +4.88% | +13.9, +6.70% |
 | monitor trim, nominal, step over 64 codes (X2, operating points) | 0.571 mV, range **−18.2 to +17.7 mV** | 0.688 mV | 0.695 mV | 0.688 mV |
-| model: bandwidth, margin, lock, ratios | met, 9.14 to 9.51 MHz, ≥ 55.78°, lock ≤ 1.92 µs | met, 9.78 to 10.10 MHz, ≥ 59.0° (damping 0.730) | met, 9.36 to 10.10 MHz, ≥ 58.5° (damping 0.734) | met, 9.18 to 9.48 MHz, ≥ 55.74° |
+| model: bandwidth, margin, lock, ratios (X3) | met, 8.95 to 9.33 MHz, ≥ 55.47°, lock ≤ 1.88 µs | met, 9.87 to 10.15 MHz, ≥ 57.85°, lock ≤ 1.89 µs (damping 0.691 to 0.704) | met, 9.23 to 10.01 MHz, ≥ 56.97°, lock ≤ 1.95 µs (damping 0.665 to 0.702) | met, 9.33 to 9.54 MHz, ≥ 56.06°, lock ≤ 1.88 µs |
 | monitor, nominal (X2) | met, trip 50.9 and 51.7 ps | met, 49.6 and 49.5 ps | met, 51.8 and 51.5 ps | met, 48.3 and 50.1 ps |
-| loop, N = 16 on transistors | met, 0.74 ps, 0.65 mW, agreement 4.7 and 1.3% | locks, 3.54 ps, 1.13 mW, **overshoot agreement 29.0%** | locks, 1.38 ps, 0.81 mW, **overshoot agreement 28.8%** | met, 2.38 ps, 1.24 mW, agreement 7.7 and 2.8% |
+| loop, N = 16 on transistors: static error, power, settling and overshoot agreement (X3) | met, 0.88 ps, 0.83 mW, 12.0 and 9.6% | locks, 3.85 ps, 0.98 mW, 9.8 and **23.2%** | met, 0.71 ps, 0.94 mW, 0.2 and 10.0% | met, 2.37 ps, 1.10 mW, 8.8 and 15.6% |
 | selftest, N = 10 (X2 at slow_cold, X1 elsewhere) | met, no false flag, monitor 94.5 ps on transistors with the flag set | met, flag read at 107.2 ps, 127.6 ps on transistors | met, 103.3 ps, 111.9 ps on transistors | met, 101.7 ps, 97.7 ps on transistors |
 
-The misses that remain are the overshoot agreement at two crossings (X1, not rerun on the new V-to-I) and the monitor's trim range at slow_cold. Both have notes in `doc/notes/` and rows in `signoff/pending`. The damping row is judged at typ alone, so its figures at the crossings are given for information. The rc_cal range at fast_hot, the filter bench's cold crossings, the self-test's false flag at slow_cold and the oscillator's budgets (tuning ratio, K_VCO flatness, half span over step) were mended on the revised circuits and are kept as cases of `make crossings`.
+The misses that remain are the overshoot agreement at fast_hot (23.2% in X3 against 20%, 29.0% in X1) and the monitor's trim range at slow_cold. With slow devices and fast passives the overshoot agreement is now met (10.0% in X3, 28.8% in X1). Both have notes in `doc/notes/` and rows in `signoff/pending`. The damping row is judged at typ alone, so its figures at the crossings are given for information; the summary of `make crossings` prints them as misses at fast_hot and with slow devices and fast passives, where they reach 0.704 and 0.702 against 0.7. The rc_cal range at fast_hot, the filter bench's cold crossings, the self-test's false flag at slow_cold and the oscillator's budgets (tuning ratio, K_VCO flatness, half span over step) were mended on the revised circuits and are kept as cases of `make crossings`.
 
 Figures that are not met, and every row of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. Each design attempt on them is recorded in `doc/notes/`, and Open items gives the best figure of each.

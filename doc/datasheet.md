@@ -340,7 +340,7 @@ The analog blocks have no layout, so every analog figure is pre-layout and no ro
 | pump trim top | 1.72 times nominal at code 31 at slow_hot | 1.8 | 1.805 (attempt 3) | schematic | params, pump current runs |
 | bleed spread | 5.8, 4.2 and 7.7% (1σ of the share) at typ, slow_hot and fast_cold over 20 seeds | about 5% | 3.24, 2.40, 4.22% (attempt 3) | schematic | pump current runs |
 | monitor trim range at the slow_cold crossing | −18.2 to +17.7 mV | ±20 mV | −18.6 to +18.0 mV | schematic | X2 |
-OVERSHOOT_ROW
+| overshoot agreement at the fast_hot crossing | 23.2% | 20% | | model and schematic | X3 |
 | monitor bench CPU | 1037 CPU-seconds at fast_cold | 892, the first cell's | | | C5 |
 | CI time | 2929 s of CI wall time in C5, 233.9 CPU-minutes of rows and 647 s of wall time in the faults, which print no CPU | about 30 minutes, 180 CPU-minutes with the faults | | | C5 |
 

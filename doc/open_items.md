@@ -10,4 +10,4 @@ These items stand in `signoff/pending`. Each design attempt is recorded in the n
 | monitor trim range at slow_cold | −18.2 to +17.7 mV (X2, operating points of attempt 2, in the tree) | ±20 mV | −18.6 to +18.0 mV (attempt 1) | the supply enters the trim line's current through its resistor, and a trim line without the supply term swung by 1.78 between corners | monitor-trim-range |
 | monitor bench CPU | 1037 CPU-seconds at fast_cold in C5 on attempt 2, against 892 for the first cell on the same machine | no rise | | two sweeps and two cal scans still stop on the step size under trap and rerun under gear | monitor-trim-range |
 | CI time | 2929 s of CI wall time in C5 on an idle machine, 233.9 CPU-minutes of rows and 647 s of wall time in the faults, which print no CPU | about 30 minutes, 180 CPU-minutes with the faults and no simulator run over 20 | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest, monitor and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
-| overshoot agreement at two crossings | 29.0% at fast_hot and 28.8% with slow devices and fast passives (X1, first V-to-I) | 20% | | not analysed past the skew deck's ring stand-in, and not rerun on the new V-to-I | model-crossing-overshoot |
+| overshoot agreement at the fast_hot crossing | 23.2% (X3, revised V-to-I); 29.0% in X1. With slow devices and fast passives 10.0% in X3, met (28.8% in X1) | 20% | | no design attempt yet; the skew deck's ring stand-in is the suspect, as the model settles 2.5 ps farther from zero than the transistors | model-crossing-overshoot |

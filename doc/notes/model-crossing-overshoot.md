@@ -14,6 +14,12 @@ With slow devices and fast passives the cause is another one. The measured skew 
 
 None made. At fast_hot the skew deck could take the ring's swing from the oscillator characterisation of the same corner, or run the transistor ring at the band and control that the logic picks. Either would be checked against the loop bench at fast_hot and at the three corners of the limits. The case with slow devices and fast passives needs a comparison of the model's loop gain with the transistor loop's, for example an open-loop probe of the pump and oscillator at the locked point.
 
+## Rerun on the revised V-to-I (run X3)
+
+Run X3 reran the loop bench at the four crossings on the merged revisions (V-to-I of mirror ratio 6.875, band bank, filter trim switches and monitor, commit b254637). With slow devices and fast passives the loop now locks at band 3, icp 12 and rtrim 29, overshoots 27.13% on the transistors and 24.41% on the model, and agrees within 10.0% on overshoot and 0.2% on settling, so that case is met; no change aimed at it, and its cause in the first loop was not found. At fast_hot the loop locks at band 1, icp 9 and rtrim 29 with 3.85 ps and 0.98 mW, and overshoots 23.15% on the transistors and 17.77% on the model, a difference of 23.2% against 20%, with settling within 9.8%. The two sequences again differ by a nearly constant amount from the seventh reference edge on: the transistors settle at +3.1 to +3.9 ps and the model at +6.0 ps, and the measured input skew at fast_hot is +3.24 ps. The cause given above for fast_hot therefore still stands as the suspect, at a smaller size. At slow_cold the agreement is 12.0% on settling and 9.6% on overshoot, and with fast devices and slow passives 8.8 and 15.6%. The fix proposed above for fast_hot was not made, so the row has no recorded design attempt yet.
+
 ## Runs
 
 `build/runs/crossings/loop/fast_hot` and `build/runs/crossings/loop/slow_devices_fast_passives` (phase errors in `phase_errors.txt` and `model_phase_errors.txt`, block parameters in `model/params.json`) and `build/runs/crossings/loop/slow_cold`, logs beside them, from `tools/crossings.py`.
+
+Run X3's folders are `build/runs/crossings/loop/CROSSING` in the clone of run C5 (`/work/ci5/main`, not kept with the project).
