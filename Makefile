@@ -64,6 +64,11 @@ NOISE_RUN ?= $(RUNS)/noise/model
 noise-plot: setup
 	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/plots/phase_noise_typ.png
 
+# the ring's known case, white current at p0 and at iring against the estimate, outside signoff
+.PHONY: noise-check
+noise-check: setup
+	PLL_CORNER=typ PLL_RUN_DIR=$(RUNS)/noise_check/typ $(PYTHON) benches/noise_check.py
+
 # pll_ctrl through the stock OpenROAD flow, then the routed block drawn by klayout
 flow: setup
 	PLL_RUN_DIR=$(RUNS)/flow/main $(PYTHON) flow/run.py

@@ -285,3 +285,71 @@ def test_divider_edges_are_taken_in_turn():
     variance = 10e-12 / (2 * (50e-6) ** 2)
     assert mean[0] == pytest.approx(2 * period * variance * (1e-24 + 5e-24) / 2, rel=1e-9)
     assert noise.path_time_density([large, small], frequency, period)[0] == pytest.approx(mean[0], rel=1e-12)
+
+
+# the .noise path on known cases
+
+def second_order(natural, damping):
+    """Ideal type-2 loop, L(s) = ω_n²/s² + 2ζω_n/s."""
+    return Gain([], [], 2 * damping * natural, natural ** 2)
+
+
+@pytest.mark.parametrize("natural, damping", [(2 * math.pi * 2e6, 0.5), (2 * math.pi * 5e6, 0.7),
+                                              (2 * math.pi * 5e6, 1.0)])
+def test_flat_control_noise_in_a_second_order_loop_gives_the_closed_form(natural, damping):
+    density, kvco = 1e-16, 4.1e9
+    frequency = np.geomspace(1e3, 1e11, 4001)
+    table = np.geomspace(1e2, 1e12, 21)
+
+    def open_loop(f):
+        return 0.5 * (kvco / f) ** 2 * noise.on_grid(table, np.full(table.size, math.sqrt(density)), f)
+
+    closed = noise.oscillator_phase_noise(second_order(natural, damping), frequency, FAST, open_loop)
+    jitter = noise.integrated_jitter(frequency, closed, band=(frequency[0], frequency[-1]))
+    variance = (2 * math.pi * CARRIER * jitter) ** 2
+    assert variance == pytest.approx(density * (2 * math.pi * kvco) ** 2 / (8 * damping * natural), rel=0.05)
+
+
+def test_lone_resistor_reads_back_its_thermal_noise(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PLL_CORNER", "typ")
+    context = spice.bench_context()
+    resistance = 10e3
+    circuit = f"Vhold held 0 dc 0 ac 1\nRlone held 0 {resistance:g}"
+    text = noise.spectrum_deck("lone resistor", circuit, "Vhold", "Vhold", "resistor_noise", "dec 2 1k 1g")
+    frequency, density, _, _ = noise.spectrum(context, tmp_path, "resistor_noise", text)
+    temperature = spice.corner_entry("typ")["temp"] + 273.15
+    voltage = (density * resistance) ** 2
+    assert voltage == pytest.approx(np.full(frequency.size, 4 * 1.380649e-23 * temperature * resistance), rel=0.01)
+
+
+def fake_run(table):
+    def run(deck, folder, name, expect_done=True):
+        if table is not None:
+            (folder / f"{name}.txt").write_text(table)
+        return "held_current = 1.5e-4\nbench done\n", 0.0
+    return run
+
+
+GOOD_TABLE = "frequency onoise_spectrum\n1e3 5e-11\n1e6 5e-11\n1e9 5e-11\n"
+
+
+@pytest.mark.parametrize("table", [None, "frequency onoise_spectrum\n1e3 5e-11\n1e6 nan\n1e9 5e-11\n",
+                                   "frequency onoise_spectrum\n1e3 5e-11\n1e6 garbled\n",
+                                   "frequency other\n1e3 5e-11\n1e6 5e-11\n"])
+def test_missing_or_garbled_noise_table_stops_the_estimate(tmp_path, monkeypatch, table):
+    context = {"header": "* corner\n", "netlist": ""}
+    monkeypatch.setattr(noise.spice, "run", fake_run(table))
+    with pytest.raises((MeasurementError, spice.SimulationError)):
+        noise.v2i_spectrum(context, tmp_path, 0.32, 0.43)
+    with pytest.raises((MeasurementError, spice.SimulationError)):
+        noise.filter_noise(context, tmp_path, 0.32, 20)
+
+
+def test_readable_noise_table_passes_the_same_path(tmp_path, monkeypatch):
+    context = {"header": "* corner\n", "netlist": ""}
+    monkeypatch.setattr(noise.spice, "run", fake_run(GOOD_TABLE))
+    frequency, density, current, _ = noise.v2i_spectrum(context, tmp_path, 0.32, 0.43)
+    assert frequency == pytest.approx([1e3, 1e6, 1e9])
+    assert density == pytest.approx([5e-11] * 3)
+    assert current == pytest.approx(1.5e-4)

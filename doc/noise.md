@@ -117,12 +117,60 @@ Each run of the bench at typ writes `phase_noise.json` and `phase_noise.png` int
 
 The estimate meets the 5 ps limit and the 4 ps stretch, and the ring line with the V-to-I meets its 2.5 ps budget. The V-to-I still carries more than half of the variance. A .noise run of the V-to-I held at the operating point of run V1 (0.3208 V, ring node at 0.4353 V, `build/scratch/contrib/v2i_final/typ`, at 10 MHz) gives 49 pA/√Hz of output noise, against 93 pA/√Hz for the mirror ratio of 27.5. Of it, 39 pA/√Hz come from the mirror's diode device `Ndiode`, then 19 from `Roffset`, 15 from the output device `Noutput`, 12 from `Rinput`, 11 from the sensing device `Nsense` and 6 from its feed `Nfeed`. The diode carries about 137 µA and the mirror copies it 6.875 times, so the diode's channel noise power reaches the ring multiplied by the mirror ratio. A lower gm/I of the mirror would lower both the diode's and the output device's share, but it costs headroom at the ring node. A mirror of l=160n lowers the output noise to 42 pA/√Hz, but with slow devices at 125 °C and fast passives K_VCO is then flat only within 11.3% and band 0 tunes 1.245. The trials are recorded in the note Jitter stretch row and the noise budget lines. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.26 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. The design attempts on the mirror ratio and on R3 and C3 are recorded in the same note.
 
+## Known cases
+
+### Ring and V-to-I under injected white noise
+
+`make noise-check` runs `benches/noise_check.py` at typ, at band 2 and 0.3208 V, the band and control voltage that the estimate uses. It first repeats the estimate's ring runs (the settled period, the 32 kicks into p0 and the 10 µA step into iring) with the code of `pll/noise.py`, which gives the ISF and K_I. The same oscillator deck then runs twice more, with a white current into p0 and then into iring, and with no other noise.
+
+The current is a PWL source with a new value every 10 ps, a 25th of the period. The values are drawn by NumPy's generator from seed 13. Such a source has a one-sided density of 2·σ²·Δt, shaped by sinc⁴(f·Δt) because of its linear steps. That shaping passes 98.5% of the ring's white-noise response at p0, and the prediction includes it. Each density is set so that the prediction is 0.3 ps rms per period. That is far above the numerical floor, because the crossing fit of the kicked run leaves 0.4 fs rms. The charge per period is about 0.5 fC rms, which is smaller than the 1 fC kicks, and those move the phase in proportion to their charge.
+
+After three settling cycles, 512 rising crossings of p0 − p4 are read. For k = 1 to 64, the variance of the sum of k periods is taken over every start. The mean period comes from the same record, which removes k/512 of a random walk's variance, so each variance is divided by 1 − k/512. A line a + s·k is fitted with each point weighted by k^−1.5, the expected spread of its variance. The slope s is the variance added per period, and the intercept a holds the edge error that does not accumulate.
+
+With ⟨h²⟩ the mean square of the ISF (rad/C) and S the one-sided density, the ring line of the estimate for one node without flicker noise gives s = ⟨h²⟩·S·T³/(8π²). The V-to-I line, L(f) = ½·(K_I/f)²·S, gives s = K_I²·S·T³/2 at iring. The check evaluates both through the estimate's functions with the ISF and K_I of its own kicked run.
+
+The check also predicts the edges from the injected samples themselves. The phase that the ISF (or K_I) gives to each sample is summed, with the sample's place in the cycle read from the measured edges, and the edge times that result go through the same measurement. This prediction carries the draw of the one record, so it tests the method apart from the statistics. It leaves out the PWL's roll-off, which is 1.5% at p0. The same prediction for 200 other seeds gives the scatter of a 512-period record about the expected slope.
+
+The figures below are from `make noise-check` (run folder `build/runs/noise_check/typ`, schematic) on the circuits of commit 780340d. The kicked run gave 4.0062 GHz, K_I = 2.553 GHz/mA, and an ISF of 0.01439 rad/fC rms and 0.00834 rad/fC mean, which are the Γ_rms of 0.328 and Γ_dc of 0.190 given above once multiplied by q_max.
+
+| figure | p0 | iring |
+|---|---|---|
+| injected density (A²/Hz) | 2.23e-21 | 1.79e-21 |
+| predicted slope (fs² per period) | 89 480 | 90 850 |
+| measured slope (fs² per period) | 73 250 | 103 540 |
+| measured over predicted | 0.819 | 1.140 |
+| slope predicted from the injected samples (fs² per period) | 72 970 | 102 300 |
+| measured over the prediction from the samples | 1.004 | 1.012 |
+| 200 other seeds, mean and standard deviation over the predicted slope before the roll-off | 0.998, 0.22 | 0.996, 0.22 |
+| intercept (fs²) | 2 030 | −36 500 |
+| correlation of measured and sample-predicted periods | 0.948 | 0.930 |
+
+Both slopes lie within 25% of the prediction. One record of 512 periods scatters by about 22% (one standard deviation) about its expected slope, as the other seeds show, so the ratios of 0.819 and 1.140 mostly reflect the draw of seed 13. Against the prediction from the same samples, the measured slopes agree within 0.4% at p0 and 1.2% at iring. This confirms the ISF from the kicks and the factor ½ of a one-sided density in the ring line, and it confirms K_I for white current at iring. K_I is the DC term of iring's ISF only, so the components of the current near the ring's harmonics add at most about 1.2% at iring. The intercept at iring is negative, as it is for a current that reaches the ring through a pole at the node and therefore moves each period's phase later than the current itself.
+
+The target took 469 CPU-seconds on a lightly loaded machine, of which 71 s were the estimate's ring runs and about 198 s each noise run. A second run with all eight cores busy gave the same figures in 624 CPU-seconds. Both are above the few CPU-minutes aimed for. A shorter record would cut the time in proportion but widen the scatter of one record beyond the 25% tolerance. The PWL's breakpoints every 10 ps cost about 40% more per cycle than the ring alone. The target is outside CI.
+
+### The .noise path and the jitter measurement
+
+The unit tests below cover the path from .noise tables through the loop to the jitter, and the measurement of accumulated jitter.
+
+| test | known answer | result |
+|---|---|---|
+| ideal type-2 loop, L(s) = ω_n²/s² + 2ζω_n/s, flat S_v at the V-to-I input, band 1 kHz to 100 GHz | phase variance S_v·K_VCO²/(8ζω_n), K_VCO in rad/s/V | within 0.01% at ζ = 0.5, 0.7 and 1.0, tested to 5% |
+| 10 kΩ alone on a held node, through the estimate's noise deck and reader | 4kTR at 25 °C | within 0.001%, tested to 1% |
+| missing table, missing column, a non-finite or garbled value, in the V-to-I and filter readings | the estimate stops | raises, and a good table passes the same path |
+| edges of a random walk of 0.2 and 0.4 ps per period, 20 000 periods | slope equal to the set variance per period | tested to 10% |
+| the same with a white edge error of 0.3 ps | slope unchanged, intercept 2·σ² | tested to 15% and 25% |
+| edges offset alternately by ±1 ps | variance 4 ps² at odd k and zero at even k | exact |
+| a steady current with a flat ISF, through the prediction from the samples | shorter period by h·I·T²/(2π) | tested to 2% |
+
+The loop test restates the conversion L_0 = ½·(K/f)²·S that `estimate` applies to the V-to-I and filter lines, because that expression is written inside `estimate`. The iring case above checks that expression against a transient, through its restatement in `pll/jitter_check.py`.
+
 ## What is left out
 
 - The reference source's own noise.
 - The falling edges of the output and of fb, and every counter flip-flop outside the state3 path, none of which times the rising fb edge that the detector uses. The buffer's second chain (`first4`, `second4`) reaches the traced chain only through the cross-coupled pairs.
 - Supply and substrate noise, and the ring's own noise current into iring.
-- The V-to-I noise near the ring's frequency and its harmonics, which the ring would mix down. Only its slow part, as frequency modulation, is taken.
+- The V-to-I noise near the ring's frequency and its harmonics, which the ring would mix down. Only its slow part, as frequency modulation, is taken. For white current into iring the iring case of Known cases finds this part within 1.2% of the whole.
 - The pump's switching edges (the on-time is a rectangle) and the detector's reset path, whose delay noise moves both pulses together.
 - Mismatch (nominal devices only), the slow_hot and fast_cold corners, and the doubled ring wires.
-- A transient noise simulation to check the estimate was not run.
+- A transient noise simulation of the whole loop. Only the free-running ring and V-to-I are checked by transient (see Known cases).
