@@ -147,7 +147,7 @@ The figures below are from `make noise-check` (run folder `build/runs/noise_chec
 
 Both slopes lie within 25% of the prediction. One record of 512 periods scatters by about 22% (one standard deviation) about its expected slope, as the other seeds show, so the ratios of 0.819 and 1.140 mostly reflect the draw of seed 13. Against the prediction from the same samples, the measured slopes agree within 0.4% at p0 and 1.2% at iring. This confirms the ISF from the kicks and the factor ½ of a one-sided density in the ring line, and it confirms K_I for white current at iring. K_I is the DC term of iring's ISF only, so the components of the current near the ring's harmonics add at most about 1.2% at iring. The intercept at iring is negative, as it is for a current that reaches the ring through a pole at the node and therefore moves each period's phase later than the current itself.
 
-The target took 469 CPU-seconds on a lightly loaded machine, of which 71 s were the estimate's ring runs and about 198 s each noise run. A second run with all eight cores busy gave the same figures in 624 CPU-seconds. Both are above the few CPU-minutes aimed for. A shorter record would cut the time in proportion but widen the scatter of one record beyond the 25% tolerance. The PWL's breakpoints every 10 ps cost about 40% more per cycle than the ring alone. The target is outside CI.
+The target took 469 CPU-seconds on a lightly loaded machine, of which 71 s were the estimate's ring runs and about 198 s each noise run. A second run with all eight cores busy gave the same figures in 624 CPU-seconds. Both are above the few CPU-minutes aimed for. A shorter record would cut the time in proportion but widen the scatter of one record beyond the 25% tolerance. The PWL's breakpoints every 10 ps make the simulator take about a third more time steps per cycle (273 against 202 in the kicked run). The target is outside CI.
 
 ### The .noise path and the jitter measurement
 
