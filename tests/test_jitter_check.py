@@ -128,3 +128,15 @@ def test_a_steady_current_that_advances_the_phase_shortens_the_period():
     change = np.mean(np.diff(shifted[10:-10])) - PERIOD
     expected = -sensitivity * current * PERIOD * PERIOD / (2 * math.pi)
     assert change == pytest.approx(expected, rel=0.02)
+
+
+def test_prediction_from_samples_averages_to_the_ring_line():
+    sensitivity, density, count = 1.5e13, 2e-21, 512
+    edges = PERIOD * np.arange(count + 1)
+    times = jitter_check.SPACING * np.arange(1, int(count * PERIOD / jitter_check.SPACING))
+    slopes = jitter_check.realized_spread(edges, times, density, lambda x: np.full_like(x, sensitivity),
+                                          np.arange(100))
+    coefficients = np.zeros(2 * noise.HARMONICS + 1)
+    coefficients[0] = sensitivity
+    assert slopes.mean() == pytest.approx(jitter_check.node_slope(coefficients, PERIOD, density), rel=0.1)
+    assert 0.1 < slopes.std() / slopes.mean() < 0.4
