@@ -162,6 +162,7 @@ The unit tests below cover the path from .noise tables through the loop to the j
 | the same with a white edge error of 0.3 ps | slope unchanged, intercept 2·σ² | tested to 15% and 25% |
 | edges offset alternately by ±1 ps | variance 4 ps² at odd k and zero at even k | exact |
 | a steady current with a flat ISF, through the prediction from the samples | shorter period by h·I·T²/(2π) | tested to 2% |
+| white current with a flat ISF, through the prediction from the samples, 100 seeds of 512 periods | mean slope of the ring line | 1.4% high, tested to 10%, scatter 21% |
 
 The loop test restates the conversion L_0 = ½·(K/f)²·S that `estimate` applies to the V-to-I and filter lines, because that expression is written inside `estimate`. The iring case above checks that expression against a transient, through its restatement in `pll/jitter_check.py`.
 
