@@ -103,7 +103,7 @@ def roll_off(coefficients, period, spacing=SPACING):
 
 def supply_slope(current_gain, period, density=1.0):
     """The same for white current into iring, from the estimate's V-to-I line, L = ½·(K_I/f)²·S."""
-    line = 0.5 * (current_gain / SPOT) ** 2 * density
+    line = noise.modulation_phase_noise(current_gain, SPOT, density)
     return phase_slope(line, period)
 
 

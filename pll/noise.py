@@ -99,6 +99,12 @@ def reference_phase_noise(gain, frequency, period, time_density, carrier=CARRIER
     return 0.5 * (2 * np.pi * carrier) ** 2 * transfer * np.asarray(time_density, dtype=float)
 
 
+def modulation_phase_noise(gain, frequency, density):
+    """Free-running L(f) of a frequency modulation, gain in Hz per unit and a one-sided density
+    in units squared per Hz."""
+    return 0.5 * (gain / np.asarray(frequency, dtype=float)) ** 2 * np.asarray(density, dtype=float)
+
+
 def oscillator_phase_noise(gain, frequency, period, open_loop, aliases=ALIASES):
     """L(f) at the output of a source at the oscillator whose free-running L(f) is `open_loop`.
 
@@ -930,7 +936,7 @@ def estimate(context, params, record, folder, workers=WORKERS):
     open_loop = {
         "ring": lambda f: ring_phase_noise(f, lambda x: fourier_value(coefficients, x), snapshot_phases,
                                            frozen["white"], frozen["flicker"]),
-        "v2i": lambda f: 0.5 * (current_gain / f) ** 2 * on_grid(v2i_frequency, v2i_density, f),
+        "v2i": lambda f: modulation_phase_noise(current_gain, f, on_grid(v2i_frequency, v2i_density, f)),
     }
     network = {"g": 1 / float(params["filter"]["resistance"][rtrim]), "g3": 1 / float(params["filter"]["r3"]),
                "c1": float(params["filter"]["c1"]), "c2": float(params["filter"]["c2"]),
@@ -939,8 +945,8 @@ def estimate(context, params, record, folder, workers=WORKERS):
     for name, into in (("loop_resistor", 1), ("third_pole_resistor", 2)):
         frequency, density = resistors[name]
         open_loop[name] = (lambda f, frequency=frequency, density=density, into=into:
-                           0.5 * (kvco / f) ** 2 * np.abs(network_transimpedance(network, f, into, 0)) ** 2
-                           * on_grid(frequency, density, f))
+                           modulation_phase_noise(kvco, f, np.abs(network_transimpedance(network, f, into, 0)) ** 2
+                                                  * on_grid(frequency, density, f)))
     open_loop["buffer"] = lambda f: buffer_phase_noise(path["buffer"], f)
     closed = {name: oscillator_phase_noise(gain, grid, period, function) for name, function in open_loop.items()}
 

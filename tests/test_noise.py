@@ -302,7 +302,7 @@ def test_flat_control_noise_in_a_second_order_loop_gives_the_closed_form(natural
     table = np.geomspace(1e2, 1e12, 21)
 
     def open_loop(f):
-        return 0.5 * (kvco / f) ** 2 * noise.on_grid(table, np.full(table.size, math.sqrt(density)), f)
+        return noise.modulation_phase_noise(kvco, f, noise.on_grid(table, np.full(table.size, math.sqrt(density)), f))
 
     closed = noise.oscillator_phase_noise(second_order(natural, damping), frequency, FAST, open_loop)
     jitter = noise.integrated_jitter(frequency, closed, band=(frequency[0], frequency[-1]))

@@ -164,7 +164,7 @@ The unit tests below cover the path from .noise tables through the loop to the j
 | a steady current with a flat ISF, through the prediction from the samples | shorter period by h·I·T²/(2π) | tested to 2% |
 | white current with a flat ISF, through the prediction from the samples, 100 seeds of 512 periods | mean slope of the ring line | 1.4% high, tested to 10%, scatter 21% |
 
-The loop test restates the conversion L_0 = ½·(K/f)²·S that `estimate` applies to the V-to-I and filter lines, because that expression is written inside `estimate`. The iring case above checks that expression against a transient, through its restatement in `pll/jitter_check.py`.
+The loop test and the iring case call the conversion L_0 = ½·(K/f)²·S through `modulation_phase_noise`, the function that `estimate` applies to the V-to-I and filter lines.
 
 ## What is left out
 
