@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loop_deck, measure, model_runs, netlist, spice
+from pll import loop_deck, measure, model_runs, netlist, spice, spur
 from pll.model import ParameterError
 
 CYCLES = 40
@@ -101,6 +101,7 @@ def main(argv=None):
     figures, ref_edges, errors = analyse(data, context["vdd"], ref_first)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([ref_edges, errors]),
                header="ref_edge_s error_s")
+    figures.update(spur.figures(data["time"], data["v(vctrl)"], REF_PERIOD, first["gain"]))
 
     model_errors = model_runs.phase_step(params, record, PHASE_ERROR, errors.size)
     np.savetxt(folder / "model_phase_errors.txt", model_errors, header="error_s")

@@ -7,37 +7,31 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pll import codes, netlist, spice, vco_measure
+from pll import codes, netlist, spice, spur, vco_measure
 from pll.measure import MeasurementError
-from pll.pump_measure import ripple_amplitude, spur_dbc, worst
-from pll.pump_runs import (FIRST_EDGE, PERIOD, WINDOW, detector_deck, run_detector,
-                           run_static_case)
+from pll.pump_measure import cycle_charges, settled_mean, worst
+from pll.pump_runs import (FIRST_EDGE, LOCK_OPTIONS, OPTIONS, PERIOD, WINDOW, case_name, lock_deck,
+                           run_detector, run_divider, run_static_case, static_edges, static_fit)
 
 RATIO = 16
 TARGET = 4.0e9
 GAIN_STEP = 0.025
 SEEDS = range(1, 21)
 WORKERS = 2
-CELLS = ("pfd", "cp", "lpf", "rc_cal", "v2i", "ring", "bandbank", "outbuf", "div2")
+CELLS = ("pfd", "cp", "lpf", "rc_cal", "v2i", "ring", "bandbank", "outbuf", "div2", "counter")
 
-# lock: the first cycles let the dump buffer and filter settle, the last four are read
-LOCK_CYCLES = 7
-READ_CYCLES = 4
-
-# the filter, with the V-to-I as its load; the ring's supply node is held at the level that the
-# oscillator runs gave at the same control voltage
-LOCK_LOAD = """* loop filter and V-to-I, the pump output read through Vsense
-Vsense out vin 0
-Vpreset preset 0 0
-Vpsel0 psel0 0 {{vdd}}
-Vpsel1 psel1 0 0
-xlpf vin vctrl rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 preset psel0 psel1 vdd 0 lpf
-Cwvin vin 0 {{wire_block*cap_scale}}
-Cwvctrl vctrl 0 {{wire_block*cap_scale}}
-xv2i vctrl iring vdd 0 v2i
-Vring iring 0 {supply:.5f}
-.ic v(out)={vctrl:.5f} v(vin)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(xlpf.c1top)={vctrl:.5f}
-"""
+# lock: a short trial sets the lead at which the pump puts back the filter's leakage once a
+# cycle, and the lock run is read over its last 8 and 16 cycles
+TRIAL_CYCLES = 5
+# the trial reads charges only, which a 50 ps cap gives as in the static cases
+TRIAL_STEP = 50e-12
+# a 20 ps cap read the ripple 0.7 dB and the half-rate ripple 0.3 dB above a 5 ps cap (typ) at
+# 45% of the CPU
+LOCK_STEP = 20e-12
+SETTLE_CYCLES = 3
+LOCK_CYCLES = SETTLE_CYCLES + max(spur.WINDOWS)
+LEAK_STOP = 3e-9
+LOCK_VECTORS = "i(Vsense) v(vctrl)"
 
 
 def gain_at_target(oscillator, band, vdd):
@@ -55,20 +49,98 @@ def gain_at_target(oscillator, band, vdd):
     return first + (TARGET - middle) / gain, gain, middle, supply
 
 
-def lock_run(context, trims, vctrl, lead, supply):
-    """Peak ripple of vctrl at the reference frequency with the detector and pump in lock."""
-    references = [FIRST_EDGE + index * PERIOD for index in range(LOCK_CYCLES)]
-    feedbacks = [edge + lead for edge in references]
-    stop = references[-1] + 0.75 * PERIOD + 20e-12
-    load = LOCK_LOAD.format(vctrl=vctrl, supply=supply)
+def edges(lead, alternation, cycles):
+    """Reference and feedback edges, the feedback trailing by lead on average and by half the
+    alternation less and more in turn."""
+    references = [FIRST_EDGE + index * PERIOD for index in range(cycles)]
+    feedbacks = [edge + lead + (0.5 if index % 2 else -0.5) * alternation
+                 for index, edge in enumerate(references)]
+    return references, feedbacks
 
-    def make_text(solver):
-        return detector_deck(context["vdd"], trims, references, feedbacks, load, "lock", stop,
-                             "i(Vsense) v(vctrl) v(vin)", solver=solver)
 
-    table, _, attempts = run_detector(context, make_text, "lock")
-    start = references[LOCK_CYCLES - READ_CYCLES] - PERIOD / 4
-    return ripple_amplitude(table["time"], table["v(vctrl)"], PERIOD, start, READ_CYCLES), attempts
+class Lock:
+    """Detector, pump, filter cell and V-to-I at one control voltage and seed."""
+
+    def __init__(self, context, trims, vctrl, supply, seed):
+        self.context, self.trims, self.vctrl, self.supply, self.seed = context, trims, vctrl, supply, seed
+        self.tag = "nominal" if seed is None else f"seed{seed}"
+        self.attempts = 0
+        self.runs = 0
+        self.options = LOCK_OPTIONS
+
+    def run(self, name, references, feedbacks, stop, vectors, held=False, step_cap=LOCK_STEP):
+        def make_text(solver):
+            return lock_deck(self.context["vdd"], self.trims, references, feedbacks, self.vctrl,
+                             self.supply, name, stop, vectors, self.seed, solver, held,
+                             self.options, step_cap)
+
+        table, _, attempts = run_detector(self.context, make_text, name, self.seed)
+        self.attempts += attempts
+        self.runs += 1
+        return table
+
+    def leakage(self):
+        """Current that the filter and V-to-I draw from vin at the control voltage."""
+        table = self.run(f"leak_{self.tag}", [], [], LEAK_STOP, "i(Vsense)", held=True)
+        return settled_mean(table["time"], table["i(Vsense)"], LEAK_STOP / 2, LEAK_STOP, 2e-12, 1e-2)
+
+    def cycles(self, name, lead, alternation, count, step_cap=LOCK_STEP):
+        references, feedbacks = edges(lead, alternation, count)
+        stop = references[-1] + 0.75 * PERIOD + 20e-12
+        table = self.run(name, references, feedbacks, stop, LOCK_VECTORS, step_cap=step_cap)
+        charges = cycle_charges(table["time"], table["i(Vsense)"], references, PERIOD)
+        return table, np.asarray(charges)
+
+    def settle(self, lead, slope, alternation):
+        """Table and figures of the lock, with the shunt of the static decks only where the
+        operating point needs it."""
+        try:
+            return self.lock(lead, slope, alternation)
+        except spice.SimulationError as failure:
+            if "no operating point" not in str(failure):
+                raise
+        self.options = OPTIONS
+        return self.lock(lead, slope, alternation)
+
+    def lock(self, lead, slope, alternation):
+        """Table and figures of the lock run at the lead that returns the leakage once a cycle."""
+        leak = self.leakage()
+        trial = lead + leak * PERIOD / slope
+        _, charges = self.cycles(f"trial_{self.tag}", trial, alternation, TRIAL_CYCLES, TRIAL_STEP)
+        lead = trial - (np.mean(charges[1:]) - leak * PERIOD) / slope
+
+        table, charges = self.cycles(f"lock_{self.tag}", lead, alternation, LOCK_CYCLES)
+        return table, {
+            "leak_na": leak * 1e9,
+            "lock_lead_ps": lead * 1e12,
+            "lock_residual_ac": (np.mean(charges[SETTLE_CYCLES:]) - leak * PERIOD) * 1e18,
+            "lock_shunted": int(self.options == OPTIONS),
+        }
+
+
+def static_slope(folder, level, seed):
+    """Net charge per second of reference lead at the static error of a static case."""
+    table = spice.read_table(folder / f"{case_name(level, seed)}.txt")
+    return static_fit(table, static_edges()[0])[1]
+
+
+def lock_case(lock, gain, errors, alternation):
+    """Spur figures of one lock."""
+    lead = float(np.interp(lock.vctrl, WINDOW, [errors[(level, lock.seed)] for level in WINDOW]))
+    slope = float(np.interp(lock.vctrl, WINDOW, [static_slope(lock.context["folder"], level, lock.seed)
+                                                 for level in WINDOW]))
+    if not slope > 0:
+        raise MeasurementError(f"net charge does not rise with the lead at {lock.tag}")
+    table, figures = lock.settle(lead, slope, alternation)
+    figures.update(spur.figures(table["time"], table["v(vctrl)"], PERIOD, gain))
+    return figures
+
+
+def seed_for_lock(errors, vctrl):
+    """Seed whose static error at the control voltage is the largest in magnitude."""
+    at_vctrl = {seed: float(np.interp(vctrl, WINDOW, [errors[(level, seed)] for level in WINDOW]))
+                for seed in SEEDS}
+    return worst(at_vctrl)[0]
 
 
 def main():
@@ -99,9 +171,12 @@ def main():
         retries = sum(result[2] - 1 for result in results)
 
         nominal = [errors[(level, None)] for level in WINDOW]
-        lead = float(np.interp(vctrl, WINDOW, nominal))
-        ripple, attempts = lock_run(context, trims, vctrl, lead, supply)
-        retries += attempts - 1
+        seed = seed_for_lock(errors, vctrl)
+        locks = [Lock(context, trims, vctrl, supply, case) for case in (None, seed)]
+        alternation, _ = run_divider(context, "divider")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            first, second = pool.map(lambda lock: lock_case(lock, gain, errors, alternation), locks)
+        retries += sum(lock.attempts - lock.runs for lock in locks)
     except (spice.SimulationError, MeasurementError) as failure:
         print(f"pfd_pump bench failed: {failure}", file=sys.stderr)
         return 1
@@ -116,9 +191,13 @@ def main():
     spread = np.std([value for (_, seed), value in errors.items() if seed is not None], ddof=1)
     figures["static_phase_error_seed_sigma_ps"] = spread * 1e12
     figures["seeds"] = len(SEEDS)
-    figures["lock_lead_ps"] = lead * 1e12
-    figures["ripple_uv"] = ripple * 1e6
-    figures["spur_dbc"] = spur_dbc(gain, ripple, 1 / PERIOD)
+    figures["lock_seed"] = seed
+    figures["fb_alternation_ps"] = abs(alternation) * 1e12
+    for suffix, case in (("nominal", first), ("seed", second)):
+        for name, value in case.items():
+            figures[f"{name}_{suffix}"] = value
+    figures["spur_dbc"] = max(first["spur_dbc"], second["spur_dbc"])
+    figures["spur_half_dbc"] = max(first["spur_half_dbc"], second["spur_half_dbc"])
     for cell in CELLS:
         figures[f"transistors_{cell}"] = netlist.transistors(context["netlist"], cell)
     figures["operating_point_retries"] = retries

@@ -132,32 +132,3 @@ def zero_crossing(offsets, charges):
     else:
         index = 0 if charges[0] > 0 else offsets.size - 2
     return float(offsets[index] - charges[index] / slopes[index])
-
-
-def ripple_amplitude(time, value, period, start, periods, points_per_period=2000):
-    """Peak amplitude of the component of value at 1/period over whole periods from start.
-
-    The line through the values at both ends of the window is taken off first, so a slow drift
-    of the control voltage does not leak into the reading. Both ends lie at the same phase of the
-    reference, so the line leaves the periodic part alone.
-    """
-    time, value = _arrays(time, value)
-    if periods < 1 or period <= 0:
-        raise MeasurementError("need one whole period or more")
-    stop = start + periods * period
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError("ripple window lies outside the waveform")
-    grid = start + period * np.arange(periods * points_per_period) / points_per_period
-    sampled = np.interp(grid, time, value)
-    first, last = np.interp([start, stop], time, value)
-    sampled = sampled - (first + (last - first) * (grid - start) / (stop - start))
-    phasor = np.mean(sampled * np.exp(-2j * np.pi * (grid - start) / period))
-    return float(2 * abs(phasor))
-
-
-def spur_dbc(gain, amplitude, frequency):
-    """Reference spur of narrow-band FM: 20·log10(K_VCO·A / (2·f_ref)), with K_VCO in Hz/V and A
-    the peak ripple at f_ref on the control voltage."""
-    if not (gain > 0 and amplitude > 0 and frequency > 0):
-        raise MeasurementError("gain, ripple and frequency must be positive")
-    return float(20 * np.log10(gain * amplitude / (2 * frequency)))

@@ -4,7 +4,7 @@ the phase detector with the pump at a fixed control voltage."""
 import numpy as np
 
 from pll import deck, spice
-from pll.measure import MeasurementError
+from pll.measure import MeasurementError, crossings
 from pll.pump_measure import (cycle_charges, mismatch_pct, monotonic_errors, run_with_fallback,
                               settled_mean, worst, zero_crossing)
 
@@ -314,13 +314,13 @@ def clock(edges, vdd, high=PERIOD / 2):
 
 
 def detector_deck(vdd, codes, references, feedbacks, load, name, stop, vectors, seed=None,
-                  step_cap=5e-12, solver=""):
+                  step_cap=5e-12, solver="", options=OPTIONS):
     icp, rtrim = codes
     return DETECTOR.format(
         seed_option=f".option seed={seed}" if seed is not None else "",
         codes=code_sources(icp, rtrim), wires=block_wires(DETECTOR_NETS), ref_points=clock(references, vdd),
-        fb_points=clock(feedbacks, vdd), load=load, options=OPTIONS, solver=solver,
-        control=control_block(f"{OPTIONS} {solver}", f"tran 1p {stop:.6g} 0 {step_cap:.6g}", name, vectors))
+        fb_points=clock(feedbacks, vdd), load=load,
+        control=control_block(f"{options} {solver}", f"tran 1p {stop:.6g} 0 {step_cap:.6g}", name, vectors))
 
 
 def run_detector(context, make_text, name, seed=None):
@@ -342,9 +342,18 @@ def static_edges():
 
 def static_error(table, references):
     """Reference lead for zero net charge per cycle."""
+    return static_fit(table, references)[0]
+
+
+def static_fit(table, references):
+    """Reference lead for zero net charge per cycle, and the charge per second of lead there."""
     charges = cycle_charges(table["time"], table["i(Vsense)"], references, PERIOD)
     order = np.argsort(LEADS)
-    return zero_crossing(np.asarray(LEADS)[order], np.asarray(charges)[order])
+    leads = np.asarray(LEADS)[order]
+    charges = np.asarray(charges)[order]
+    error = zero_crossing(leads, charges)
+    index = min(max(int(np.searchsorted(leads, error)) - 1, 0), leads.size - 2)
+    return error, float((charges[index + 1] - charges[index]) / (leads[index + 1] - leads[index]))
 
 
 def case_name(vctrl, seed):
@@ -366,3 +375,114 @@ def run_static_case(context, vctrl, codes, seed=None, step_cap=50e-12):
 
     table, cpu, attempts = run_detector(context, make_text, name, seed)
     return static_error(table, references), cpu, attempts
+
+
+# detector and pump in lock, on the filter cell with the V-to-I as its load
+
+# no rshunt: its 10 GΩ from every node drew 1.1 nA from the filter at typ, fifteen times the
+# filter's own leakage there. Where no operating point is found without it, the bench runs the
+# whole lock again with OPTIONS and says so.
+LOCK_OPTIONS = "option method=trap chgtol=1e-16 reltol=1e-4"
+
+LOCK_FILTER = """* loop filter and V-to-I, the ring's supply node held at its level for the control voltage
+Vpreset preset 0 0
+Vpsel0 psel0 0 {{vdd}}
+Vpsel1 psel1 0 0
+xlpf vin vctrl rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 preset psel0 psel1 vdd 0 lpf
+Cwvin vin 0 {{wire_block*cap_scale}}
+Cwvctrl vctrl 0 {{wire_block*cap_scale}}
+xv2i vctrl iring vdd 0 v2i
+Vring iring 0 {supply:.5f}
+"""
+
+HELD = """* pump output and filter input held at the control voltage, the filter's leakage read in Vsense
+Vout out 0 {vctrl:.5f}
+Vheld held 0 {vctrl:.5f}
+Vsense held vin 0
+"""
+
+RUNNING = """* the pump output read through Vsense
+Vsense out vin 0
+.ic v(out)={vctrl:.5f} v(vin)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(xlpf.c1top)={vctrl:.5f}
+"""
+
+
+def lock_deck(vdd, codes, references, feedbacks, vctrl, supply, name, stop, vectors, seed=None,
+              solver="", held=False, options=LOCK_OPTIONS, step_cap=5e-12):
+    """Detector and pump on the filter cell; with `held` the filter input is held at vctrl, so
+    that the deck reads the filter's leakage."""
+    load = (HELD if held else RUNNING).format(vctrl=vctrl) + LOCK_FILTER.format(supply=supply)
+    return detector_deck(vdd, codes, references, feedbacks, load, name, stop, vectors, seed,
+                         step_cap, solver, options)
+
+
+# divide-by-2 and counter from a stand-in clock at 16 times the reference
+
+CLOCK_PERIOD = PERIOD / 16
+DIVIDER_STOP = 12.5e-9
+DIVIDER_FROM = 3e-9
+# a 5 ps cap read the alternation 0.03 ps above a 2.5 ps cap (typ)
+DIVIDER_STEP = 5e-12
+
+DIVIDER = """divide-by-2 and counter at N = 16 from a stand-in clock
+{seed_option}
+Vdd vdd 0 {{vdd}}
+Vclock clocksrc 0 pulse(0 {{vdd}} 100p 15p 15p {high:.6g} {period:.6g})
+Rclock clocksrc clock {{300*res_scale}}
+Cwclock clock 0 {{wire_block*cap_scale}}
+xdiv2 clock half halfb vdd 0 div2
+Cwhalf half 0 {{wire_block*cap_scale}}
+Cwhalfb halfb 0 {{wire_block*cap_scale}}
+Vratio0 ratio0 0 0
+Vratio1 ratio1 0 0
+Vratio2 ratio2 0 {{vdd}}
+xcount half ratio0 ratio1 ratio2 fb state0 state1 state2 state3 vdd 0 counter
+Cwfb fb 0 {{wire_block*cap_scale}}
+Cwstate0 state0 0 {{wire_block*cap_scale}}
+Cwstate1 state1 0 {{wire_block*cap_scale}}
+Cwstate2 state2 0 {{wire_block*cap_scale}}
+Cwstate3 state3 0 {{wire_block*cap_scale}}
+
+* the dividers have no operating point, so the run starts from state 0000
+.ic v(xdiv2.vd2)={{vdd}} v(xdiv2.pre)={{vdd}} v(xdiv2.sense)=0 v(half)=0 v(halfb)={{vdd}}
++ v(state0)=0 v(state1)=0 v(state2)=0 v(state3)=0 v(xcount.state3b)={{vdd}}
++ v(xcount.slave0)={{vdd}} v(xcount.slave1)={{vdd}} v(xcount.slave2)={{vdd}} v(xcount.slave3)={{vdd}}
++ v(xcount.slave3b)=0 v(xcount.parity)=0 v(xcount.slavep)={{vdd}} v(xcount.turnreg)=0
++ v(xcount.slavet)={{vdd}} v(xcount.lag)={{vdd}} v(xcount.slavel)=0 v(xcount.lagb)=0
++ v(xcount.slavelb)={{vdd}}
+.options method=trap
+.control
+tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {name}.txt v(fb)
+echo bench done
+.endc
+.end
+"""
+
+
+def feedback_alternation(time, fb, vdd, start=DIVIDER_FROM):
+    """Second feedback period less the reference period, from a divider run. The edges after
+    start must repeat every two periods, which a settled counter gives."""
+    edges = crossings(time, fb, 0.5 * vdd, "rise")
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise MeasurementError("fewer than three feedback edges in the divider run")
+    pairs = edges[2:] - edges[:-2]
+    if np.any(np.abs(pairs - 2 * PERIOD) > 0.05e-12):
+        raise MeasurementError(f"feedback edges do not repeat every two periods: {pairs}")
+    return float(edges[1] - edges[0] - PERIOD)
+
+
+def run_divider(context, name, seed=None):
+    """Alternation of the feedback edges and the CPU seconds of the divider run."""
+    text = DIVIDER.format(seed_option=f".option seed={seed}" if seed is not None else "",
+                          high=CLOCK_PERIOD / 2 - 15e-12, period=CLOCK_PERIOD, stop=DIVIDER_STOP,
+                          step=DIVIDER_STEP, name=name)
+    params = {"mismatch": 1} if seed is not None else None
+    _, cpu = spice.run(deck.assemble(text, context["header"], context["netlist"], params),
+                       context["folder"], name)
+    table = spice.read_table(context["folder"] / f"{name}.txt")
+    return feedback_alternation(table["time"], table["v(fb)"], context["vdd"]), cpu

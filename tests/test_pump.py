@@ -270,46 +270,6 @@ def test_no_operating_point_with_any_setting_fails(monkeypatch, tmp_path):
     assert len(calls) == len(pump_measure.SOLVER_SETTINGS)
 
 
-def ripple_wave(amplitude, drift=0.0, harmonic=0.0, step=1e-12):
-    time = np.arange(0.0, 30e-9, step)
-    value = (0.33 + drift * time + amplitude * np.sin(2 * np.pi * time / PERIOD + 0.4)
-             + harmonic * np.sin(4 * np.pi * time / PERIOD))
-    return time, value
-
-
-def test_ripple_amplitude_of_a_known_tone():
-    time, value = ripple_wave(1e-3)
-    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(1e-3, rel=1e-3)
-    time, value = ripple_wave(0.5e-3)
-    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(0.5e-3, rel=1e-3)
-
-
-def test_ripple_ignores_drift_and_the_second_harmonic():
-    time, value = ripple_wave(0.2e-3, drift=1e4, harmonic=2e-3)
-    assert pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4) == pytest.approx(0.2e-3, rel=2e-2)
-
-
-def test_ripple_outside_the_waveform_or_garbled_fails():
-    time, value = ripple_wave(1e-3)
-    with pytest.raises(MeasurementError):
-        pump_measure.ripple_amplitude(time, value, PERIOD, 20e-9, 4)
-    with pytest.raises(MeasurementError):
-        pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 0)
-    value[100] = np.nan
-    with pytest.raises(MeasurementError):
-        pump_measure.ripple_amplitude(time, value, PERIOD, 5e-9, 4)
-
-
-def test_spur_of_narrow_band_fm():
-    # 4 GHz/V and 1 mV at 250 MHz: beta = 0.016, sidebands at beta / 2 = 0.008
-    assert pump_measure.spur_dbc(4e9, 1e-3, 250e6) == pytest.approx(20 * np.log10(0.008))
-    assert pump_measure.spur_dbc(4e9, 2e-3, 250e6) == pytest.approx(
-        pump_measure.spur_dbc(4e9, 1e-3, 250e6) + 20 * np.log10(2))
-    for arguments in ((-4e9, 1e-3, 250e6), (4e9, 0.0, 250e6), (4e9, 1e-3, np.nan)):
-        with pytest.raises(MeasurementError):
-            pump_measure.spur_dbc(*arguments)
-
-
 def load_tool(name):
     path = spice.ROOT / "tools" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(name, path)
@@ -365,3 +325,65 @@ def test_deck_parameters_given_to_the_runner_win_over_its_own():
     assert deck.override("title\n.end\n", {}) == "title\n.end\n"
     with pytest.raises(ValueError):
         deck.override("title\nV1 a 0 1\n", {"a": 1})
+
+
+def test_static_fit_reads_the_slope_of_the_side_that_sets_the_crossing():
+    leads = list(pump_runs.LEADS)
+    time, current, edges = pump_current(leads, up=30e-6, down=26e-6, reset=50e-12)
+    error, slope = pump_runs.static_fit({"time": time, "i(Vsense)": current}, edges)
+    assert error == pytest.approx(-50e-12 * 4 / 26, abs=0.1e-12)
+    assert slope == pytest.approx(26e-6, rel=2e-2)
+
+    time, current, edges = pump_current(leads, up=26e-6, down=30e-6, reset=50e-12)
+    error, slope = pump_runs.static_fit({"time": time, "i(Vsense)": current}, edges)
+    assert error == pytest.approx(50e-12 * 4 / 26, abs=0.1e-12)
+    assert slope == pytest.approx(26e-6, rel=2e-2)
+
+
+def feedback_wave(edges, step=1e-12, ramp=20e-12, stop=13e-9, vdd=0.7):
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for edge in edges:
+        value = np.maximum(value, vdd * np.clip((time - edge) / ramp, 0, 1)
+                           * np.clip((edge + 2e-9 - time) / ramp, 0, 1))
+    return time, value
+
+
+def test_feedback_alternation_of_known_edges():
+    for shift in (0.4e-12, -0.4e-12):
+        edges = [0.3e-9 + index * PERIOD + (shift if index % 2 else 0.0) for index in range(4)]
+        time, value = feedback_wave(edges)
+        first = pump_runs.feedback_alternation(time, value, 0.7, start=0.1e-9)
+        assert first == pytest.approx(shift, abs=1e-15)
+        later = pump_runs.feedback_alternation(time, value, 0.7, start=4e-9)
+        assert later == pytest.approx(-shift, abs=1e-15)
+
+
+def test_feedback_alternation_of_a_drifting_or_short_run_fails():
+    edges = [0.3e-9 + index * (PERIOD + 0.2e-12) for index in range(4)]
+    time, value = feedback_wave(edges)
+    with pytest.raises(MeasurementError):
+        pump_runs.feedback_alternation(time, value, 0.7, start=0.1e-9)
+    time, value = feedback_wave(edges[:2])
+    with pytest.raises(MeasurementError):
+        pump_runs.feedback_alternation(time, value, 0.7, start=0.1e-9)
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line[:1] in ("N", "x")]
+
+
+def test_lock_decks_keep_the_draw_order_and_leave_out_the_shunt():
+    references, feedbacks = pump_runs.static_edges()
+    running = pump_runs.lock_deck(0.7, (9, 20), references, feedbacks, 0.32, 0.43, "lock", 14e-9,
+                                  "v(vctrl)")
+    held = pump_runs.lock_deck(0.7, (9, 20), [], [], 0.32, 0.43, "leak", 3e-9, "i(Vsense)",
+                               held=True)
+    static = pump_runs.detector_deck(0.7, (9, 20), references, feedbacks, "* load", "case", 14e-9,
+                                     "i(Vsense)")
+    for text in (running, held):
+        assert "rshunt" not in text
+        assert text.index("xcp up") < text.index("xlpf vin vctrl") < text.index("xv2i vctrl")
+        assert instances(text)[:6] == instances(static)[:6]
+    assert "Vsense out vin 0" in running and ".ic v(out)=0.32000" in running
+    assert "Vsense held vin 0" in held and "Vheld held 0 0.32000" in held and ".ic" not in held

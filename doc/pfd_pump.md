@@ -75,11 +75,22 @@ Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic, run S1 (Runs and CPU
 
 The static phase error is the reference lead at which the net pump charge of a cycle is zero. It is read at 0.20, 0.325 and 0.45 V, without mismatch and with 20 fixed seeds, from three cycles with leads of 0 and ±20 ps into a copy of the loop filter. The copy leaves out the preset switch of the filter, whose leakage is under 2.1 nA at every corner. `static_phase_error_ps` is the largest magnitude of the 63 cases.
 
-For the spur the detector and pump run in lock for seven reference cycles into the filter cell itself, loaded by the V-to-I. The control voltage is the one that gives 4.0 GHz and the feedback trails by the nominal static error at that voltage, interpolated over the three points. The peak amplitude A of the 250 MHz component of vctrl over the last four cycles gives the spur by narrow-band FM:
+### Spur in lock
 
-spur (dBc) = 20·log10(K_VCO·A / (2·f_ref))
+In lock the pump puts back, once a cycle, the charge that the filter leaks between reference edges, and the feedback edges alternate from cycle to cycle because the counter's sequence spans two feedback periods. The bench builds that state at the control voltage that gives 4.0 GHz, with the detector and pump driving the filter cell itself, its preset switch off, and the V-to-I as its load. It takes four steps:
 
-with K_VCO in Hz/V and f_ref = 250 MHz. A drift of vctrl is taken off as the line through the values at both ends of the window before A is read.
+1. The divide-by-2 and the counter at N = 16, clocked by a 4.0 GHz pulse source through 300 Ω, run from state 0000. Once the feedback edges repeat every two periods, the second period less 4 ns is the alternation. This run is made once, without mismatch.
+2. With the filter input held at the control voltage, the current drawn from it is the leakage I_leak of the filter and the V-to-I.
+3. A trial of five cycles starts from the static error at the control voltage plus I_leak·T/S, where S is the net charge per second of lead in the static cases and T = 4 ns. Its mean net charge over the last four cycles corrects the lead.
+4. The lock run of 19 cycles follows at the corrected lead, with the feedback edge half the alternation early and late in turn.
+
+The lock runs once without mismatch and once at the seed whose static error at the control voltage is the largest (`lock_seed`). ngspice draws each device's mismatch in netlist order, and the lock decks keep the clock buffers, detector and pump ahead of the filter, so that seed gives them the same devices as in its static cases. The leakage, trial and lock decks leave out the static decks' rshunt, whose 10 GΩ from every node drew 1.1 nA from the filter at typ. Where one of them finds no operating point without it, the three are run again with it and `lock_shunted_...` is set to 1.
+
+`pll/spur.py` reads vctrl over the last 8 and the last 16 cycles of the lock run. It takes off the line through the means of successive pairs of cycles, which leaves a waveform that repeats every two cycles untouched, and gives the peak amplitudes A at f_ref = 250 MHz and A_h at 125 MHz, each the larger of the two windows. The spurs follow by narrow-band FM:
+
+spur (dBc) = 20·log10(K_VCO·A / (2·f))
+
+with K_VCO in Hz/V and f = 250 MHz for A, 125 MHz for A_h. `spur_dbc` is the row of the specification and `spur_half_dbc` a row of the project's own, both limited to −33 dBc and both the worse of the two locks. The loop bench prints the same four figures from the end of its transistor run, with the gain of its own probes.
 
 | figure | meaning |
 |---|---|
@@ -88,7 +99,13 @@ with K_VCO in Hz/V and f_ref = 250 MHz. A drift of vctrl is taken off as the lin
 | `static_phase_error_nominal_ps_vc200` and the two like it | static error without mismatch at each control voltage |
 | `static_phase_error_ps` | worst magnitude over the three voltages, nominal and every seed |
 | `seeds` | mismatch seeds run (20, threshold sigma 15 mV on a one-fin device) |
-| `ripple_uv`, `spur_dbc` | amplitude A and the spur |
+| `fb_alternation_ps` | alternation of the feedback edges from the divider run |
+| `lock_seed` | seed of the mismatched lock |
+| `leak_na_nominal`, `leak_na_seed` | I_leak of each lock |
+| `lock_lead_ps_nominal`, `lock_lead_ps_seed` | mean reference lead of the lock run |
+| `lock_residual_ac_nominal`, `lock_residual_ac_seed` | mean net pump charge of a read cycle less I_leak·T, which a lock holds near zero |
+| `ripple_uv_...`, `ripple_half_uv_...`, `spur_dbc_...`, `spur_half_dbc_...` | A, A_h and their spurs for each lock |
+| `spur_dbc`, `spur_half_dbc` | worse of the two locks |
 | `operating_point_retries` | decks that needed a second solver setting for their operating point |
 | `cpu_s` | CPU time of every ngspice run of the bench |
 
@@ -101,7 +118,22 @@ The bench runs two ngspice processes at most. Its results (schematic, run S1 (Ru
 | static phase error without mismatch, 0.20, 0.325, 0.45 V (ps) | −0.07, −0.63, −1.90 | 0.99, 0.17, −0.13 | 1.52, 1.33, −0.29 |
 | static phase error, worst of nominal and 20 seeds (ps) | 9.77 | 6.89 | 10.47 |
 | sigma over the seeds (ps) | 3.78 | 3.31 | 4.27 |
-| ripple at 250 MHz (µV) | 3.0 | 23.5 | 8.7 |
-| reference spur (dBc) | −90.6 | −72.7 | −81.8 |
-| reference spur, ring wires doubled (dBc) | −80.0 | −72.6 | −81.2 |
 | CPU time (s) | 143 | 127 | 168 |
+
+The lock as described above gives these figures (schematic, runs `build/runs/pfd_pump/CORNER` of the change that brought it, made outside signoff and without the doubled ring wires):
+
+| figure | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| K_VCO at 4.0 GHz (GHz/V) | 4.12 | 4.36 | 3.97 |
+| alternation of the feedback edges (ps) | 0.32 | 0.31 | 0.24 |
+| I_leak without mismatch (nA) | 0.076 | 1.74 | 0.065 |
+| seed of the mismatched lock | 1 | 4 | 1 (run with rshunt) |
+| lead in lock, nominal and seed (ps) | −0.79, −7.56 | 0.73, −4.53 | 0.50, −8.29 |
+| residual net charge of a read cycle, nominal and seed (aC) | 1.1, −0.7 | −0.9, 2.2 | 0.2, −0.8 |
+| A, nominal and seed (µV) | 5.8, 15.5 | 32.6, 47.1 | 6.7, 21.9 |
+| A_h, nominal and seed (µV) | 14.2, 12.2 | 16.5, 15.7 | 10.3, 7.9 |
+| `spur_dbc` (dBc) | −77.9 | −67.7 | −75.2 |
+| `spur_half_dbc` (dBc) | −72.6 | −70.9 | −75.8 |
+| CPU time (s) | 231 | 220 | 275 |
+
+The bench as it stood before, with seven cycles of lock at the lead of the filter copy, took 173 s at typ on the same machine at the same time (`build/runs/pfd_pump/typ_before`), against 136 s in run C5, so the lock adds about a third. The seed lock at fast_cold found no operating point without rshunt, and the four failed attempts and the rerun are in its CPU time. The 3 dB agreement with the loop bench's transistor run is not met, because that run is read before the step response has settled (see the note on the spur of the pump bench against the transistor loop).
