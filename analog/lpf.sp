@@ -55,8 +55,8 @@ xtrim vin c1top rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd vss lpf_trim
 Cone c1top vss {4p*cap_scale}
 Ctwo vin vss {30f*cap_scale}
 Rthree vin vctrl {20k*res_scale}
-* the V-to-I input adds about 2.2 fF to make up the 13 fF of the third pole
-Cthree vctrl vss {10.4f*cap_scale}
+* the V-to-I input adds about 3.9 fF to make up the 13 fF of the third pole
+Cthree vctrl vss {8.7f*cap_scale}
 
 * preset taps at 0.30, 0.464 and 0.61 of vdd
 Rtap3 vdd tap2 {54.6k*res_scale}
