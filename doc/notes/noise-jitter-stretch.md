@@ -41,11 +41,42 @@ The V-to-I share is still above its 1.2 ps budget. The architecture's remaining 
 | l=40n, 128 and 880 fins | 44.2 | 9.7 | not run |
 | l=40n, 64 and 440 fins | 40.2 | 13.7 | not run |
 
-The noise figures of this table were taken with the share resistor at 2.175 kΩ. The mirror of l=80n would lower the V-to-I share by about 5% (0.1 ps) and leaves 0.2 points of the 8% flatness budget at that crossing, before the 2.6% larger share of the tree, which lowers the headroom further. None of these is therefore in the tree. The next step down is a lower mirror ratio still. The architecture puts a ratio near 4 at about 1.5 ps, at about 110 µA more supply current than 6.875, and the wider input device would add about 1.6 fF more to C3. It was not tried.
+The noise figures of this table were taken with the share resistor at 2.175 kΩ. The mirror of l=80n would lower the V-to-I share by about 5% (0.1 ps) and leaves 0.2 points of the 8% flatness budget at that crossing, before the 2.6% larger share of the tree, which lowers the headroom further. None of these is therefore in the tree. The next step down is a lower mirror ratio still. The architecture puts a ratio near 4 at about 1.5 ps, at about 110 µA more supply current than 6.875, and the wider input device would add about 1.6 fF more to C3. Attempt 5 tries it.
+
+Attempt 5 lowers the mirror ratio from 6.875 to 3.93. The input side is made 1.75 times wider and its resistors 1.75 times smaller, seven times the input side of the 27.5 mirror: `Ninput` 224 fins, `Rinput` 2.0 kΩ, `Nfeed` 28 fins, `Nsense` 896 fins, `Nfollow` 448 fins, `Roffset` 1.2114 kΩ and `Ndiode` 448 fins, with `Noutput` at 1760 fins as before. A ratio of exactly 4 would need 27.5 fins in the feed, and 1.75 keeps every fin count whole. The V-to-I input capacitance rises from 2.24 to 3.92 fF at typ (2.11 to 3.69 fF at slow_hot, 2.41 to 4.22 fF at fast_cold, from the vco bench), so `Cthree` goes from 10.4 to 8.7 fF, and the third pole's capacitance in the typ parameter set is 13.12 fF against 13.14 fF. Into a held ring node at 0.4353 V the output current is 762, 968 and 1157 µA at a control of 0.2, 0.337 and 0.45 V, the same as attempt 4 to 0.03 µA, and the droop with slow devices and fast passives stays at 7.56%. The output noise at 10 MHz falls from 48.9 to 38.2 pA/√Hz: 29.2 from `Ndiode`, 14.6 from `Noutput`, 14.5 from `Roffset`, 9.3 from `Rinput`, 8.1 from `Nsense`, 4.3 from `Nfeed` and 3.0 from `Ninput`.
+
+The model bench at typ (`build/runs/a5/model_typ`, schematic blocks, model estimate) gives 2.52 ps, with 1.66 ps from the V-to-I (2.13 in V1), 1.06 ps from the ring, 1.26 ps from R3, 0.80 ps from R, 0.41 ps from the pump and 0.18 ps from the dividers. The ring line is 1.97 ps against 2.5 ps. The logic picks the same codes as in V1 at every ratio (bands 13, 9, 6, 4 and 2, icp 8 to 10, rtrim 20), and the bandwidth (9.30 to 9.51 MHz), phase margin (56.81 to 57.16°), damping (0.663 to 0.672) and lock time (1.87 to 1.92 µs) are within 0.005 MHz, 0.01° and 0.004 µs of the model bench of C5. The vco bench gives the rows below, with the figures of C5 in parentheses (X2 for the crossing). The V-to-I draws 113 µA more at 4.0 GHz at typ, which raises the core power there from 0.764 to 0.844 mW.
+
+| vco bench | typ | slow_hot | fast_cold | slow devices, fast passives |
+|---|---|---|---|---|
+| lowest frequency (GHz), limit ≤ 2.0 | 1.617 (1.617) | 1.487 (1.487) | 1.634 (1.635) | 1.844 (1.84) |
+| highest frequency (GHz), limit ≥ 4.0 | 5.476 (5.476) | 4.677 (4.677) | 6.016 (6.016) | 5.560 (5.56) |
+| worst overlap (%), limit ≥ 20 | 55.5 (55.5) | 62.1 (62.1) | 48.2 (48.2) | 59.5 (59.5) |
+| duty at 4.0 GHz (%) | 50.80 (50.80) | 50.85 (50.85) | 50.62 (50.62) | 51.12 |
+| tuning ratio, lowest and highest | 1.275, 1.312 (1.275, 1.312) | 1.290, 1.324 (1.290, 1.324) | 1.266, 1.302 (1.266, 1.302) | 1.255, 1.294 (1.255, 1.294) |
+| K_VCO at 4.0 GHz (GHz/V) | 4.015 (4.015) | 4.314 (4.314) | 3.926 (3.925) | 3.480 |
+| K_VCO flatness (%), budget 8 | 0.98 (0.98) | 2.68 (2.70) | 2.45 (2.45) | 6.62 (6.6) |
+| core power at 4.0 GHz (mW) | 0.844 (0.764) | 0.553 (0.504) | 1.265 (1.142) | 0.847 |
+| top ratio errors, static start failures | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) |
+
+The loop bench at typ (`build/runs/a5/loop_typ`, schematic) locks at cycle 17.5 with a static phase error of 1.35 ps and draws 1.037 mW in lock at 4.0 GHz, against 0.958 mW in C5. The transistor loop settles in 91.7 ns and overshoots by 26.6%, and the model in 86.8 ns and by 22.8%, so the agreement is 5.3% on settling (5.3% in C5) and 14.3% on overshoot (13.1% in C5). The loop bench was not run at the other corners.
+
+A lower ratio raises the V-to-I's own pole, because the diode's transconductance grows with its width while the capacitance of the mirror node is mostly the gate of `Noutput`. The table gives the frequency at which the ring current lags the control voltage by 45°, with the ring node held at the mean voltage of the free-running ring at that operating point. Band 0 draws the least current of the bands in use. At 2.0 GHz the bands picked at N = 8 (13 at typ, 11 at slow_hot) are heavily loaded and draw more. At typ band 0 does not reach 4.0 GHz inside the window, and the point is taken at 0.123 V on the model's curve.
+
+| operating point | control (V) | ring node (V) | ring current (µA) | attempt 4 (GHz) | attempt 5 (GHz) | attempt 7 (GHz) |
+|---|---|---|---|---|---|---|
+| typ, band 0 at 4.0 GHz | 0.123 | 0.395 | 692 | 2.32 | 2.99 | 3.39 |
+| typ, band 13 at 2.0 GHz (N = 8) | 0.310 | 0.433 | 924 | 3.38 | 4.56 | 5.32 |
+| slow_hot, band 0 at 4.0 GHz | 0.286 | 0.410 | 655 | 2.36 | 3.24 | 3.83 |
+| slow_hot, band 11 at 2.0 GHz (N = 8) | 0.302 | 0.415 | 675 | 2.40 | 3.30 | 3.90 |
+
+Attempt 6 keeps attempt 5 and lengthens the mirror to l=80n at the same fins, for a lower gm/I. The output noise at 10 MHz falls to 36.1 pA/√Hz (`Ndiode` 27.1, `Noutput` 13.7), which would lower the V-to-I share by about 5.5%, to about 1.57 ps by the ratio of the noise densities. The output current at typ falls by 1.3 to 1.4%, and the droop with slow devices and fast passives rises to 8.07%. The vco bench at that crossing gives a K_VCO flatness of 7.95% against the 8% budget and a lowest tuning ratio of 1.252 against 1.25, with an overlap of 59.0% (`build/runs/a6/vco_sdfp`). A mirror at l=40n with half the fins (224 and 880) gives 35.3 pA/√Hz for a droop of 9.83% at the same crossing and was not run in the vco bench. Neither is in the tree, because the gain of about 0.09 ps would leave no headroom margin at the crossing of slow devices and fast passives.
+
+Attempt 7 goes past the ratio of 4 to 2.75, ten times the input side of the 27.5 mirror: `Ninput` 320 fins, `Rinput` 1.4 kΩ, `Nfeed` 40 fins, `Nsense` 1280 fins, `Nfollow` 640 fins, `Roffset` 848 Ω and `Ndiode` 640 fins, with `Cthree` at 7.0 fF for the V-to-I input of 5.60 fF at typ (5.27 fF at slow_hot, 6.02 fF at fast_cold). The third pole's capacitance in the model bench's parameter set is 13.10 fF. The output current into the held ring node is the same as in attempt 5 to 0.02 µA and the droop with slow devices and fast passives stays at 7.56%. The output noise at 10 MHz is 32.9 pA/√Hz: 24.4 from `Ndiode`, 14.6 from `Noutput`, 12.1 from `Roffset`, 7.8 from `Rinput` and 6.8 from `Nsense`. The model bench at typ (`build/runs/m275/model_typ`, run with one simulator process) gives 2.37 ps, with 1.43 ps from the V-to-I and every other share as in attempt 5, and the same codes, bandwidth, phase margin, damping and lock time to 0.003 MHz, 0.01°, 0.001 and 0.004 µs. The vco bench rows at typ, slow_hot, fast_cold and with slow devices and fast passives are those of attempt 5 to 0.001 GHz in frequency, 0.03 points in overlap, 0.001 in tuning ratio and 0.03 points in K_VCO flatness, with no top ratio error and no static start failure (`build/runs/m275/vco_typ`, `vco_slow_hot`, `vco_fast_cold`, `vco_sdfp`). The core power at 4.0 GHz rises by another 0.079 mW at typ, to 0.923 mW, and to 1.388 mW at fast_cold. The loop bench was not run, and the power in lock at typ would be about 1.12 mW by adding that step to the 1.037 mW of attempt 5. The 45° lag of the ring current is 3.39 and 5.32 GHz at the two points of typ and 3.83 and 3.90 GHz at those of slow_hot in the table above. Attempt 7 is not in the tree, because the plan of this revision takes the ratio to about 4 and the wider input moves 1.7 fF more out of `Cthree`, which the filter's own scaling has to take up.
 
 ## Fix
 
-Attempt 4 is in the tree. It meets the stretch row and the ring line at typ, with the V-to-I at 2.13 ps against its 1.2 ps budget. The filter line is out of reach within R3 and C3.
+Attempt 5 is in the tree. It lowers the V-to-I's share to 1.66 ps and the estimate at typ to 2.52 ps, and every vco row at typ, slow_hot, fast_cold and with slow devices and fast passives is unchanged. The V-to-I misses its 1.2 ps line. Of its 38.2 pA/√Hz, 14.6 come from the output device, about 0.63 ps by itself, which only a lower gm/I of the mirror lowers, and the mirror of l=80n already uses the flatness budget at the crossing of slow devices and fast passives. The input side gives the rest, and attempt 7 shows that a ratio of 2.75 brings the share to 1.43 ps for 0.08 mW more. The filter line is out of reach within R3 and C3.
 
 ## Runs
 
@@ -68,3 +99,5 @@ Every run is at typ unless named otherwise, in `build/runs/noise/`. The estimate
 The circuit changes are `a1.patch`, `a2_lpf.patch` and `a3_lpf.patch` in the same folder (the last two on top of the first).
 
 The runs of attempt 4 are in `build/runs` of the tree that holds it: `a3/model_typ` (run V1), `gm/l80_sdfp`, `gm/l160_sdfp` and `gm/l160_slow_hot` (the mirror trials in the vco bench), and the V-to-I alone by .noise, DC and headroom sweeps in `build/scratch/contrib`, `build/scratch/noise`, `build/scratch/dc` and `build/scratch/head`.
+
+The runs of attempts 5 to 7 are in `build/runs` of the tree that holds attempt 5: `a5/vco_typ`, `a5/vco_slow_hot`, `a5/vco_fast_cold`, `a5/vco_sdfp`, `a5/model_typ`, `a5/loop_typ`, `a6/vco_sdfp` and the `m275` folders. The V-to-I alone (transfer, droop, noise at 10 MHz, input capacitance and the 45° lag of the ring current) is in `v2i/VARIANT/CORNER`, made by `v2i/probe.py`, with the noise by device from `v2i/contrib.py` and the netlists of each attempt in `v2i/variants`. Attempt 7 ran from a copy of the tree in `build/tree_m275`.
