@@ -59,7 +59,7 @@ The model bench at typ (`build/runs/a5/model_typ`, schematic blocks, model estim
 | core power at 4.0 GHz (mW) | 0.844 (0.764) | 0.553 (0.504) | 1.265 (1.142) | 0.847 |
 | top ratio errors, static start failures | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) |
 
-The loop bench at typ (`build/runs/a5/loop_typ`, schematic) locks at cycle 17.5 with a static phase error of 1.35 ps and draws 1.037 mW in lock at 4.0 GHz, against 0.958 mW in C5. The transistor loop settles in 91.7 ns and overshoots by 26.6%, and the model in 86.8 ns and by 22.8%, so the agreement is 5.3% on settling (5.3% in C5) and 14.3% on overshoot (13.1% in C5). The loop bench was not run at the other corners.
+The loop bench at typ (`build/runs/a5/loop_typ`, schematic) locks at cycle 17.5 with a static phase error of 1.35 ps and draws 1.037 mW in lock at 4.0 GHz, against 0.958 mW in C5. The transistor loop settles in 91.7 ns and overshoots by 26.6%, and the model in 86.8 ns and by 22.8%, so the agreement is 5.3% on settling (5.3% in C5) and 14.3% on overshoot (13.1% in C5). The loop bench was not run at the other corners. The pfd_pump bench at typ picks the same codes as in C5 and gives a spur of −85.86 dBc (−85.88 dBc in C5) and a static phase error of 9.08 ps, as in C5 (`build/runs/a5/pfd_pump_typ`).
 
 A lower ratio raises the V-to-I's own pole, because the diode's transconductance grows with its width while the capacitance of the mirror node is mostly the gate of `Noutput`. The table gives the frequency at which the ring current lags the control voltage by 45°, with the ring node held at the mean voltage of the free-running ring at that operating point. Band 0 draws the least current of the bands in use. At 2.0 GHz the bands picked at N = 8 (13 at typ, 11 at slow_hot) are heavily loaded and draw more. At typ band 0 does not reach 4.0 GHz inside the window, and the point is taken at 0.123 V on the model's curve.
 
@@ -100,4 +100,4 @@ The circuit changes are `a1.patch`, `a2_lpf.patch` and `a3_lpf.patch` in the sam
 
 The runs of attempt 4 are in `build/runs` of the tree that holds it: `a3/model_typ` (run V1), `gm/l80_sdfp`, `gm/l160_sdfp` and `gm/l160_slow_hot` (the mirror trials in the vco bench), and the V-to-I alone by .noise, DC and headroom sweeps in `build/scratch/contrib`, `build/scratch/noise`, `build/scratch/dc` and `build/scratch/head`.
 
-The runs of attempts 5 to 7 are in `build/runs` of the tree that holds attempt 5: `a5/vco_typ`, `a5/vco_slow_hot`, `a5/vco_fast_cold`, `a5/vco_sdfp`, `a5/model_typ`, `a5/loop_typ`, `a6/vco_sdfp` and the `m275` folders. The V-to-I alone (transfer, droop, noise at 10 MHz, input capacitance and the 45° lag of the ring current) is in `v2i/VARIANT/CORNER`, made by `v2i/probe.py`, with the noise by device from `v2i/contrib.py` and the netlists of each attempt in `v2i/variants`. Attempt 7 ran from a copy of the tree in `build/tree_m275`.
+The runs of attempts 5 to 7 are in `build/runs` of the tree that holds attempt 5: `a5/vco_typ`, `a5/vco_slow_hot`, `a5/vco_fast_cold`, `a5/vco_sdfp`, `a5/model_typ`, `a5/loop_typ`, `a5/pfd_pump_typ`, `a6/vco_sdfp` and the `m275` folders. The V-to-I alone (transfer, droop, noise at 10 MHz, input capacitance and the 45° lag of the ring current) is in `v2i/VARIANT/CORNER`, made by `v2i/probe.py`, with the noise by device from `v2i/contrib.py` and the netlists of each attempt in `v2i/variants`. Attempt 7 ran from a copy of the tree in `build/tree_m275`.
