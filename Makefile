@@ -58,6 +58,12 @@ model-crossings: setup
 crossings: setup
 	$(PYTHON) tools/crossings.py --workers 3
 
+# loop figures of the model manual from the three parameter sets, the logic's cold starts in RUNS
+.PHONY: model-figures
+model-figures: setup
+	$(PYTHON) tools/model_figures.py doc/model.md $(RUNS)/model-figures tests/cases/typ.json \
+		tests/cases/slow_hot.json tests/cases/fast_cold.json
+
 # phase noise by source from a model bench run at typ, drawn into a generated PNG
 NOISE_RUN ?= $(RUNS)/noise/model
 .PHONY: noise-plot

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import loop_deck, measure, model_runs, netlist, spice
+from pll import damping_fit, loop_deck, measure, model_runs, netlist, spice
 from pll.model import ParameterError
 
 CYCLES = 40
@@ -52,7 +52,11 @@ def main(argv=None):
                         help="comma-separated blocks replaced by behavioural stand-ins (bring-up only)")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--step", type=float, default=STEP, help="step cap of the closed-loop run (s)")
+    parser.add_argument("--phase-error", type=float, default=PHASE_ERROR,
+                        help="initial phase error, feedback late (s); signoff runs the default")
     args = parser.parse_args(argv)
+    if not args.phase_error > 0:
+        raise SystemExit("the phase step must put the feedback late by a positive time")
 
     context = spice.bench_context()
     stand_ins = [name for name in args.stand_in.split(",") if name]
@@ -90,7 +94,7 @@ def main(argv=None):
     print(f"open_loop_fb_first_mhz = {first['first_fb_frequency'] / 1e6:.2f}")
     print(f"open_loop_fb_mhz = {first['fb_frequency'] / 1e6:.2f}")
     settings = loop_deck.filter_preset(settings, first["vlock"])
-    ref_first = first["fb_edge"] - PHASE_ERROR
+    ref_first = first["fb_edge"] - args.phase_error
     stop = ref_first + args.cycles * REF_PERIOD + 0.5e-9
     main_cpu = []
     log, step = loop_deck.run_with_retry(
@@ -102,7 +106,7 @@ def main(argv=None):
     np.savetxt(folder / "phase_errors.txt", np.column_stack([ref_edges, errors]),
                header="ref_edge_s error_s")
 
-    model_errors = model_runs.phase_step(params, record, PHASE_ERROR, errors.size)
+    model_errors = model_runs.phase_step(params, record, args.phase_error, errors.size)
     np.savetxt(folder / "model_phase_errors.txt", model_errors, header="error_s")
     model_settling, model_overshoot = model_runs.step_figures(model_errors, REF_PERIOD)
     settling, overshoot = model_runs.step_figures(errors, REF_PERIOD)
@@ -114,6 +118,12 @@ def main(argv=None):
         "settling_difference_pct": model_runs.difference_pct(model_settling, settling),
         "overshoot_difference_pct": model_runs.difference_pct(model_overshoot, overshoot),
     })
+
+    # damping fitted to each step, beside the pole figure of the model bench
+    for name, response in (("transistor", errors), ("model", model_errors)):
+        fit = damping_fit.fit_step(response, REF_PERIOD)
+        figures[f"{name}_damping_fit"] = fit.damping
+        figures[f"{name}_natural_mhz_fit"] = fit.natural_hz / 1e6
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
