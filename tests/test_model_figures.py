@@ -55,3 +55,19 @@ def test_generated_section_is_replaced_once_and_a_missing_one_fails():
                    f"{model_figures.END}\n{model_figures.BEGIN}\n"):
         with pytest.raises(model_runs.RunError):
             model_figures.replaced(broken, "new")
+
+
+def test_separation_of_the_design_loop_reads_the_sampling_and_the_model_step(params):
+    record = {"band": 3, "icp": 8, "rtrim": 20, "trim": 32}
+    rows = {label: (damping, natural) for label, damping, natural in
+            model_figures.separation(params, record, 4)}
+    formula = rows["formula (C1 and R only)"][0]
+    ideal_poles = rows["ideal loop of the formula's ζ and f_n, sampled poles"][0]
+    ideal_fit = rows["ideal loop of the formula's ζ and f_n, fit to its sampled step"][0]
+    linear = rows["fit to the linear sampled loop's step, divider delay"]
+    model_step = rows["fit to the model's step of 100 ps"]
+    assert ideal_poles > formula + 0.02
+    assert ideal_fit == pytest.approx(formula, abs=0.01)
+    assert model_step[0] == pytest.approx(linear[0], abs=0.01)
+    assert model_step[1] == pytest.approx(linear[1], rel=0.03)
+    assert rows["continuous poles, whole filter"][1] is None

@@ -67,28 +67,34 @@ def linear_step(gain, period, count=STEP_CYCLES):
 
 
 def separation(params, record, code):
-    """Damping of one loop read in the ways that lie between the formula and the model step's fit."""
+    """Damping of one loop read in the ways that lie between the formula and the model step's fit,
+    each with the natural frequency (rad/s) of its fit, or None for a pole reading."""
     period = float(params["reference_period"])
     gain, point = loop_gain.design_gain(params, record["band"], record["icp"], record["rtrim"], code)
     undelayed = loop_gain.Gain(gain.poles, gain.residues, gain.single, gain.double, 0.0)
     natural, damping = formula(params, point, record["rtrim"], 8 + 2 * code)
     ideal = loop_gain.Gain([], [], natural * 2 * damping, natural ** 2)
+
+    def fitted(label, errors):
+        fit = damping_fit.fit_step(errors, period)
+        return label, fit.damping, fit.natural
+
+    def poles(label, loop):
+        return label, loop_gain.sampled_figures(loop, period)["damping"], None
+
     rows = [
-        ("formula (C1 and R only)", damping),
-        ("ideal loop of the formula's ζ and f_n, sampled poles", loop_gain.sampled_figures(ideal, period)["damping"]),
-        ("ideal loop of the formula's ζ and f_n, fit to its sampled step",
-         damping_fit.fit_step(linear_step(ideal, period), period).damping),
-        ("continuous poles, whole filter", loop_gain.continuous_figures(gain)["damping"]),
-        ("sampled poles, whole filter, no divider delay", loop_gain.sampled_figures(undelayed, period)["damping"]),
-        ("sampled poles, whole filter, divider delay (model bench)", loop_gain.sampled_figures(gain, period)["damping"]),
-        ("fit to the linear sampled loop's step, no divider delay",
-         damping_fit.fit_step(linear_step(undelayed, period), period).damping),
-        ("fit to the linear sampled loop's step, divider delay",
-         damping_fit.fit_step(linear_step(gain, period), period).damping),
+        ("formula (C1 and R only)", damping, natural),
+        poles("ideal loop of the formula's ζ and f_n, sampled poles", ideal),
+        fitted("ideal loop of the formula's ζ and f_n, fit to its sampled step", linear_step(ideal, period)),
+        ("continuous poles, whole filter", loop_gain.continuous_figures(gain)["damping"], None),
+        poles("sampled poles, whole filter, no divider delay", undelayed),
+        poles("sampled poles, whole filter, divider delay (model bench)", gain),
+        fitted("fit to the linear sampled loop's step, no divider delay", linear_step(undelayed, period)),
+        fitted("fit to the linear sampled loop's step, divider delay", linear_step(gain, period)),
     ]
     for size in STEP_SIZES:
-        step = model_runs.phase_step(params, record, size, STEP_CYCLES, code)
-        rows.append((f"fit to the model's step of {size * 1e12:.0f} ps", damping_fit.fit_step(step, period).damping))
+        rows.append(fitted(f"fit to the model's step of {size * 1e12:.0f} ps",
+                           model_runs.phase_step(params, record, size, STEP_CYCLES, code)))
     return rows
 
 
@@ -159,10 +165,12 @@ def section(results, run):
     top = rows[-1]
     lines += [f"### Pole damping and fitted damping ({name}, N = {top['ratio']})", "",
               f"The loop at band, icp and rtrim {top['band']}, {top['icp']}, {top['rtrim']} is read from its "
-              f"poles and by the fit of its phase-step response. The formula's f_n is "
-              f"{top['formula_natural'] / (2 * math.pi * 1e6):.2f} MHz.", "",
-              "| reading | damping |", "|---|---|"]
-    lines += [f"| {label} | {value:.3f} |" for label, value in separations] + [""]
+              f"poles and by the fit of its phase-step response.", "",
+              "| reading | damping | f_n (MHz) |", "|---|---|---|"]
+    for label, value, natural in separations:
+        frequency = "" if natural is None else f"{natural / (2 * math.pi * 1e6):.2f}"
+        lines.append(f"| {label} | {value:.3f} | {frequency} |")
+    lines.append("")
 
     lines += [f"### Pump trim constant ({name})", "",
               "Sampled pole damping over the ratios with the pump trim constant changed and the bands held. "
