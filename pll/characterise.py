@@ -1,6 +1,7 @@
 """Block runs at one corner that give the behavioural model its parameters."""
 
 import math
+import os
 import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import (deck, detector_edges, divider_measure, divider_run, filter_measure, measure,
+from pll import (block_runs, deck, detector_edges, divider_measure, divider_run, filter_measure, measure,
                  monitor_deck, monitor_measure, oscillator, pump_measure, rc_cal_deck, spice)
 from pll.measure import MeasurementError
 
@@ -17,7 +18,8 @@ CODES = 32
 CONTROLS = (0.15, 0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
 END_BANDS = (0, BANDS - 1)
 TABLE_PERIODS = 3
-WORKERS = 2
+# simulator processes at once, fewer on a shared machine
+WORKERS = int(os.environ.get("PLL_WORKERS", 2))
 PRESET_START = 1e-9
 PRESET_TAPS = 3
 REFERENCE_PERIOD = 4e-9
@@ -526,6 +528,85 @@ echo bench done
     return measure.read_figures(log, ["cout"])["cout"]
 
 
+# V-to-I lag
+
+# vctrl is driven straight, because R3 and the V-to-I's input capacitance are the filter's
+LAG_STEP = 0.025
+LAG_RAMP = 10e-12
+LAG_HOLD = 8e-9
+LAG_SETTLE = 2e-9
+LAG_FIRST = 5e-9
+LAG_MAX_STEP = 2e-12
+THIRD_POLE = "Vcontrol filter 0 {control}\nRthird filter vctrl {20k*res_scale}\n"
+
+
+def frequency_lag(edges, step, before, settle, after):
+    """Lag (s) of a first-order response of the frequency to a step of the control at `step`,
+    with the frequencies (Hz) before and after.
+
+    The cycles counted on each side lie on straight lines, and the lag is the gap between them at
+    the step over the change of frequency. The line after the step starts `settle` later, and a
+    frequency that still moves there by more than 5% of the change fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the edges must be finite and rising")
+    cycles = np.arange(edges.size, dtype=float)
+    early = (edges >= step - before) & (edges < step)
+    late = (edges >= step + settle) & (edges <= step + settle + after)
+    if np.count_nonzero(early) < 4 or np.count_nonzero(late) < 6:
+        raise MeasurementError(f"{np.count_nonzero(early)} edges before the step and "
+                               f"{np.count_nonzero(late)} after it, need 4 and 6")
+    first = np.polyfit(edges[early], cycles[early], 1)
+    second = np.polyfit(edges[late], cycles[late], 1)
+    change = second[0] - first[0]
+    if abs(change) < 1e-4 * first[0]:
+        raise MeasurementError("the frequency does not change at the step")
+    halves = np.array_split(np.nonzero(late)[0], 2)
+    drift = [np.polyfit(edges[half], cycles[half], 1)[0] for half in halves]
+    if abs(drift[1] - drift[0]) > 0.05 * abs(change):
+        raise MeasurementError("the frequency still moves after the step")
+    lag = (np.polyval(first, step) - np.polyval(second, step)) / change
+    return float(lag), float(first[0]), float(second[0])
+
+
+def lag_deck(context, band, control):
+    """The oscillator deck at one band, with vctrl stepped up by LAG_STEP and back down."""
+    up, down = LAG_FIRST, LAG_FIRST + LAG_HOLD
+    stop = down + LAG_HOLD
+    source = (f"Vcontrol vctrl 0 pwl(0 {control:.5f} {up:.9g} {control:.5f} {up + LAG_RAMP:.9g} "
+              f"{control + LAG_STEP:.5f} {down:.9g} {control + LAG_STEP:.5f} {down + LAG_RAMP:.9g} "
+              f"{control:.5f})\n")
+    text, _ = block_runs.oscillator_deck(context, band, control, "lag", oscillator.typical_guess(band, control))
+    text = replaced([(THIRD_POLE.replace("{control}", f"{control:.6f}"), source)])(text)
+    text, count = re.subn(r"^tran .*$", f"tran {LAG_MAX_STEP:.3g} {stop:.9g} 0 {LAG_MAX_STEP:.3g}", text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise MeasurementError("the oscillator deck no longer holds one tran line")
+    return deck.assemble(text, context["header"], context["netlist"]), (up, down)
+
+
+def v2i_lags(context, folder, bands=END_BANDS, controls=CONTROLS):
+    """Lag of the ring's frequency behind vctrl at each band and control, the mean of a step up and
+    a step down, from runs made one after the other."""
+    folder = Path(folder)
+    lags = np.zeros((len(bands), len(controls)))
+    for row, band in enumerate(bands):
+        for column, control in enumerate(controls):
+            text, steps = lag_deck(context, band, control)
+            where = folder / f"band{band:02d}_{column}"
+            spice.run(text, where, "lag")
+            table = spice.read_table(where / "lag.txt")
+            edges = measure.crossings(table["time"], table["v(p0)"] - table["v(p4)"], 0.0, "rise")
+            times = [frequency_lag(edges, moment + 0.5 * LAG_RAMP, LAG_FIRST - 1e-9, LAG_SETTLE,
+                                   LAG_HOLD - LAG_SETTLE)[0] for moment in steps]
+            if min(times) <= 0 or max(times) > 2 * min(times):
+                raise MeasurementError(f"band {band} at {control} V: lags of {times[0] * 1e12:.1f} ps up "
+                                       f"and {times[1] * 1e12:.1f} ps down")
+            lags[row, column] = float(np.mean(times))
+    return {"bands": list(bands), "controls": list(controls), "lag": lags.tolist()}
+
+
 # parameter set
 
 # the logic's resistor-trim target, 83 reference half periods
@@ -562,6 +643,7 @@ def parameter_set(context, folder, rtrim=None, workers=WORKERS):
             "monitor": pool.submit(monitor_trim, context, folder / "monitor"),
             "v2i": pool.submit(oscillator.input_capacitance, context, folder / "v2i"),
             "pump_output": pool.submit(pump_capacitance, context, folder / "pump_cap"),
+            "lag": pool.submit(v2i_lags, context, folder / "v2i_lag"),
         }
         for future in first:
             future.result()
@@ -596,6 +678,7 @@ def parameter_set(context, folder, rtrim=None, workers=WORKERS):
             "taps": taps,
             "preset_resistance": preset_resistance,
         },
+        "v2i": results["lag"],
         "divider": results["divider"],
         "lock_window": results["window"],
         "rc_cal": {"delay": delays},

@@ -37,11 +37,12 @@ class Gain:
 
     @classmethod
     def from_network(cls, network, current, gain, ratio, delay=0.0):
-        """From a model.LinearNetwork of the filter (input 0 the pump current, node 2 the control)."""
+        """From a model network of the filter, input 0 the pump current and its last node the
+        control that the ring sees."""
         if not (current > 0 and gain > 0 and ratio > 0):
             raise LoopGainError("pump current, oscillator gain and ratio must be positive")
         rates = np.asarray(network.rates, dtype=float)
-        weights = network.vectors[2] * network.inputs[:, 0]
+        weights = network.vectors[-1] * network.inputs[:, 0]
         scale = current * gain / ratio
         integrator = np.abs(rates) < 1e-9 * np.abs(rates).max()
         if np.count_nonzero(integrator) != 1:
@@ -70,7 +71,7 @@ class Gain:
         value = value + self.double * (period ** 2 * z / (z - 1) ** 2 - period * delay / (z - 1))
         for pole, residue in zip(self.poles, self.residues):
             step = math.exp(pole * period)
-            value = value + period * residue * math.exp(-pole * delay) * step / (z - step)
+            value = value + period * residue * math.exp(pole * (period - delay)) / (z - step)
         return value
 
     def alias_sum(self, frequency, period, terms):
@@ -96,7 +97,7 @@ class Gain:
         numerator = polynomial.polyadd(numerator, polynomial.polymul([0.0, self.double * period ** 2],
                                                                      others(None)))
         for index, (pole, residue) in enumerate(zip(self.poles, self.residues)):
-            term = period * residue * math.exp(-pole * delay) * steps[index]
+            term = period * residue * math.exp(pole * (period - delay))
             numerator = polynomial.polyadd(numerator, polynomial.polymul(
                 [term], polynomial.polymul(polynomial.polyfromroots([1.0, 1.0]), others(index))))
         return numerator, denominator
@@ -173,14 +174,16 @@ def sampled_figures(gain, period):
 def design_gain(params, band, icp, rtrim, ratio_code):
     """The loop's gain in lock at the output frequency of a ratio, from a model parameter set.
 
-    The pump current is the mean of up and down, and K_VCO the slope of the band's curve at the
-    control voltage that gives N times the reference.
+    The pump current is the mean of up and down, K_VCO the slope of the band's curve at the
+    control voltage that gives N times the reference, and the V-to-I's lag is read there too.
     """
     loop = model.Loop(params)
     ratio = 8 + 2 * ratio_code
     control = loop.control_for(ratio / loop.period, band)
     up, down = loop.pump_currents(icp, rtrim)
-    network = model.filter_network(params["filter"], rtrim)
+    lag = loop.lag(control, band)
+    network = model.filter_network(params["filter"], rtrim, lag=lag)
     gain = Gain.from_network(network, 0.5 * (up + down), loop.gain(control, band), ratio,
                              float(params["divider"]["delay"]))
-    return gain, {"control": control, "kvco": loop.gain(control, band), "current": 0.5 * (up + down)}
+    return gain, {"control": control, "kvco": loop.gain(control, band), "current": 0.5 * (up + down),
+                  "lag": lag}

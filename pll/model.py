@@ -335,6 +335,18 @@ def check_params(params):
             raise ParameterError(f"filter {key} must be positive")
     _array(network, "taps", (3,))
 
+    v2i = _section(params, "v2i")
+    bands = _array(v2i, "bands")
+    if bands.ndim != 1 or bands.size < 2 or bands[0] != 0 or bands[-1] != BANDS - 1 \
+            or np.any(np.diff(bands) <= 0):
+        raise ParameterError(f"v2i bands must rise from 0 to {BANDS - 1}")
+    knots = _array(v2i, "controls")
+    if knots.ndim != 1 or knots.size < 2 or np.any(np.diff(knots) <= 0):
+        raise ParameterError("v2i controls must rise")
+    lags = _array(v2i, "lag", (bands.size, knots.size))
+    if np.any(lags <= 0) or np.any(lags >= float(params["reference_period"])):
+        raise ParameterError("the v2i lag must lie between zero and one reference period")
+
     divider = _section(params, "divider")
     _array(divider, "delay")
     falls = divider.get("fall_step")
@@ -369,21 +381,15 @@ def load_params(path):
     return check_params(params)
 
 
-class LinearNetwork:
-    """Exact response of an RC network, C dv/dt = -G v + S u, to inputs held constant.
+class ModalNetwork:
+    """Exact response of a linear network with real modes to inputs held constant: node voltages
+    are vectors @ modal, and each modal state decays at its rate and is driven by inputs @ u."""
 
-    The modes come from the symmetric form C^-1/2 G C^-1/2, so they are always real.
-    """
-
-    def __init__(self, conductance, capacitance, sources):
-        conductance = np.asarray(conductance, dtype=float)
-        scale = 1.0 / np.sqrt(np.asarray(capacitance, dtype=float))
-        symmetric = scale[:, None] * conductance * scale[None, :]
-        rates, vectors = np.linalg.eigh(0.5 * (symmetric + symmetric.T))
-        self.rates = -rates
-        self.vectors = scale[:, None] * vectors
-        self.inverse = vectors.T / scale[None, :]
-        self.inputs = self.inverse @ (scale[:, None] ** 2 * np.asarray(sources, dtype=float))
+    def __init__(self, rates, vectors, inverse, inputs):
+        self.rates = np.asarray(rates, dtype=float)
+        self.vectors = np.asarray(vectors, dtype=float)
+        self.inverse = np.asarray(inverse, dtype=float)
+        self.inputs = np.asarray(inputs, dtype=float)
 
     def modal(self, state):
         return self.inverse @ np.asarray(state, dtype=float)
@@ -398,8 +404,53 @@ class LinearNetwork:
         return self.vectors @ out
 
 
-def filter_network(network, rtrim, preset_conductance=0.0):
-    """Loop filter with nodes (vin, c1top, vctrl) and inputs (pump current, preset tap voltage)."""
+class LinearNetwork(ModalNetwork):
+    """RC network, C dv/dt = -G v + S u.
+
+    The modes come from the symmetric form C^-1/2 G C^-1/2, so they are always real.
+    """
+
+    def __init__(self, conductance, capacitance, sources):
+        conductance = np.asarray(conductance, dtype=float)
+        scale = 1.0 / np.sqrt(np.asarray(capacitance, dtype=float))
+        symmetric = scale[:, None] * conductance * scale[None, :]
+        rates, vectors = np.linalg.eigh(0.5 * (symmetric + symmetric.T))
+        inverse = vectors.T / scale[None, :]
+        inputs = inverse @ (scale[:, None] ** 2 * np.asarray(sources, dtype=float))
+        super().__init__(-rates, scale[:, None] * vectors, inverse, inputs)
+
+
+def lagged(network, node, time):
+    """The network with a first-order lag of `time` behind `node`, appended as its last node.
+
+    The lag only reads the node, so the modes stay those of the network plus one at -1/time,
+    and the lag's own modal state is its voltage less k·modal with k_i = row_i / (1 + rate_i·time).
+    """
+    if not time > 0:
+        raise ParameterError("a lag must have a positive time constant")
+    # a lag equal to a mode of the network has no modal form, so it is moved by 0.2%
+    while np.any(np.abs(1.0 + network.rates * time) < 1e-3):
+        time *= 1.002
+    row = network.vectors[node]
+    share = row / (1.0 + network.rates * time)
+    size = network.rates.size
+    vectors = np.zeros((size + 1, size + 1))
+    vectors[:size, :size] = network.vectors
+    vectors[size, :size] = share
+    vectors[size, size] = 1.0
+    inverse = np.zeros((size + 1, size + 1))
+    inverse[:size, :size] = network.inverse
+    inverse[size, :size] = -share @ network.inverse
+    inverse[size, size] = 1.0
+    inputs = np.vstack([network.inputs, -share @ network.inputs])
+    return ModalNetwork(np.append(network.rates, -1.0 / time), vectors, inverse, inputs)
+
+
+def filter_network(network, rtrim, preset_conductance=0.0, lag=None):
+    """Loop filter with nodes (vin, c1top, vctrl) and inputs (pump current, preset tap voltage).
+
+    With a `lag` the V-to-I's lag behind vctrl is a fourth node, the control that the ring sees.
+    """
     g = 1.0 / float(network["resistance"][rtrim])
     g3 = 1.0 / float(network["r3"])
     conductance = [[g + g3, -g, -g3],
@@ -407,7 +458,17 @@ def filter_network(network, rtrim, preset_conductance=0.0):
                    [-g3, 0.0, g3]]
     capacitance = [float(network["c2"]), float(network["c1"]), float(network["c3"])]
     sources = [[1.0, 0.0], [0.0, preset_conductance], [0.0, 0.0]]
-    return LinearNetwork(conductance, capacitance, sources)
+    filtered = LinearNetwork(conductance, capacitance, sources)
+    return filtered if lag is None else lagged(filtered, 2, lag)
+
+
+def v2i_lag(section, band, control):
+    """Lag of the ring's frequency behind vctrl, linear in the control and in the band between the
+    bands that were run, and held beyond the end controls."""
+    bands = np.asarray(section["bands"], dtype=float)
+    knots = np.asarray(section["controls"], dtype=float)
+    rows = [np.interp(control, knots, row) for row in np.asarray(section["lag"], dtype=float)]
+    return float(np.interp(band, bands, rows))
 
 
 class Loop:
@@ -441,8 +502,8 @@ class Loop:
         self.monitor_filter = LinearNetwork([[1 / r1 + 1 / r2, -1 / r2], [-1 / r2, 1 / r2]], [c1, c2],
                                             [[1 / r1], [0.0]])
 
-        # analog state
-        self.nodes = np.zeros(3)
+        # analog state, the ring's lagged control as the fourth node
+        self.nodes = np.zeros(4)
         self.state = np.array([0.0, self.period, 0.0])
         self.flags = np.zeros(8, dtype=np.int64)
         self.flags[1] = 8
@@ -513,11 +574,16 @@ class Loop:
         self.last_fb_rise = fb_delay - 2 * ratio / frequency
         self.unsampled_rises = []
 
-    def _network(self, rtrim, preset):
-        key = (rtrim, preset)
+    def lag(self, control, band):
+        """The V-to-I's lag (s) at a control voltage and band."""
+        return v2i_lag(self.params["v2i"], band, control)
+
+    def _network(self, rtrim, preset, lag):
+        # the lag follows the control, so networks are kept for every 0.1 ps of it
+        key = (rtrim, preset, max(round(lag * 1e13), 1))
         if key not in self.networks:
             self.networks[key] = filter_network(self.params["filter"], rtrim,
-                                                self.preset_conductance if preset else 0.0)
+                                                self.preset_conductance if preset else 0.0, key[2] * 1e-13)
         return self.networks[key]
 
     def _controls(self, controls):
@@ -550,12 +616,12 @@ class Loop:
         fall = self.falls[ratio]
 
         control = float(self.nodes[2])
-        f_out = self.frequency(control, self.band)
+        f_out = self.frequency(self.nodes[3], self.band)
         self.flags[5] = previous["en"]
         self.flags[6] = controls["en"]
 
         # analog period
-        network = self._network(controls["rtrim"], controls["preset"])
+        network = self._network(controls["rtrim"], controls["preset"], self.lag(control, self.band))
         up, down = self.pump_currents(controls["icp"], controls["rtrim"])
         pump = self.params["pump"]
         fixed = float(pump["leakage"]) - controls["bleed"] * float(pump["bleed"]) * down
@@ -569,7 +635,7 @@ class Loop:
         phase_before = self.state[0]
         count = _period(modal, self.state, self.flags, self.queue_time, self.queue_kind, network.rates,
                         network.inputs[:, 0].copy(), network.inputs[:, 1] * tap,
-                        network.vectors[2].copy(), network.vectors[0].copy(), self.knots,
+                        network.vectors[3].copy(), network.vectors[0].copy(), self.knots,
                         self.frequencies[self.band], self.slopes[self.band], self.floor,
                         self.pump_knots, self.up_factor, self.down_factor,
                         np.array([up, down, fixed]), timing, self.out_time, self.out_position)

@@ -1,5 +1,6 @@
 """Characterisation, the logic's cold starts around the model, and the model's step responses."""
 
+import argparse
 import contextlib
 import json
 import math
@@ -200,3 +201,41 @@ def difference_pct(model, transistors):
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors == 0:
         raise MeasurementError("a difference needs finite figures and a non-zero reference")
     return 100.0 * abs(model - transistors) / abs(transistors)
+
+
+def replay(folder, params=None):
+    """The model's phase step at the codes of a loop bench run, set beside that run's transistor
+    step. `params` takes the place of the run's own parameter set."""
+    folder = Path(folder)
+    if params is None:
+        params = load_params(folder / "model" / "params.json")
+    try:
+        record = json.loads((folder / "model" / "cold_start" / "cold_starts.json").read_text())[str(STEP_RATIO_CODE)]
+        errors = np.loadtxt(folder / "phase_errors.txt", ndmin=2)[:, 1]
+    except (OSError, KeyError, ValueError, IndexError) as error:
+        raise MeasurementError(f"{folder}: no loop bench run to replay ({error})") from None
+    model_errors = phase_step(params, record, PHASE_STEP, errors.size)
+    period = float(params["reference_period"])
+    settling, overshoot = step_figures(errors, period)
+    model_settling, model_overshoot = step_figures(model_errors, period)
+    return {"settling_ns": settling * 1e9, "overshoot_pct": overshoot,
+            "model_settling_ns": model_settling * 1e9, "model_overshoot_pct": model_overshoot,
+            "settling_difference_pct": difference_pct(model_settling, settling),
+            "overshoot_difference_pct": difference_pct(model_overshoot, overshoot)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model's phase step replayed beside a loop bench run")
+    parser.add_argument("run", help="folder of a loop bench run")
+    parser.add_argument("--v2i", help="parameter set whose V-to-I lag goes into the run's own set")
+    args = parser.parse_args(argv)
+    params = json.loads((Path(args.run) / "model" / "params.json").read_text())
+    if args.v2i:
+        params["v2i"] = json.loads(Path(args.v2i).read_text())["v2i"]
+    for name, value in replay(args.run, params).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,6 +24,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ", help="a corner of the limits or a crossing")
     parser.add_argument("--rtrim", type=int, help="resistor code of the pump run (default: nearest the target)")
     parser.add_argument("--run", help="run folder (default build/params/CORNER)")
+    parser.add_argument("--workers", type=int, default=characterise.WORKERS, help="simulator processes at once")
     args = parser.parse_args(argv)
 
     os.environ["PLL_CORNER"] = args.corner
@@ -32,7 +33,7 @@ def main(argv=None):
     context = spice.bench_context()
     before = characterise.children_cpu()
     try:
-        params = characterise.parameter_set(context, folder, args.rtrim)
+        params = characterise.parameter_set(context, folder, args.rtrim, args.workers)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1

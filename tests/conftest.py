@@ -27,6 +27,7 @@ def design_params():
         "filter": {"resistance": list(202.4e3 / units), "c1": 4e-12, "c2": 30.5e-15, "r3": 20e3,
                    "c3": 13.1e-15, "taps": [0.30 * VDD, 0.464 * VDD, 0.61 * VDD],
                    "preset_resistance": 900.0},
+        "v2i": {"bands": [0, 15], "controls": [0.15, 0.50], "lag": [[60e-12, 40e-12], [120e-12, 80e-12]]},
         "divider": {"delay": 54e-12, "fall_step": {str(r): r // 2 for r in range(4, 9)}},
         "lock_window": {"late": 62e-12, "early": 62e-12},
         "rc_cal": {"delay": list(165.5e-9 * 25 / units)},

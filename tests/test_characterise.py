@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -179,3 +180,49 @@ def test_rc_cal_runs_stop_after_the_code_below():
     assert edited.index("set last = 1") < edited.index("while code < 32")
     assert edited.index(characterise.RC_CAL_STOP) < edited.index("let early") < edited.index("  tran ")
     assert edited.index("echo rc_cal_row") < edited.index("set last = $&delay")
+
+
+def stepped_edges(start, change, lag, step=4e-9, stop=16e-9):
+    """Rising edges of an oscillator whose frequency follows a control step with a first-order lag."""
+    time = np.linspace(0.0, stop, 400001)
+    after = np.clip(time - step, 0.0, None)
+    cycles = start * time + change * (after - lag * (1 - np.exp(-after / lag)))
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_frequency_lag_reads_a_known_lag_up_and_down():
+    for change, lag in ((80e6, 100e-12), (-80e6, 100e-12), (40e6, 400e-12)):
+        found, before, after = characterise.frequency_lag(stepped_edges(4e9, change, lag), 4e-9, 3e-9,
+                                                          3e-9, 6e-9)
+        assert found == pytest.approx(lag, rel=0.01)
+        assert (before, after) == pytest.approx((4e9, 4e9 + change), rel=1e-6)
+
+
+def test_frequency_lag_fails_on_missing_still_or_unsettled_edges():
+    edges = stepped_edges(4e9, 80e6, 100e-12)
+    with pytest.raises(MeasurementError):
+        characterise.frequency_lag(edges[edges > 4e-9], 4e-9, 3e-9, 2e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        characterise.frequency_lag(edges[:22], 4e-9, 3e-9, 2e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        characterise.frequency_lag(np.arange(1, 60) / 4e9, 4e-9, 3e-9, 2e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        characterise.frequency_lag(stepped_edges(4e9, 80e6, 2e-9, stop=20e-9), 4e-9, 3e-9, 1e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        characterise.frequency_lag(edges[::-1], 4e-9, 3e-9, 2e-9, 6e-9)
+
+
+def test_replay_of_the_model_against_its_own_step_agrees_and_a_missing_run_fails(params, tmp_path):
+    record = {"band": 3, "icp": 8, "rtrim": 20, "trim": 32}
+    errors = model_runs.phase_step(params, record, model_runs.PHASE_STEP, 40)
+    (tmp_path / "model" / "cold_start").mkdir(parents=True)
+    (tmp_path / "model" / "cold_start" / "cold_starts.json").write_text(json.dumps({"4": record}))
+    np.savetxt(tmp_path / "phase_errors.txt", np.column_stack([4e-9 * np.arange(40), errors]))
+    figures = model_runs.replay(tmp_path, params)
+    assert figures["overshoot_difference_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["settling_difference_pct"] == pytest.approx(0.0, abs=1e-9)
+    slower = dict(params, v2i=dict(params["v2i"], lag=[[2e-9, 2e-9], [2e-9, 2e-9]]))
+    assert model_runs.replay(tmp_path, slower)["model_overshoot_pct"] > figures["overshoot_pct"]
+    (tmp_path / "phase_errors.txt").unlink()
+    with pytest.raises(MeasurementError):
+        model_runs.replay(tmp_path, params)

@@ -95,3 +95,21 @@ def test_bad_loops_are_refused(params):
         loop_gain.sampled_figures(filtered(params, current=3e-3), PERIOD)
     with pytest.raises(LoopGainError):
         filtered(params, delay=5e-9).sampled(1e6, PERIOD)
+
+
+def test_v2i_lag_takes_its_phase_at_the_crossing(params):
+    plain = Gain.from_network(model.filter_network(params["filter"], 20), 22.4e-6, 4.9e9, 16)
+    base = loop_gain.continuous_figures(plain)
+    for lag in (0.5e-9, 2e-9):
+        lagged = Gain.from_network(model.filter_network(params["filter"], 20, lag=lag), 22.4e-6, 4.9e9, 16)
+        figures = loop_gain.continuous_figures(lagged)
+        expected = math.degrees(math.atan(2 * math.pi * figures["bandwidth"] * lag))
+        assert base["phase_margin"] - figures["phase_margin"] == pytest.approx(expected, rel=0.05)
+        assert loop_gain.sampled_figures(lagged, PERIOD)["phase_margin"] < \
+            loop_gain.sampled_figures(plain, PERIOD)["phase_margin"]
+
+
+def test_design_gain_reads_the_lag_at_its_band_and_control(params):
+    gain, point = loop_gain.design_gain(params, 3, 12, 20, 4)
+    assert point["lag"] == pytest.approx(model.v2i_lag(params["v2i"], 3, point["control"]))
+    assert np.min(np.abs(gain.poles + 1 / point["lag"])) < 1e-6 / point["lag"]

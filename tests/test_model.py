@@ -188,3 +188,70 @@ def test_falling_band_curve_is_refused(params):
     params["oscillator"]["frequencies"][4][2] = 1e9
     with pytest.raises(ParameterError):
         Loop(params)
+
+
+def lag_response(rc_time, lag, current, conductance, moment):
+    """Lag behind a node charged through its conductance from 0 V by a current step."""
+    mix = (rc_time * math.exp(-moment / rc_time) - lag * math.exp(-moment / lag)) / (rc_time - lag)
+    return current / conductance * (1 - mix)
+
+
+def test_lagged_node_follows_a_charged_node_by_its_time_constant():
+    conductance, capacitance = 1e-4, 1e-12
+    rc_time = capacitance / conductance
+    for lag in (2e-9, 30e-9):
+        network = model.lagged(model.LinearNetwork([[conductance]], [capacitance], [[1.0]]), 0, lag)
+        for moment in (3e-9, 10e-9, 40e-9):
+            nodes = network.advance([0.0, 0.0], [1e-6], moment)
+            assert nodes[0] == pytest.approx(1e-2 * (1 - math.exp(-moment / rc_time)), rel=1e-9)
+            assert nodes[1] == pytest.approx(lag_response(rc_time, lag, 1e-6, conductance, moment), rel=1e-9)
+
+
+def test_lag_at_a_mode_of_the_network_stays_finite():
+    network = model.lagged(model.LinearNetwork([[1e-4]], [1e-12], [[1.0]]), 0, 1e-8)
+    nodes = network.advance([0.0, 0.0], [1e-6], 1e-8)
+    assert np.all(np.isfinite(nodes))
+    assert nodes[1] == pytest.approx(1e-2 * (1 - 2 * math.exp(-1)), rel=0.01)
+    with pytest.raises(ParameterError):
+        model.lagged(network, 0, 0.0)
+
+
+def test_v2i_lag_is_read_between_the_bands_and_controls(params):
+    section = params["v2i"]
+    assert model.v2i_lag(section, 0, 0.15) == pytest.approx(60e-12)
+    assert model.v2i_lag(section, 15, 0.50) == pytest.approx(80e-12)
+    assert model.v2i_lag(section, 7.5, 0.325) == pytest.approx(75e-12)
+    assert model.v2i_lag(section, 15, 0.05) == pytest.approx(120e-12)
+    assert model.v2i_lag(section, 0, 0.6) == pytest.approx(40e-12)
+
+
+def test_parameter_set_without_a_good_v2i_lag_is_refused(params):
+    for edit in (lambda v2i: v2i.clear(), lambda v2i: v2i.update(lag=[[60e-12, 40e-12]]),
+                 lambda v2i: v2i.update(lag=[[60e-12, -1e-12], [1e-10, 1e-10]]),
+                 lambda v2i: v2i.update(bands=[0, 14]), lambda v2i: v2i.update(controls=[0.5, 0.15])):
+        changed = dict(params, v2i=dict(params["v2i"]))
+        edit(changed["v2i"])
+        with pytest.raises(ParameterError):
+            Loop(changed)
+    del params["v2i"]
+    with pytest.raises(ParameterError):
+        Loop(params)
+
+
+def test_a_longer_v2i_lag_rings_more(params):
+    swings = []
+    for lag in (10e-12, 1e-9, 2e-9):
+        params["v2i"]["lag"] = [[lag, lag], [lag, lag]]
+        errors = [out["error"] for out in run(locked(params), 80, en=1)]
+        swings.append(-min(errors))
+    assert swings[0] < swings[1] < swings[2]
+    assert swings[2] > 1.08 * swings[0]
+
+
+def test_output_frequency_is_read_behind_the_lag(params):
+    params["v2i"]["lag"] = [[1e-9, 1e-9], [1e-9, 1e-9]]
+    loop = locked(params, delay=0.0)
+    loop.nodes[:3] += 0.02
+    out = loop.step(controls())
+    assert out["f_out"] == pytest.approx(loop.frequency(out["vctrl"] - 0.02, 3), rel=1e-9)
+    assert loop.nodes[2] - loop.nodes[3] == pytest.approx(0.02 * math.exp(-4), rel=1e-6)

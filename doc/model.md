@@ -11,7 +11,7 @@ Inside a period the model is event driven. The pump current is constant between 
 | pfd | tristate. A reference edge sets up and a feedback rise sets down, when the detector is enabled both at the edge and after it. Once both are set, both reset after the reset pulse. A negative offset delays the up set, a positive one the down set. The offset used is the measured one less the input skew, so the settled error moves by the skew. While disabled both are held reset. |
 | cp | up and down current of the icp code, measured at one rtrim code and scaled by the share of current that each rtrim code gives. Each current is multiplied by its factor at the vin of the moment the pump state changes. The bleed sinks its share of the down current for as long as it is on. |
 | lpf | nodes vin (C2 with the pump output and its wire), c1top (C1) and vctrl (C3 with the V-to-I input and its wire), R between vin and c1top at the rtrim code, R3 between vin and vctrl. The preset drives c1top to the tap level through the preset resistance. |
-| v2i, ring, bandbank | frequency of the band at the control voltage, a shape-preserving cubic through the measured points, continued at the end slopes beyond them. |
+| v2i, ring, bandbank | frequency of the band at the control voltage, a shape-preserving cubic through the measured points, continued at the end slopes beyond them. The control voltage that the ring sees follows vctrl through a first-order lag, the V-to-I lag below. |
 | div2, counter | at ratio r the state runs through the 2r codes of the control logic's counter cycle. Feedback rises on the steps into positions 0 and r and falls `fall_step` steps later. A new ratio enters its cycle at the code that the counter holds, or at position 0 when the code is not in it. |
 | lockwin | each clock, delayed by the window, samples the other. ref_ok is the feedback level `late` after the reference edge, and fb_ok the reference level `early` after the last feedback rise that the lock detector sees on the falling edge. |
 | rc_cal | done rises the rtrim code's delay after start rises and falls with start. |
@@ -64,6 +64,7 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 | filter.resistance | R of every rtrim code with 10 mV across it at 0.325 V | trim network stepped through its codes in one transient |
 | filter.c1, .c2, .r3, .c3 | netlist values at the corner's scales, wires, pump output (100 MHz AC) and V-to-I input (100 MHz AC) | netlist and two AC runs |
 | filter.taps, .preset_resistance | settled control voltage at each tap, and the resistance that charges C1 to 1 − 1/e of the tap in the preset's time | `benches/lpf_preset.cir` |
+| v2i.bands, .controls, .lag | lag of the ring's frequency behind vctrl at bands 0 and 15 and the seven control voltages of the oscillator table, the mean of a 25 mV step up and back down | V-to-I, ring, band bank and buffer loaded by div2 with vctrl driven by an ideal source, one run per band and control (`v2i_lags` in `pll/characterise.py`) |
 | divider.delay, .fall_step | output edge to feedback rise, and counter steps from feedback rise to fall per ratio | band 0 at the top of its control through outbuf, div2 and the counter, stepping every ratio (`pll/divider_run.py`) |
 | divider.top_run | ratios that this run misses, its output frequency and a line per ratio | same run |
 | lock_window.late, .early | window edges, each the mean of both sweep directions | `benches/lockwin.cir` |
@@ -74,13 +75,27 @@ A parameter set is a JSON file, checked by `load_params`, which fails on a missi
 
 `make params` writes `tests/cases/typ.json`, `slow_hot.json` and `fast_cold.json` with `python -m pll.params --corner CORNER OUT.json`, one corner after the other with two simulator processes each. The pump is measured at the rtrim code whose rc_cal time lies nearest the logic's target of 166 ns. The model bench measures it again when the logic picks another code.
 
+## V-to-I lag
+
+A step of vctrl reaches the ring's frequency through the mirror node of the V-to-I and the ring's supply node (iring), which carries the bodies of the ring's p-channel devices. The model takes the two as one first-order lag τ_v. The characterisation drives vctrl from an ideal source, so that R3 and the V-to-I's input capacitance stay in the filter where they belong, and steps it by 25 mV up and back down. The cycles counted before and after each step lie on two straight lines, and τ_v is the gap between the lines at the step divided by the change of frequency. This is the sum of the time constants of the path, which sets its phase at the loop's bandwidth. The lines after the step begin 2 ns later, and a frequency that still moves there by more than 5% of the change fails the run, as does a step up and a step down that disagree by more than a factor of 2.
+
+The mirror's pole falls with the ring current, so τ_v is read at bands 0 and 15 at each of the seven control voltages of the oscillator table. The model reads it linearly between them, in the band and in the control voltage, at vctrl at each reference edge. The lag is a fourth node of the filter network that only reads vctrl, so its mode is exact like the filter's.
+
+| corner | band 0, 0.15 to 0.50 V (ps) | band 15, 0.15 to 0.50 V (ps) |
+|---|---|---|
+| typ | 93.9 to 68.3 | 123.4 to 87.2 |
+| slow_hot | 131.4 to 91.0 | 165.7 to 112.1 |
+| fast_cold | 73.6 to 53.5 | 102.5 to 72.8 |
+
+These come from `make params` (runs in `build/params/CORNER/v2i_lag`, schematic). At the loop's 9.5 MHz the largest of them costs 360°·f·τ_v = 0.57° of continuous phase margin, and the sampled margin at the logic's codes falls by 0.06 to 0.13° (note Lag of the V-to-I and ring in the model).
+
 ## Loop figures
 
 The pump delivers a charge I·Δt once per reference period, so the loop gain from the time error of one edge pair to that of the next is the alias sum
 
 L(z) = Σₖ L(s + j·k·2π/T), with z = exp(s·T) and L(s) = I·K_VCO·Z(s)·exp(−s·t_d) / (N·s),
 
-where I is the mean of the up and down current, K_VCO the slope of the band's curve at the control voltage of N × 250 MHz, Z the filter's transimpedance from vin to vctrl and t_d the divider delay. `pll/loop_gain.py` writes L(s) in partial fractions, which gives the sum in closed form.
+where I is the mean of the up and down current, K_VCO the slope of the band's curve at the control voltage of N × 250 MHz, Z the filter's transimpedance from vin to vctrl followed by the V-to-I lag 1/(1 + s·τ_v) and t_d the divider delay. `pll/loop_gain.py` writes L(s) in partial fractions, which gives the sum in closed form.
 
 | figure | definition |
 |---|---|
@@ -102,6 +117,7 @@ The model runs the two step responses that the README defines. The frequency ste
 |---|---|
 | lock_time_us | release of reset to the lock flag, per ratio |
 | bandwidth_mhz, phase_margin_deg, damping | sampled loop at the logic's band, icp and rtrim codes, per ratio |
+| nN_v2i_lag_ps, nN_bandwidth_mhz, nN_phase_margin_deg | V-to-I lag at the band and settled control voltage of ratio N, and the sampled loop's bandwidth and phase margin with it |
 | worst_phase_margin_ratio, worst_bandwidth_ratio | the ratio N nearest its limits |
 | frequency_step_settling_ns | see the README |
 | ratio_errors, top_ratio_f_out_ghz | ratios N = 8 to 16 that the transistor dividers miss with band 0 at the top of its control, and the output frequency of that run |
@@ -154,4 +170,4 @@ Before the model carried the input skew, its overshoot at fast_cold read 23.7% a
 
 ## What the model leaves out
 
-The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. The edges of the reference and feedback enter only as the input skew, read at one control voltage and the pump's design code. At typ the two agree within 1 ps over the first six edges, and from there the model runs 2 to 3 ps toward fb late of the transistor loop through the negative swing (S1), which makes most of the 11% difference in overshoot there. That shift is not yet explained, since the skew deck reads only +0.53 ps at typ. The V-to-I and ring follow the control voltage without delay. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
+The model is noiseless, so it gives no jitter. The pump current is held through a pulse at its value at the pulse's start, and a pulse delivers its current times its width, so the switching edges of the pump are left out. The edges of the reference and feedback enter only as the input skew, read at one control voltage and the pump's design code. At typ the two agree within 1 ps over the first six edges, and from there the model runs 2 to 3 ps toward fb late of the transistor loop through the negative swing (S1), which makes most of the 11% difference in overshoot there. That shift is not yet explained, since the skew deck reads only +0.53 ps at typ. The V-to-I and ring follow the control voltage through one lag, read at 25 mV steps, so a slower second pole or a dependence on the step size is left out. The divider delay is the mean over the ratios at the top of band 0 (about 7 GHz at typ), and the model holds it at every frequency. The rc_cal comparator and the monitor's XOR are ideal apart from their measured offsets.
