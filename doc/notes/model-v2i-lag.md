@@ -15,8 +15,8 @@ The "before" figures are those of the C5 runs. The replay takes the model's para
 
 The remaining difference at typ builds up from the fourth reference edge on, where the transistor error falls 2 to 3 ps faster than the model's. A pump current 5 to 15% higher in the model moves the overshoot the wrong way, and a C1 10% smaller closes the overshoot gap but opens the settling gap to 8.5%. Neither is supported by a block run, so the cause stays open.
 
-**Fix.** The characterisation reads the lag table at every corner (`v2i.lag`), `check_params` refuses a set without it, the model puts the lag behind vctrl in its loop, and the loop gain carries it as a pole at −1/τ_v. The model bench prints it at every ratio with the phase margin (`nN_v2i_lag_ps`, `nN_phase_margin_deg`). The worst sampled phase margin with the lag is 56.72° at typ and 56.47° at slow_hot (N = 12 at both), against 56.81 and 56.59° without it, and 56.64° at fast_cold (N = 10) against 56.71°. These figures come from the new parameter sets with the logic's cold starts around the model, not from a run of the model bench. The bandwidth falls by 0.012 to 0.023 MHz and the damping by 0.001 to 0.003. The table will matter more when the mirror ratio falls toward 4, since the slower mirror node then enters the model without a change to it.
+**Fix.** The characterisation reads the lag table at every corner (`v2i.lag`), `check_params` refuses a set without it, the model puts the lag behind vctrl in its loop, and the loop gain carries it as a pole at −1/τ_v. The model bench prints it at every ratio with the phase margin (`nN_v2i_lag_ps`, `nN_phase_margin_deg`). The worst sampled phase margin with the lag is 56.72° at typ and 56.47° at slow_hot (N = 12 at both), against 56.81 and 56.59° without it, and 56.64° at fast_cold (N = 10) against 56.71°. These figures come from the new parameter sets with the logic's cold starts around the model. The model bench at slow_hot (`build/runs/model/slow_hot`, `PLL_WORKERS=1`, fresh characterisation) printed the same lags and margins, 56.47 to 57.13° over N = 8 to 16, and was not run at typ or fast_cold. The bandwidth falls by 0.012 to 0.023 MHz and the damping by 0.001 to 0.003. The table will matter more when the mirror ratio falls toward 4, since the slower mirror node then enters the model without a change to it.
 
 ## Runs
 
-Lag tables in `build/params/typ`, `slow_hot` and `fast_cold` (`make params`, one simulator process, schematic), the fast_hot table in `build/runs/v2i_lag/fast_hot`. The C5 transistor runs are `build/signoff/pll/spec/loop/CORNER` and the X3 crossing run `build/runs/crossings/loop/fast_hot`, both in the clone of run C5.
+Lag tables in `build/params/typ`, `slow_hot` and `fast_cold` (`make params`, one simulator process, schematic), the fast_hot table in `build/runs/v2i_lag/fast_hot`. The C5 transistor runs are `build/signoff/pll/spec/loop/CORNER` and the X3 crossing run `build/runs/crossings/loop/fast_hot`, both in the clone of run C5. The lag tables and the transistor steps are schematic, and every other figure here is the model's.
