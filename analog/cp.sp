@@ -34,63 +34,63 @@ Npref1 rdiode setr rtail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low
 Npref2 vbref half rtail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low threshold for a mid-rail input
 Nnref1 rdiode rdiode vss vss nmos_lvt l=40n nfin=2 delvtrand={dvt(2,40n)} $ mirror load
 Nnref2 vbref rdiode vss vss nmos_lvt l=40n nfin=2 delvtrand={dvt(2,40n)} $ mirror load
-Nnbias setr vbref vss vss nmos_lvt l=80n nfin=8 delvtrand={dvt(8,80n)} $ eight units of the current trim
+Nnbias setr vbref vss vss nmos_lvt l=80n nfin=8 delvtrand={dvt(8,80n)} $ eight fins against three a unit of the current trim
 Cbref vbref vss {50f*cap_scale}
 
-* pump current trim, a base of eleven units and five binary bits
-Nntbase tbase vbref vss vss nmos_lvt l=80n nfin=11 delvtrand={dvt(11,80n)} $ eleven units, so that code 12 is nominal
-Nntb0 tb0 vbref vss vss nmos_lvt l=80n nfin=1 delvtrand={dvt(1,80n)} $ one unit
-Nntb1 tb1 vbref vss vss nmos_lvt l=80n nfin=2 delvtrand={dvt(2,80n)} $ two units
-Nntb2 tb2 vbref vss vss nmos_lvt l=80n nfin=4 delvtrand={dvt(4,80n)} $ four units
-Nntb3 tb3 vbref vss vss nmos_lvt l=80n nfin=8 delvtrand={dvt(8,80n)} $ eight units
-Nntb4 tb4 vbref vss vss nmos_lvt l=80n nfin=16 delvtrand={dvt(16,80n)} $ sixteen units
-Nnsbase vbp vdd tbase vss nmos_slvt l=20n nfin=11 delvtrand={dvt(11,20n)} $ always on, matches the bit switches
-Nns0 vbp icp0 tb0 vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ one fin per unit
-Nns1 vbp icp1 tb1 vss nmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ one fin per unit
-Nns2 vbp icp2 tb2 vss nmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ one fin per unit
-Nns3 vbp icp3 tb3 vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ one fin per unit
-Nns4 vbp icp4 tb4 vss nmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ one fin per unit
-Npsum vbp vbp vdd vdd pmos_lvt l=40n nfin=40 delvtrand={dvt(40,40n)} $ one to one with the up source
+* pump current trim, a base of eleven units and five binary bits, three fins a unit
+Nntbase tbase vbref vss vss nmos_lvt l=80n nfin=33 delvtrand={dvt(33,80n)} $ eleven units, so that code 12 is nominal
+Nntb0 tb0 vbref vss vss nmos_lvt l=80n nfin=3 delvtrand={dvt(3,80n)} $ one unit
+Nntb1 tb1 vbref vss vss nmos_lvt l=80n nfin=6 delvtrand={dvt(6,80n)} $ two units
+Nntb2 tb2 vbref vss vss nmos_lvt l=80n nfin=12 delvtrand={dvt(12,80n)} $ four units
+Nntb3 tb3 vbref vss vss nmos_lvt l=80n nfin=24 delvtrand={dvt(24,80n)} $ eight units
+Nntb4 tb4 vbref vss vss nmos_lvt l=80n nfin=48 delvtrand={dvt(48,80n)} $ sixteen units
+Nnsbase vbp vdd tbase vss nmos_slvt l=20n nfin=33 delvtrand={dvt(33,20n)} $ always on, matches the bit switches
+Nns0 vbp icp0 tb0 vss nmos_slvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ three fins per unit
+Nns1 vbp icp1 tb1 vss nmos_slvt l=20n nfin=6 delvtrand={dvt(6,20n)} $ three fins per unit
+Nns2 vbp icp2 tb2 vss nmos_slvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ three fins per unit
+Nns3 vbp icp3 tb3 vss nmos_slvt l=20n nfin=24 delvtrand={dvt(24,20n)} $ three fins per unit
+Nns4 vbp icp4 tb4 vss nmos_slvt l=20n nfin=48 delvtrand={dvt(48,20n)} $ three fins per unit
+Npsum vbp vbp vdd vdd pmos_lvt l=40n nfin=120 delvtrand={dvt(120,40n)} $ one to one with the up source
 
 * up and down legs
-Npsrc sp vbp vdd vdd pmos_lvt l=40n nfin=40 delvtrand={dvt(40,40n)} $ low current density for headroom at the top of the window
-Npup vctrl upb sp vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ cascode at the bottom of the window
-Npdump dump up sp vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ same as the up switch
-Nnsink sn vbn vss vss nmos_slvt l=40n nfin=40 delvtrand={dvt(40,40n)} $ low current density for headroom at the bottom of the window
-Nndn vctrl dn sn vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ cascode at the top of the window
-Nndump dump dnb sn vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ same as the down switch
+Npsrc sp vbp vdd vdd pmos_lvt l=40n nfin=120 delvtrand={dvt(120,40n)} $ low current density for headroom at the top of the window
+Npup vctrl upb sp vdd pmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ cascode at the bottom of the window
+Npdump dump up sp vdd pmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ same as the up switch
+Nnsink sn vbn vss vss nmos_slvt l=40n nfin=120 delvtrand={dvt(120,40n)} $ low current density for headroom at the bottom of the window
+Nndn vctrl dn sn vss nmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ cascode at the top of the window
+Nndump dump dnb sn vss nmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ same as the down switch
 
 * replica of both legs, its mid point held at vctrl
-Nprsrc rsp vbp vdd vdd pmos_lvt l=40n nfin=40 delvtrand={dvt(40,40n)} $ copy of the up source
-Nprsw rep vss rsp vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ copy of a closed up switch
-Nnrsw rep vdd rsn vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ copy of a closed down switch
-Nnrsink rsn vbn vss vss nmos_slvt l=40n nfin=40 delvtrand={dvt(40,40n)} $ copy of the down sink
+Nprsrc rsp vbp vdd vdd pmos_lvt l=40n nfin=120 delvtrand={dvt(120,40n)} $ copy of the up source
+Nprsw rep vss rsp vdd pmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ copy of a closed up switch
+Nnrsw rep vdd rsn vss nmos_lvt l=20n nfin=36 delvtrand={dvt(36,20n)} $ copy of a closed down switch
+Nnrsink rsn vbn vss vss nmos_slvt l=40n nfin=120 delvtrand={dvt(120,40n)} $ copy of the down sink
 
 * replica amplifier, p input for a window near the lower rail
-Npatail atail vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ a tenth of the pump current
-Npa1 adiode rep atail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ weak inversion keeps the tail saturated
-Npa2 vbn vctrl atail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ weak inversion keeps the tail saturated
-Nna1 adiode adiode vss vss nmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low diode voltage leaves the input pair saturated
-Nna2 vbn adiode vss vss nmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low diode voltage leaves the input pair saturated
-Cvbn vbn vss {300f*cap_scale}
+Npatail atail vbp vdd vdd pmos_lvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ a tenth of the pump current
+Npa1 adiode rep atail vdd pmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ weak inversion keeps the tail saturated
+Npa2 vbn vctrl atail vdd pmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ weak inversion keeps the tail saturated
+Nna1 adiode adiode vss vss nmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ low diode voltage leaves the input pair saturated
+Nna2 vbn adiode vss vss nmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ low diode voltage leaves the input pair saturated
+Cvbn vbn vss {900f*cap_scale}
 
 * dump buffer, two stages so that both mirror devices sit at the same drain voltage
-Npbtail btail vbp vdd vdd pmos_lvt l=40n nfin=8 delvtrand={dvt(8,40n)} $ a fifth of the pump current
-Npb1 bdiode dump btail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ weak inversion keeps the tail saturated
-Npb2 bx vctrl btail vdd pmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ weak inversion keeps the tail saturated
-Nnb1 bdiode bdiode vss vss nmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low diode voltage leaves the input pair saturated
-Nnb2 bx bdiode vss vss nmos_slvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ low diode voltage leaves the input pair saturated
-Npbout dump vbp vdd vdd pmos_lvt l=40n nfin=48 delvtrand={dvt(48,40n)} $ sources more than the down sink
-Nnbout dump bx vss vss nmos_slvt l=40n nfin=48 delvtrand={dvt(48,40n)} $ same current density as the mirror
+Npbtail btail vbp vdd vdd pmos_lvt l=40n nfin=24 delvtrand={dvt(24,40n)} $ a fifth of the pump current
+Npb1 bdiode dump btail vdd pmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ weak inversion keeps the tail saturated
+Npb2 bx vctrl btail vdd pmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ weak inversion keeps the tail saturated
+Nnb1 bdiode bdiode vss vss nmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ low diode voltage leaves the input pair saturated
+Nnb2 bx bdiode vss vss nmos_slvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ low diode voltage leaves the input pair saturated
+Npbout dump vbp vdd vdd pmos_lvt l=40n nfin=144 delvtrand={dvt(144,40n)} $ sources more than the down sink
+Nnbout dump bx vss vss nmos_slvt l=40n nfin=144 delvtrand={dvt(144,40n)} $ same current density as the mirror
 
 * the series resistor moves the zero of the miller capacitor into the left half plane
-Rzero bx bzero {20k*res_scale}
-Cmiller bzero dump {100f*cap_scale}
-Cdump dump vss {50f*cap_scale}
+Rzero bx bzero {6.67k*res_scale}
+Cmiller bzero dump {300f*cap_scale}
+Cdump dump vss {150f*cap_scale}
 
-* self-test bleed, 2.5% of the up current; the spread that remains comes from the 40-fin mirrors
-Nnbleed bmid vbn vss vss nmos_slvt l=480n nfin=10 delvtrand={dvt(10,480n)} $ area for a 2% spread of its own
-Nnbsw vctrl bleed bmid vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ carries under two microamps
+* self-test bleed, 2.5% of the up current; the spread that remains comes from the 120-fin mirrors
+Nnbleed bmid vbn vss vss nmos_slvt l=480n nfin=30 delvtrand={dvt(30,480n)} $ area for a 2% spread of its own
+Nnbsw vctrl bleed bmid vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ carries under six microamps
 
 * starting guess for the operating point near mid window, so that the solver lands on the
 * biased state without long gmin stepping

@@ -13,26 +13,27 @@ Ninv4n on4 rtrim4 vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives 
 Ninv4p on4 rtrim4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ drives the widest leg
 
 * legs in units of conductance, switch fins scaled with the leg so every leg has the same on-resistance share
+* the rc_cal replica has six times these resistances and a sixth of the fins, so it maps every code alike
 * p-channel switches lvt as in the rc_cal replica, which must keep the same share, and n-channel ones
 * slvt, because lvt raises their drain leakage into vss when off
-Rbase top legb {14.46k*res_scale}
-Nbasen legb vdd bottom vss nmos_slvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on
-Nbasep legb vss bottom vdd pmos_lvt l=20n nfin=28 delvtrand={dvt(28,20n)} $ fourteen units, always on
-Rleg0 top leg0 {202.4k*res_scale}
-Nleg0n leg0 on0 bottom vss nmos_slvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ one unit
-Nleg0p leg0 rtrim0 bottom vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ one unit
-Rleg1 top leg1 {101.2k*res_scale}
-Nleg1n leg1 on1 bottom vss nmos_slvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ two units
-Nleg1p leg1 rtrim1 bottom vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4,20n)} $ two units
-Rleg2 top leg2 {50.6k*res_scale}
-Nleg2n leg2 on2 bottom vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ four units
-Nleg2p leg2 rtrim2 bottom vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8,20n)} $ four units
-Rleg3 top leg3 {25.3k*res_scale}
-Nleg3n leg3 on3 bottom vss nmos_slvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ eight units
-Nleg3p leg3 rtrim3 bottom vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ eight units
-Rleg4 top leg4 {12.65k*res_scale}
-Nleg4n leg4 on4 bottom vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32,20n)} $ sixteen units
-Nleg4p leg4 rtrim4 bottom vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32,20n)} $ sixteen units
+Rbase top legb {4.82k*res_scale}
+Nbasen legb vdd bottom vss nmos_slvt l=20n nfin=84 delvtrand={dvt(84,20n)} $ fourteen units, always on
+Nbasep legb vss bottom vdd pmos_lvt l=20n nfin=84 delvtrand={dvt(84,20n)} $ fourteen units, always on
+Rleg0 top leg0 {67.47k*res_scale}
+Nleg0n leg0 on0 bottom vss nmos_slvt l=20n nfin=6 delvtrand={dvt(6,20n)} $ one unit
+Nleg0p leg0 rtrim0 bottom vdd pmos_lvt l=20n nfin=6 delvtrand={dvt(6,20n)} $ one unit
+Rleg1 top leg1 {33.73k*res_scale}
+Nleg1n leg1 on1 bottom vss nmos_slvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ two units
+Nleg1p leg1 rtrim1 bottom vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ two units
+Rleg2 top leg2 {16.87k*res_scale}
+Nleg2n leg2 on2 bottom vss nmos_slvt l=20n nfin=24 delvtrand={dvt(24,20n)} $ four units
+Nleg2p leg2 rtrim2 bottom vdd pmos_lvt l=20n nfin=24 delvtrand={dvt(24,20n)} $ four units
+Rleg3 top leg3 {8.433k*res_scale}
+Nleg3n leg3 on3 bottom vss nmos_slvt l=20n nfin=48 delvtrand={dvt(48,20n)} $ eight units
+Nleg3p leg3 rtrim3 bottom vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48,20n)} $ eight units
+Rleg4 top leg4 {4.217k*res_scale}
+Nleg4n leg4 on4 bottom vss nmos_slvt l=20n nfin=96 delvtrand={dvt(96,20n)} $ sixteen units
+Nleg4p leg4 rtrim4 bottom vdd pmos_lvt l=20n nfin=96 delvtrand={dvt(96,20n)} $ sixteen units
 
 * wire loads
 Cwb legb vss {wire_local*cap_scale}
@@ -52,11 +53,13 @@ Cwon4 on4 vss {wire_local*cap_scale}
 
 * filter network
 xtrim vin c1top rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd vss lpf_trim
-Cone c1top vss {4p*cap_scale}
-Ctwo vin vss {30f*cap_scale}
-Rthree vin vctrl {20k*res_scale}
-* the V-to-I input adds about 2.2 fF to make up the 13 fF of the third pole
-Cthree vctrl vss {10.4f*cap_scale}
+* a third of the first loop's impedance (4 pF, 30.9 fF, 20 kOhm and 13.1 fF), so every pole stays
+* and the resistor noise falls, and Ctwo leaves about 1.7 fF to the pump output and wire
+Cone c1top vss {12p*cap_scale}
+Ctwo vin vss {91f*cap_scale}
+Rthree vin vctrl {6.667k*res_scale}
+* third pole 39.3 fF: Cthree = 39.3 fF - 0.5 fF wire - the V-to-I input (about 2.2 fF at typ)
+Cthree vctrl vss {36.6f*cap_scale}
 
 * preset taps at 0.30, 0.464 and 0.61 of vdd
 Rtap3 vdd tap2 {54.6k*res_scale}
@@ -75,25 +78,25 @@ Nmux2 lower psel1b target vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ dr
 Nmux3 tap2 psel1 target vss nmos_slvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ drives a gate only
 
 * preset amplifier
-Npresetn presetb preset vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
-Npresetp presetb preset vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
+Npresetn presetb preset vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ drives the wider p-channel switch
+Npresetp presetb preset vdd vdd pmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ drives the wider p-channel switch
 Nbufn presetbuf presetb vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ feeds the bias resistor
 Nbufp presetbuf presetb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={dvt(2,20n)} $ feeds the bias resistor
 * the bias resistor hangs from the buffered preset so that it draws nothing when idle
 Rbias presetbuf nbias {60k*res_scale}
 Nbias nbias nbias vss vss nmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ bias diode
-Ntail common nbias vss vss nmos_rvt l=100n nfin=2 delvtrand={dvt(2,100n)} $ tail, copies the bias
-Nsense mirror c1top common vss nmos_slvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ area for offset, low threshold for the 0.2 V tap
-Nref first target common vss nmos_slvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ area for offset, low threshold for the 0.2 V tap
-Nmirror mirror mirror vdd vdd pmos_rvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ mirror load
-Nmirrorout first mirror vdd vdd pmos_rvt l=40n nfin=4 delvtrand={dvt(4,40n)} $ mirror load
-Npark first preset vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ parks the output stage when idle
+Ntail common nbias vss vss nmos_rvt l=100n nfin=9 delvtrand={dvt(9,100n)} $ tail, 4.5 times the bias, keeps the first pole ahead of the 12 pF
+Nsense mirror c1top common vss nmos_slvt l=40n nfin=48 delvtrand={dvt(48,40n)} $ area for offset, low threshold for the 0.2 V tap
+Nref first target common vss nmos_slvt l=40n nfin=48 delvtrand={dvt(48,40n)} $ area for offset, low threshold for the 0.2 V tap
+Nmirror mirror mirror vdd vdd pmos_rvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ mirror load
+Nmirrorout first mirror vdd vdd pmos_rvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ mirror load
+Npark first preset vdd vdd pmos_rvt l=20n nfin=3 delvtrand={dvt(3,20n)} $ parks the output stage when idle
 
 * output stage, its input sits near 0.4 V so that the pair keeps its headroom at the 0.43 V tap
-Npull drive first vdd vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12,20n)} $ sources about 100 uA
-Npush drive first vss vss nmos_rvt l=40n nfin=12 delvtrand={dvt(12,40n)} $ long, raises the input level
-Npresetswp drive presetb c1top vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16,20n)} $ reverse biased when idle
-Npresetswn drive preset c1top vss nmos_rvt l=40n nfin=16 delvtrand={dvt(16,40n)} $ long, sets the idle leakage
+Npull drive first vdd vdd pmos_lvt l=20n nfin=54 delvtrand={dvt(54,20n)} $ sources about 450 uA for the rising tap steps
+Npush drive first vss vss nmos_rvt l=40n nfin=36 delvtrand={dvt(36,40n)} $ long, raises the input level
+Npresetswp drive presetb c1top vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48,20n)} $ reverse biased when idle, scaled with C1
+Npresetswn drive preset c1top vss nmos_sram l=40n nfin=60 delvtrand={dvt(60,40n)} $ high threshold, its drain leakage a tenth of rvt at 125 C
 
 * wire loads
 Cwc1 c1top vss {wire_local*cap_scale}

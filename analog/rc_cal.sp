@@ -12,7 +12,7 @@ Ninv3p on3 rtrim3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic o
 Ninv4n on4 rtrim4 vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
 Ninv4p on4 rtrim4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt(1,20n)} $ logic only
 
-* the filter's legs at twice the resistance and half the switch fins, so the on-resistance share is the same
+* the filter's legs at six times the resistance and a sixth of the switch fins, so the on-resistance share is the same
 * the p-channel switches are lvt, because an off leg here holds most of the supply across its
 * p-channel device at zero gate drive, and slvt ones made code 31 6.5% short at 125 C with fast devices
 Rbase top legb {28.92k*res_scale}

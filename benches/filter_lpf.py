@@ -1,4 +1,4 @@
-"""Loop filter bench: trimmed resistance, preset settling and idle leakage at each corner."""
+"""Loop filter bench: trimmed resistance, preset settling, tap steps and idle leakage at each corner."""
 
 import argparse
 import os
@@ -15,13 +15,18 @@ CORNERS = ("typ", "slow_hot", "fast_cold")
 
 # leg weights (base leg first, then rtrim0..rtrim4) and the unit leg's ideal resistor
 UNITS = (14, 1, 2, 4, 8, 16)
-UNIT_RESISTANCE = 202.4e3
+UNIT_RESISTANCE = 67.47e3
 NOMINAL_CODE = 20
 MIDDLE = 0.325
 WINDOW = tuple(round(0.2 + 0.025 * index, 6) for index in range(11))
 TAPS = (0.30, 0.464, 0.61, 0.61)
 SETTLING_BAND = 2e-3
 PRESET_START = 1e-9
+
+# the pump trim's tap steps in lpf_taps.cir, middle to low to high and back to middle
+TAP_STEPS = (("low", 60e-9), ("high", 160e-9), ("middle", 260e-9))
+TAP_STOP = 360e-9
+LEAST_TAP_STEP = 50e-3
 
 
 def corner_context(name):
@@ -89,6 +94,16 @@ def preset_figures(folder, vdd):
     }
 
 
+def tap_figures(folder):
+    table = spice.read_table(folder / "lpf_taps.txt")
+    names, starts = zip(*TAP_STEPS)
+    tails = filter_measure.step_tails(table["time"], table["v(vctrl)"], starts, TAP_STOP, SETTLING_BAND,
+                                      10e-9, LEAST_TAP_STEP)
+    figures = {f"tap_tail_{name}_ns": 1e9 * tail for name, tail in zip(names, tails)}
+    figures["tap_tail_ns"] = 1e9 * max(tails)
+    return figures
+
+
 def leak_figures(folder):
     table = spice.read_table(folder / "lpf_leak.txt")
     leak = table["leak"]
@@ -107,6 +122,9 @@ def run_corner(name):
     folder, _, seconds = simulate("lpf_preset", context)
     cpu += seconds
     figures.update(preset_figures(folder, context["vdd"]))
+    folder, _, seconds = simulate("lpf_taps", context)
+    cpu += seconds
+    figures.update(tap_figures(folder))
     folder, _, seconds = simulate("lpf_leak", context)
     cpu += seconds
     figures.update(leak_figures(folder))

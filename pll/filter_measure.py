@@ -39,6 +39,33 @@ def settling_time(time, value, final, band, start=0.0):
     return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
 
 
+
+def step_tails(time, value, starts, stop, band, window, least_step):
+    """Settling time after each of a chain of steps, each step running to the next start or `stop`.
+
+    Each segment must settle by its end, and its settled value must differ from the one before
+    by at least `least_step`, so that a step that never happened fails instead of reading zero.
+    """
+    time, value = _arrays(time, value)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0 or np.any(np.diff(starts) <= 0) or not stop > starts[-1]:
+        raise MeasurementError("step starts must rise and end before the stop")
+    if starts[0] - window < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasurementError("the record does not cover every step")
+    before = settled_value(time[time <= starts[0]], value[time <= starts[0]], window)
+    tails = []
+    for start, end in zip(starts, list(starts[1:]) + [stop]):
+        first = max(int(np.searchsorted(time, start)) - 1, 0)
+        last = int(np.searchsorted(time, end, side="right"))
+        segment_time, segment = time[first:last], value[first:last]
+        final = settled_value(segment_time, segment, window)
+        if abs(final - before) < least_step:
+            raise MeasurementError(f"the step at {start:.4g} s moved by under {least_step:.3g}")
+        tails.append(settling_time(segment_time, segment, final, band, max(start, segment_time[0])))
+        before = final
+    return tails
+
+
 def trim_resistance(codes, voltages, resistances, code_count=32):
     """Table of R against code and node voltage, checked to be complete and monotonic in code.
 

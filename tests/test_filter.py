@@ -56,6 +56,46 @@ def test_settled_value_needs_a_quiet_tail():
         fm.settled_value(time, np.where(time > 70e-9, np.nan, value), 10e-9)
 
 
+
+def tap_chain(levels, taus, starts=(60e-9, 160e-9, 260e-9), stop=360e-9, step=10e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    value = np.full_like(time, levels[0])
+    for start, level, tau in zip(starts, levels[1:], taus):
+        later = time >= start
+        value[later] = level + (value[later][0] - level) * np.exp(-(time[later] - start) / tau)
+    return time, value
+
+
+def test_step_tails_reads_each_step_with_its_own_time_constant():
+    levels, taus = (0.325, 0.21, 0.43, 0.325), (2e-9, 3e-9, 1.5e-9)
+    time, value = tap_chain(levels, taus)
+    tails = fm.step_tails(time, value, (60e-9, 160e-9, 260e-9), 360e-9, 2e-3, 10e-9, 10e-3)
+    expected = [tau * math.log(abs(new - old) / 2e-3) for old, new, tau in zip(levels, levels[1:], taus)]
+    assert tails == pytest.approx(expected, rel=5e-3)
+
+
+def test_step_tails_keeps_the_order_of_the_steps():
+    levels = (0.325, 0.21, 0.43, 0.325)
+    time, value = tap_chain(levels, (3e-9, 1.5e-9, 2e-9))
+    tails = fm.step_tails(time, value, (60e-9, 160e-9, 260e-9), 360e-9, 2e-3, 10e-9, 10e-3)
+    assert tails[0] > tails[2] > tails[1]
+
+
+def test_step_tails_fails_on_a_missing_step_a_short_record_or_a_gap():
+    time, value = tap_chain((0.325, 0.21, 0.21, 0.325), (2e-9, 2e-9, 2e-9))
+    with pytest.raises(MeasurementError):
+        fm.step_tails(time, value, (60e-9, 160e-9, 260e-9), 360e-9, 2e-3, 10e-9, 10e-3)
+    time, value = tap_chain((0.325, 0.21, 0.43, 0.325), (2e-9, 2e-9, 2e-9))
+    short = time < 300e-9
+    with pytest.raises(MeasurementError):
+        fm.step_tails(time[short], value[short], (60e-9, 160e-9, 260e-9), 360e-9, 2e-3, 10e-9, 10e-3)
+    with pytest.raises(MeasurementError):
+        fm.step_tails(time, np.where(time > 355e-9, np.nan, value), (60e-9, 160e-9, 260e-9), 360e-9,
+                      2e-3, 10e-9, 10e-3)
+    with pytest.raises(MeasurementError):
+        fm.step_tails(time, value, (160e-9, 60e-9, 260e-9), 360e-9, 2e-3, 10e-9, 10e-3)
+
+
 def trim_table(order=1):
     codes, volts, values = [], [], []
     for code in range(32)[::order]:

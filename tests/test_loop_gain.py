@@ -16,7 +16,7 @@ def type_two(natural, damping):
     return Gain([], [], gain * tau, gain), gain, tau
 
 
-def filtered(params, current=22.4e-6, kvco=4.9e9, ratio=16, delay=54e-12):
+def filtered(params, current=67.2e-6, kvco=4.9e9, ratio=16, delay=54e-12):
     network = model.filter_network(params["filter"], 20)
     return Gain.from_network(network, current, kvco, ratio, delay)
 
@@ -82,7 +82,7 @@ def test_design_point_of_the_architecture(params):
 
 def test_more_current_widens_the_loop_and_a_larger_ratio_narrows_it(params):
     base = loop_gain.sampled_figures(filtered(params), PERIOD)["bandwidth"]
-    assert loop_gain.sampled_figures(filtered(params, current=44.8e-6), PERIOD)["bandwidth"] > 1.6 * base
+    assert loop_gain.sampled_figures(filtered(params, current=134.4e-6), PERIOD)["bandwidth"] > 1.6 * base
     assert loop_gain.sampled_figures(filtered(params, ratio=32), PERIOD)["bandwidth"] < 0.7 * base
 
 
