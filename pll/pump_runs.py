@@ -289,9 +289,9 @@ def control_block(options, analysis, name, vectors):
 # filter is left out, its leakage is under 2.1 nA at every corner
 FILTER_COPY = """* loop filter copy, the pump output read through Vsense
 Vsense out vctrl 0
-Cpole vctrl 0 {{30f*cap_scale}}
-Rzero vctrl c1top {{8.2k*res_scale}}
-Cintegral c1top 0 {{4p*cap_scale}}
+Cpole vctrl 0 {{90f*cap_scale}}
+Rzero vctrl c1top {{2.733k*res_scale}}
+Cintegral c1top 0 {{12p*cap_scale}}
 .ic v(vctrl)={vctrl} v(c1top)={vctrl} v(out)={vctrl}
 """
 
