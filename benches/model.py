@@ -76,8 +76,8 @@ def main():
         settling = model_runs.frequency_step(params, records[model_runs.STEP_RATIO_CODE])
         figures.append(("frequency_step_settling_ns", settling * 1e9))
 
-    # jitter estimate at 4.0 GHz, judged at typ with the single ring wires only
-    if context["corner"] == "typ" and float(context["params"].get("ring_wire_factor", 1)) == 1 and 16 in margins:
+    # jitter estimate at 4.0 GHz at every corner, judged at typ, single ring wires only
+    if float(context["params"].get("ring_wire_factor", 1)) == 1 and 16 in margins:
         try:
             estimate = noise.estimate(context, params, records[model_runs.STEP_RATIO_CODE], folder / "noise")
         except (spice.SimulationError, MeasurementError, ParameterError, loop_gain.LoopGainError) as error:
@@ -85,6 +85,7 @@ def main():
         else:
             figures.append(("jitter_ps", estimate["jitter_ps"]))
             figures += [(f"jitter_{name}_ps", source["jitter_ps"]) for name, source in estimate["sources"].items()]
+            figures += [(f"jitter_line_{line}_ps", value) for line, value in noise.budget_lines(estimate).items()]
             figures += [("isf_gamma_rms", estimate["isf"]["gamma_rms"]), ("isf_gamma_dc", estimate["isf"]["gamma_dc"])]
             drawn = subprocess.run([sys.executable, str(PLOT_NOISE), str(folder / "noise"),
                                     str(folder / "noise" / "phase_noise.png")], capture_output=True, text=True)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work by reviewers who had only the requirement and the plan, and again later by reading alone (R8 to R11). The first transistor loop was then read against its blocks, which gave R12 to R20. Each finding below is a case worked through the plan that made it fail. The fix is carried by the design, and the last column names the run or test that would fail if the fault came back. Where that run does not exist yet, the column says so and the item is on ``signoff/pending``.
+The plan was read before design work by reviewers who had only the requirement and the plan, and again later by reading alone (R8 to R11). The first transistor loop was then read against its blocks, which gave R12 to R20. The release was read against its own runs, which gave R21 to R23, and the low-jitter revision of the plan was read before its design work, which gave R25 to R28. Each finding below is a case worked through the plan that made it fail. The fix is carried by the design, and the last column names the run or test that would fail if the fault came back. Where that run does not exist yet, the column says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan was read before design work by reviewers who had only the requirement a
      - minor
      - Each band is plotted from the seven control voltages from 0.15 to 0.50 V that the model's characterisation reads.
      - ``make params`` writes the parameter sets and ``doc/plots/tuning.png`` from them.
+   * - R21
+     - The reference spur was read from a lock on a copy of the filter with no preset switch, where the filter's leakage is a ramp that the detrend removes, with an ideal feedback edge and with nominal devices only. The loop bench's settled transistor run at typ held 77 to 94 µV of ripple at 250 MHz, about −61 dBc, and 32 to 47 µV at 125 MHz.
+     - serious
+     - The pfd_pump bench locks on the ``lpf`` cell with its preset switch, the V-to-I as load and the feedback edges of the real ``div2`` and counter at N = 16, at the lead that returns the filter's leakage, at nominal and at the worst mismatch seed. The spur at 125 MHz is a row of the project's own. The preset switch is an sram-flavour device, which cuts the leakage at slow_hot from 2.1 to 1.7 nA at three times the width. The loop bench's settled run still reads 8 to 17 dB more than the pfd_pump bench, because its 40 cycles end before the phase step has settled (note Spur of the pump bench against the transistor loop), so the 3 dB agreement stays on ``signoff/pending``.
+     - Rows ``spur`` and ``spur_half`` (pfd_pump bench), and ``loop.spur_dbc`` and ``loop.spur_half_dbc`` printed by the loop bench; unit tests of ``pll/spur.py``.
+   * - R22
+     - The model manual quoted the bandwidth, phase margin and damping of an earlier loop.
+     - minor
+     - ``make model-figures`` writes the manual's loop figures from the parameter sets through the model's own loop gain, and names the set and its run.
+     - ``make model-figures``; unit tests of ``tools/model_figures.py``.
+   * - R23
+     - The damping row reads the model's poles alone, while the fit of a type-2 second-order response to the transistor loop's phase step gave 0.618 at typ in C5, below the 0.62 to 0.68 that the row's 0.6 to 0.7 implies for the transistors.
+     - serious
+     - The loop bench prints the fitted damping of the transistor step and of the model's step. The model manual gives what separates the pole figure from the fitted one. A pump trim constant of 152 for 144 would raise the fitted figure by about 0.014 and keep the pole figure under 0.7, and it is not in the tree (``signoff/pending``).
+     - ``loop.transistor_damping_fit`` and ``loop.model_damping_fit`` at every corner; unit tests of ``pll/damping_fit.py``.
+   * - R25
+     - The V-to-I line of 0.9 ps took the jitter, not the noise power, to fall with the mirror ratio, so the V-to-I stays near 1.5 ps at a ratio of 4.
+     - serious
+     - The line is 1.2 ps in two terms. The mirror ratio is 3.93, with the input side 1.75 times wider, and gives 1.71 ps at typ. The output device's own share needs a lower gm/I of the mirror, which the headroom at the crossing of slow devices and fast passives does not allow (note Jitter stretch row and the noise budget lines), so the line stays on ``signoff/pending``.
+     - ``model.jitter_line_v2i_ps`` and the other budget lines at every corner.
+   * - R26
+     - The ring's transient check covered 6% of the estimate's noise power, and a one-sided density read as two-sided in the .noise path would pass unseen.
+     - serious
+     - Known cases for both paths (Noise budget, Known cases).
+     - ``make noise-check`` for the ring at p0 and at iring; unit tests of the ideal second-order loop, the lone resistor, the garbled table and the accumulated jitter.
+   * - R27
+     - The revision asked for 57° of phase margin while the built loop has 56.45° at its worst.
+     - serious
+     - The floor is the built 56.45°, the bandwidth stays, and the filter is scaled by three with every pole kept.
+     - ``model`` bench, sampled phase margin at every ratio and corner.
+   * - R28
+     - C1 raised to 12 pF must settle through the preset amplifier in the 34 ns before each pump-trim count, and a 45 ns tail would read K_VCO 13% low.
+     - serious
+     - The preset amplifier's output stage and switches are scaled with C1, which leaves a tail under 14 ns after each tap step at every corner (12.3 ns at worst at slow_hot), so the sequence keeps its slots.
+     - ``benches/filter_lpf.py`` prints the tail after each tap step.

@@ -83,6 +83,15 @@ PATH_PORTS = ("vctrl", "out", "fb", "state0", "state1", "state2", "state3")
 
 WORKERS = 2
 
+# lines of the low-jitter budget and the sources each one holds
+BUDGET_LINES = {
+    "v2i": ("v2i",),
+    "ring": ("ring",),
+    "filter": ("loop_resistor", "third_pole_resistor"),
+    "pump": ("pump", "reference_input", "pfd"),
+    "dividers": ("dividers", "buffer"),
+}
+
 
 # loop transfers and integration
 
@@ -858,6 +867,18 @@ def isf_figures(shifts, charge, capacitance, swing):
     return coefficients, {"gamma_rms": float(np.sqrt(np.mean(values ** 2))),
                           "gamma_dc": float(np.mean(values)), "q_max": charge_swing,
                           "fit_spread": float(spread)}
+
+
+def budget_lines(result):
+    """Jitter of each line of the low-jitter budget, the root sum of squares of its sources, in ps."""
+    sources = result["sources"]
+    lines = {}
+    for line, names in BUDGET_LINES.items():
+        missing = [name for name in names if name not in sources]
+        if missing:
+            raise MeasurementError(f"budget line {line} lacks {', '.join(missing)}")
+        lines[line] = math.sqrt(sum(sources[name]["jitter_ps"] ** 2 for name in names))
+    return lines
 
 
 def estimate(context, params, record, folder, workers=WORKERS):

@@ -353,3 +353,21 @@ def test_readable_noise_table_passes_the_same_path(tmp_path, monkeypatch):
     assert frequency == pytest.approx([1e3, 1e6, 1e9])
     assert density == pytest.approx([5e-11] * 3)
     assert current == pytest.approx(1.5e-4)
+
+
+def test_budget_lines_add_their_sources_in_power():
+    sources = {name: {"jitter_ps": value} for name, value in
+               (("v2i", 1.7), ("ring", 1.1), ("loop_resistor", 0.3), ("third_pole_resistor", 0.4), ("pump", 0.2),
+                ("reference_input", 0.0), ("pfd", 0.0), ("dividers", 0.18), ("buffer", 0.05))}
+    lines = noise.budget_lines({"sources": sources})
+    assert lines["filter"] == pytest.approx(0.5)
+    assert lines["v2i"] == pytest.approx(1.7)
+    assert lines["pump"] == pytest.approx(0.2)
+    assert lines["dividers"] == pytest.approx(math.hypot(0.18, 0.05))
+
+
+def test_budget_line_without_its_source_stops():
+    sources = {name: {"jitter_ps": 1.0} for name in ("v2i", "ring", "loop_resistor", "pump", "reference_input",
+                                                      "pfd", "dividers", "buffer")}
+    with pytest.raises(MeasurementError):
+        noise.budget_lines({"sources": sources})

@@ -107,14 +107,16 @@ def constant_rows(params, records):
     loop = Loop(params)
     delays = params["rc_cal"]["delay"]
     period = float(params["reference_period"])
-    units = {}
+    units, differing = {}, []
     for code, record in sorted(records.items()):
         choice = codes.choose(lambda rtrim: delays[rtrim], lambda band, control: loop.frequency(control, band),
                               float(params["vdd"]), 8 + 2 * code)
         if (choice.band.code, choice.icp.code) != (record["band"], record["icp"]):
-            raise model_runs.RunError(f"ratio code {code}: the logic's rule gives band {choice.band.code} and "
-                                      f"icp {choice.icp.code}, the cold start {record['band']} and {record['icp']}")
+            differing.append(f"N = {8 + 2 * code}: band {choice.band.code} and icp {choice.icp.code} by the rule, "
+                             f"{record['band']} and {record['icp']} by the cold start")
         units[code] = choice.icp.count
+    if differing:
+        return None, differing
     rows = []
     for constant in CONSTANTS:
         dampings, icps = [], []
@@ -127,7 +129,7 @@ def constant_rows(params, records):
         current = sum(loop.pump_currents(icps[-1], top["rtrim"])) / sum(loop.pump_currents(top["icp"], top["rtrim"]))
         rows.append({"constant": constant, "icps": icps, "low": min(dampings), "high": max(dampings),
                      "top_current": current})
-    return rows
+    return rows, []
 
 
 def corner_table(name, path, made_by, rows):
@@ -179,6 +181,13 @@ def section(results, run):
               "N = 16 against that of the present constant.", "",
               "| constant | icp at N = 8 to 16 | pole damping, sampled | I_CP at N = 16, relative |",
               "|---|---|---|---|"]
+    constants, differing = constants
+    if differing:
+        lines[-6:] = [f"### Pump trim constant ({name})", "",
+                      "The table of other pump trim constants is left out for this set, because the logic's rule "
+                      "on the model's band curves picks other codes than the logic's cold start around the same "
+                      "model, so re-rounding the rule's pump size would not stand for the logic:", ""] + [f"- {line}" for line in differing]
+        constants = []
     for row in constants:
         marker = " (present)" if row["constant"] == PUMP_SCALE else ""
         lines.append(f"| {row['constant']}{marker} | {', '.join(str(icp) for icp in row['icps'])} "

@@ -116,11 +116,11 @@ Parameter set `tests/cases/typ.json` (python -m pll.params --corner typ tests/ca
 
 | N | band, icp, rtrim | I_CP (µA) | K_VCO (GHz/V) | sampled bandwidth (MHz) | sampled phase margin (°) | pole damping, sampled | continuous bandwidth (MHz) | continuous phase margin (°) | pole damping, continuous | ζ by formula | f_n by formula (MHz) | fitted ζ, model step |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 13, 8, 20 | 22.45 | 2.244 | 9.45 | 57.1 | 0.670 | 9.20 | 59.9 | 0.646 | 0.652 | 6.31 | 0.635 |
-| 10 | 9, 9, 20 | 23.58 | 2.675 | 9.47 | 57.1 | 0.670 | 9.22 | 59.9 | 0.647 | 0.653 | 6.32 | 0.635 |
-| 12 | 6, 9, 20 | 23.58 | 3.144 | 9.31 | 56.8 | 0.663 | 9.06 | 59.6 | 0.640 | 0.646 | 6.26 | 0.628 |
-| 14 | 4, 10, 20 | 24.72 | 3.553 | 9.42 | 57.0 | 0.668 | 9.17 | 59.8 | 0.645 | 0.651 | 6.30 | 0.631 |
-| 16 | 2, 10, 20 | 24.72 | 4.105 | 9.51 | 57.2 | 0.672 | 9.26 | 60.0 | 0.649 | 0.655 | 6.34 | 0.637 |
+| 8 | 13, 8, 20 | 67.33 | 2.244 | 9.44 | 57.0 | 0.668 | 9.20 | 59.6 | 0.646 | 0.652 | 6.31 | 0.633 |
+| 10 | 9, 9, 20 | 70.75 | 2.675 | 9.46 | 57.0 | 0.669 | 9.22 | 59.7 | 0.647 | 0.653 | 6.32 | 0.634 |
+| 12 | 6, 9, 20 | 70.75 | 3.144 | 9.29 | 56.7 | 0.661 | 9.06 | 59.4 | 0.640 | 0.646 | 6.26 | 0.627 |
+| 14 | 4, 10, 20 | 74.17 | 3.551 | 9.41 | 56.9 | 0.667 | 9.17 | 59.6 | 0.645 | 0.651 | 6.30 | 0.630 |
+| 16 | 2, 9, 20 | 70.75 | 4.105 | 9.13 | 56.5 | 0.654 | 8.91 | 59.0 | 0.633 | 0.639 | 6.19 | 0.621 |
 
 ### slow_hot
 
@@ -128,11 +128,11 @@ Parameter set `tests/cases/slow_hot.json` (python -m pll.params --corner slow_ho
 
 | N | band, icp, rtrim | I_CP (µA) | K_VCO (GHz/V) | sampled bandwidth (MHz) | sampled phase margin (°) | pole damping, sampled | continuous bandwidth (MHz) | continuous phase margin (°) | pole damping, continuous | ζ by formula | f_n by formula (MHz) | fitted ζ, model step |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 11, 9, 9 | 26.91 | 2.322 | 9.71 | 57.4 | 0.681 | 9.47 | 60.1 | 0.659 | 0.665 | 6.42 | 0.645 |
-| 10 | 7, 9, 9 | 26.91 | 2.765 | 9.32 | 56.8 | 0.663 | 9.10 | 59.3 | 0.643 | 0.649 | 6.27 | 0.628 |
-| 12 | 4, 9, 9 | 26.91 | 3.267 | 9.20 | 56.6 | 0.657 | 8.99 | 59.0 | 0.638 | 0.644 | 6.22 | 0.624 |
-| 14 | 2, 10, 9 | 28.15 | 3.681 | 9.28 | 56.7 | 0.661 | 9.06 | 59.2 | 0.641 | 0.647 | 6.25 | 0.627 |
-| 16 | 0, 10, 9 | 28.15 | 4.369 | 9.58 | 57.2 | 0.675 | 9.35 | 59.8 | 0.654 | 0.660 | 6.37 | 0.641 |
+| 8 | 11, 8, 9 | 76.96 | 2.322 | 9.31 | 56.7 | 0.661 | 9.11 | 58.9 | 0.643 | 0.649 | 6.27 | 0.628 |
+| 10 | 7, 9, 9 | 80.72 | 2.765 | 9.30 | 56.7 | 0.661 | 9.10 | 58.9 | 0.643 | 0.649 | 6.27 | 0.626 |
+| 12 | 4, 9, 9 | 80.72 | 3.267 | 9.19 | 56.5 | 0.655 | 8.99 | 58.7 | 0.638 | 0.644 | 6.22 | 0.622 |
+| 14 | 2, 10, 9 | 84.45 | 3.681 | 9.27 | 56.6 | 0.659 | 9.06 | 58.9 | 0.641 | 0.647 | 6.25 | 0.625 |
+| 16 | 0, 9, 9 | 80.72 | 4.373 | 9.22 | 56.5 | 0.657 | 9.02 | 58.8 | 0.639 | 0.645 | 6.23 | 0.625 |
 
 ### fast_cold
 
@@ -140,46 +140,35 @@ Parameter set `tests/cases/fast_cold.json` (python -m pll.params --corner fast_c
 
 | N | band, icp, rtrim | I_CP (µA) | K_VCO (GHz/V) | sampled bandwidth (MHz) | sampled phase margin (°) | pole damping, sampled | continuous bandwidth (MHz) | continuous phase margin (°) | pole damping, continuous | ζ by formula | f_n by formula (MHz) | fitted ζ, model step |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 14, 8, 29 | 19.13 | 2.123 | 9.53 | 57.2 | 0.674 | 9.25 | 60.3 | 0.648 | 0.654 | 6.34 | 0.637 |
-| 10 | 10, 8, 29 | 19.13 | 2.556 | 9.23 | 56.7 | 0.660 | 8.97 | 59.7 | 0.636 | 0.642 | 6.22 | 0.623 |
-| 12 | 7, 9, 29 | 20.11 | 3.016 | 9.49 | 57.2 | 0.672 | 9.22 | 60.3 | 0.647 | 0.652 | 6.33 | 0.633 |
-| 14 | 5, 10, 29 | 21.08 | 3.407 | 9.61 | 57.4 | 0.678 | 9.33 | 60.5 | 0.652 | 0.657 | 6.37 | 0.636 |
-| 16 | 3, 9, 29 | 20.11 | 3.979 | 9.40 | 57.0 | 0.668 | 9.13 | 60.1 | 0.643 | 0.649 | 6.29 | 0.632 |
+| 8 | 14, 8, 29 | 57.40 | 2.123 | 9.52 | 57.2 | 0.672 | 9.25 | 60.1 | 0.648 | 0.654 | 6.34 | 0.636 |
+| 10 | 10, 8, 29 | 57.40 | 2.556 | 9.22 | 56.7 | 0.659 | 8.97 | 59.5 | 0.636 | 0.641 | 6.22 | 0.622 |
+| 12 | 7, 9, 29 | 60.33 | 3.016 | 9.48 | 57.1 | 0.671 | 9.21 | 60.1 | 0.646 | 0.652 | 6.32 | 0.632 |
+| 14 | 5, 10, 29 | 63.24 | 3.408 | 9.60 | 57.3 | 0.677 | 9.33 | 60.4 | 0.652 | 0.657 | 6.37 | 0.636 |
+| 16 | 3, 9, 29 | 60.33 | 3.980 | 9.40 | 57.0 | 0.667 | 9.14 | 59.9 | 0.643 | 0.649 | 6.29 | 0.631 |
 
 ### Pole damping and fitted damping (typ, N = 16)
 
-The loop at band, icp and rtrim 2, 10, 20 is read from its poles and by the fit of its phase-step response.
+The loop at band, icp and rtrim 2, 9, 20 is read from its poles and by the fit of its phase-step response.
 
 | reading | damping | f_n (MHz) |
 |---|---|---|
-| formula (C1 and R only) | 0.655 | 6.34 |
-| ideal loop of the formula's ζ and f_n, sampled poles | 0.692 |  |
-| ideal loop of the formula's ζ and f_n, fit to its sampled step | 0.656 | 7.13 |
-| continuous poles, whole filter | 0.649 |  |
-| sampled poles, whole filter, no divider delay | 0.674 |  |
-| sampled poles, whole filter, divider delay (model bench) | 0.672 |  |
-| fit to the linear sampled loop's step, no divider delay | 0.639 | 7.06 |
-| fit to the linear sampled loop's step, divider delay | 0.638 | 7.06 |
-| fit to the model's step of 10 ps | 0.638 | 7.06 |
-| fit to the model's step of 100 ps | 0.637 | 7.05 |
-| fit to the model's step of 200 ps | 0.636 | 7.04 |
+| formula (C1 and R only) | 0.639 | 6.19 |
+| ideal loop of the formula's ζ and f_n, sampled poles | 0.674 |  |
+| ideal loop of the formula's ζ and f_n, fit to its sampled step | 0.641 | 6.92 |
+| continuous poles, whole filter | 0.633 |  |
+| sampled poles, whole filter, no divider delay | 0.656 |  |
+| sampled poles, whole filter, divider delay (model bench) | 0.654 |  |
+| fit to the linear sampled loop's step, no divider delay | 0.623 | 6.86 |
+| fit to the linear sampled loop's step, divider delay | 0.622 | 6.86 |
+| fit to the model's step of 10 ps | 0.622 | 6.86 |
+| fit to the model's step of 100 ps | 0.621 | 6.85 |
+| fit to the model's step of 200 ps | 0.621 | 6.84 |
 
 ### Pump trim constant (typ)
 
-Sampled pole damping over the ratios with the pump trim constant changed and the bands held. The unrounded pump size at each ratio comes from the logic's rule on the model's band curves, so each constant rounds it to its own icp code. The last column is the pump current at N = 16 against that of the present constant.
+The table of other pump trim constants is left out for this set, because the logic's rule on the model's band curves picks other codes than the logic's cold start around the same model, so re-rounding the rule's pump size would not stand for the logic:
 
-| constant | icp at N = 8 to 16 | pole damping, sampled | I_CP at N = 16, relative |
-|---|---|---|---|
-| 140 | 7, 8, 9, 9, 9 | 0.650 to 0.663 | 0.954 |
-| 144 (present) | 8, 9, 9, 10, 10 | 0.663 to 0.672 | 1.000 |
-| 148 | 8, 9, 10, 10, 10 | 0.668 to 0.680 | 1.000 |
-| 150 | 9, 10, 10, 11, 10 | 0.672 to 0.689 | 1.000 |
-| 151 | 9, 10, 10, 11, 11 | 0.680 to 0.690 | 1.046 |
-| 152 | 9, 10, 10, 11, 11 | 0.680 to 0.690 | 1.046 |
-| 154 | 9, 10, 10, 11, 11 | 0.680 to 0.690 | 1.046 |
-| 155 | 9, 10, 11, 11, 11 | 0.685 to 0.698 | 1.046 |
-| 156 | 9, 10, 11, 12, 11 | 0.688 to 0.702 | 1.046 |
-| 158 | 10, 11, 11, 12, 12 | 0.698 to 0.707 | 1.092 |
+- N = 16: band 2 and icp 10 by the rule, 2 and 9 by the cold start
 
 <!-- end of generated figures -->
 
