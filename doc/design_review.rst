@@ -95,8 +95,8 @@ The plan was read before design work by reviewers who had only the requirement a
    * - R17
      - The self-test bleed was one slvt fin against 40 in the pump's mirror, which gave a self-test offset of about 100 ± 21 ps at 1σ.
      - serious
-     - A 10-fin bleed device at 480 nm length. Its spread is 5.8% at typ, 4.2% at slow_hot and 7.7% at fast_cold (1σ), against about 5% asked for, so the item stays open in the pending list.
-     - ``benches/pump_currents.py`` with the pump bench's 20 seeds at three corners.
+     - A bleed device at 480 nm length, 10 fins in the first pump and 30 fins since the pump was scaled by three. Its spread went from 5.8, 4.2 and 7.7% to 3.32, 2.45 and 4.44% (1σ at typ, slow_hot and fast_cold, run F2), within the about 5% asked for.
+     - ``benches/pump_currents.py`` with the pump bench's 20 seeds at three corners, outside signoff.
    * - R18
      - The divider was never run at the ring's top, band 0 with the control at the supply, which decides whether acquisition can run away beyond the counter.
      - serious

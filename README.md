@@ -24,45 +24,54 @@ Every analog figure is from the schematic (pre-layout, no extraction), either di
 
 | run | what was run | commit | logs |
 |---|---|---|---|
-| C5 | `.ci/run` in a fresh clone with an empty HOME, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 | `build/signoff/pll` of the clone |
+| C7 | `.ci/run` in a fresh clone with an empty HOME, on the low-jitter revision: the V-to-I at a mirror ratio of 3.93, the filter and pump scaled by three, the V-to-I lag in the model, the pump bench's lock on the filter cell | 148bea7 | `build/signoff/pll` of the clone |
+| C5 | the same before the low-jitter revision, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 | `build/signoff/pll` of the clone |
 | R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow bench and the layout fault | d7b2992 | `build/signoff/pll` |
 | X1, X2, X3 | `make crossings` (`tools/crossings.py`), every bench's shortest case at the four crossings, outside signoff (Crossings) | as named there | `build/runs/crossings` |
 
-Runs named in the manuals and notes before C5 (S1, C1 to C4, N1, T1) are listed in Runs and CPU (`doc/runs.md`, Earlier runs).
+The runs of the low-jitter revision outside CI (V2, F2, L1, P2, D1, K1, I1) and those named in the manuals and notes before C5 (S1, C1 to C4, N1, T1) are listed in Runs and CPU (`doc/runs.md`).
 
 | row of the specification | limit | typ | slow_hot | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 at 0.20 V (GHz) | ≤ 2.0 | 1.617 | 1.487 | 1.635 | schematic | C5, vco |
-| highest frequency, band 0 at 0.45 V (GHz) | ≥ 4.0 | 5.476 | 4.677 | 6.016 | schematic | C5, vco |
-| worst adjacent-band overlap (%) | ≥ 20 | 55.5 | 62.1 | 48.2 | schematic | C5, vco |
-| output duty at 4.0 GHz (%, stretch) | 48 to 52 | 50.80 | 50.85 | 50.62 | schematic | C5, vco |
-| bandwidth (MHz) | 8 to 16 | 9.31 to 9.51 | 9.20 to 9.71 | 9.23 to 9.61 | model | C5, model |
-| phase margin (°) | ≥ 55 | 56.81 to 57.16 | 56.59 to 57.45 | 56.71 to 57.36 | model | C5, model |
-| damping | 0.6 to 0.7 at typ | 0.663 to 0.672 | 0.657 to 0.681 | 0.660 to 0.678 | model | C5, model |
-| lock time from reset (µs) | ≤ 3 | 1.87 to 1.92 | 1.74 to 1.88 | 1.87 to 1.94 | model with `pll_ctrl` | C5, model |
-| ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | C5, model and vco |
-| frequency step settling (ns, stretch, no limit) | | 115.9 | 115.9 | 115.9 | model | C5, model |
-| jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 2.84 | | | model estimate from schematic noise | C5, model |
-| reference spur at 4.0 GHz (dBc) | ≤ −33 | −85.9 | −72.3 | −83.0 | schematic | C5, pfd_pump |
-| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 9.08 | 6.54 | 10.42 | schematic | C5, pfd_pump |
-| monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C5, monitor |
-| monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C5, monitor |
-| lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | C5, loop |
-| static phase error of the transistor loop (ps) | ≤ 30 | 1.35 | 1.07 | 4.48 | schematic | C5, loop |
-| analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 0.96 | 0.70 | 1.34 | schematic | C5, loop |
-| settling agreement, model against transistors (%) | ≤ 20 | 5.3 | 3.8 | 4.8 | model and schematic | C5, loop |
-| overshoot agreement, model against transistors (%) | ≤ 20 | 13.1 | 5.4 | 8.3 | model and schematic | C5, loop |
-| self-test false flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run (schematic cells, fitted oscillator) | C5, selftest |
-| self-test missed flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run and ten transistor cycles | C5, selftest |
-| logic bench failures | 0 | 0 of 17 cases | | | RTL and model | C5, logic |
-| calibration failure flagged | 1 | 1 | | | RTL and model | C5, logic |
-| unknown outputs after reset | 0 | 0 | | | RTL | C5, logic |
-| violations left after routing `pll_ctrl` | 0 | 0 | | | layout of the logic, stock flow | C5, flow |
-| setup slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.279 | | | layout of the logic, flow's own extraction | C5, flow |
-| hold slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.023 | | | layout of the logic, flow's own extraction | C5, flow |
-| derate that the flow timed with (%) | ≥ 5 | 5 | | | constraints written by the flow | C5, flow |
+| lowest frequency, band 15 at 0.20 V (GHz) | ≤ 2.0 | 1.617 | 1.487 | 1.634 | schematic | C7, vco |
+| highest frequency, band 0 at 0.45 V (GHz) | ≥ 4.0 | 5.476 | 4.677 | 6.016 | schematic | C7, vco |
+| worst adjacent-band overlap (%) | ≥ 20 | 55.5 | 62.1 | 48.2 | schematic | C7, vco |
+| output duty at 4.0 GHz (%, stretch) | 48 to 52 | 50.80 | 50.85 | 50.62 | schematic | C7, vco |
+| bandwidth (MHz) | 8 to 16 | 9.13 to 9.46 | 9.19 to 9.31 | 9.22 to 9.60 | model | C7, model |
+| phase margin (°) | ≥ 55 | 56.46 to 57.02 | 56.49 to 56.70 | 56.66 to 57.32 | model | C7, model |
+| damping | 0.6 to 0.7 at typ | 0.654 to 0.669 | 0.655 to 0.661 | 0.659 to 0.677 | model | C7, model |
+| lock time from reset (µs) | ≤ 3 | 1.85 to 1.88 | 1.74 to 1.88 | 1.87 to 1.95 | model with `pll_ctrl` | C7, model |
+| ratios missed at the top frequency | 0 | 0 | 0 | 0 | schematic | C7, model and vco |
+| frequency step settling (ns, stretch, no limit) |  | 119.9 | 115.9 | 115.9 | model | C7, model |
+| jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 2.24 | 2.88 | 1.80 | model estimate from schematic noise | C7, model |
+| reference spur at 4.0 GHz, worse of nominal and the worst seed (dBc) | ≤ −33 | −76.3 | −74.2 | −81.2 | schematic | C7, pfd_pump |
+| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 5.70 | 6.82 | 5.59 | schematic | C7, pfd_pump |
+| monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C7, monitor |
+| monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C7, monitor |
+| lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | C7, loop |
+| static phase error of the transistor loop (ps) | ≤ 30 | 2.36 | 1.42 | 4.24 | schematic | C7, loop |
+| analog power in lock at 4.0 GHz (mW) | ≤ 16 at typ | 1.18 | 0.91 | 1.59 | schematic | C7, loop |
+| settling agreement, model against transistors (%) | ≤ 20 | 1.5 | 11.5 | 4.6 | model and schematic | C7, loop |
+| overshoot agreement, model against transistors (%) | ≤ 20 | 4.7 | 2.2 | 12.0 | model and schematic | C7, loop |
+| self-test false flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run (schematic cells, fitted oscillator) | C7, selftest |
+| self-test missed flags at N = 10 and 14 | 0 at typ | 0 of 2 | | | settling run and ten transistor cycles | C7, selftest |
+| logic bench failures | 0 | 0 of 17 cases | | | RTL and model | C7, logic |
+| calibration failure flagged | 1 | 1 | | | RTL and model | C7, logic |
+| unknown outputs after reset | 0 | 0 | | | RTL | C7, logic |
+| violations left after routing `pll_ctrl` | 0 | 0 | | | layout of the logic, stock flow | C7, flow |
+| setup slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.279 | | | layout of the logic, flow's own extraction | C7, flow |
+| hold slack, worse of the slow and fast library corners (ns) | ≥ 0 | 0.023 | | | layout of the logic, flow's own extraction | C7, flow |
+| derate that the flow timed with (%) | ≥ 5 | 5 | | | constraints written by the flow | C7, flow |
 
-The jitter's largest share is still the V-to-I (2.13 ps of the 2.84 at typ in C5); the budget lines and the sources are in Results in detail (`doc/results.md`).
+Rows of the project's own, with the same run naming:
+
+| row | limit | typ | slow_hot | fast_cold | source | run |
+|---|---|---|---|---|---|---|
+| reference spur at 125 MHz offset, worse of nominal and the worst seed (dBc) | ≤ −33 | −71.0 | −68.9 | −71.1 | schematic | C7, pfd_pump |
+| fitted damping of the phase step, transistors and model (no limit) |  | 0.607, 0.621 | 0.607, 0.625 | 0.598, 0.631 | schematic and model | C7, loop |
+| jitter at 4.0 GHz at every corner (ps rms, no limit beyond typ) |  | 2.24 | 2.88 | 1.80 | model estimate | C7, model |
+
+The fitted damping is the ζ of the type-2 second-order response that fits, in least squares, the 41 compared edges of the 100 ps phase step at N = 16, with its amplitude, ω_n and settled offset fitted alongside. The jitter's largest share is still the V-to-I (1.71 ps of the 2.24 at typ in C7, 2.84 ps in all in C5). With the loop bench's power at typ the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB. The budget lines and the sources are in Results in detail (`doc/results.md`).
 
 ## Sign-off
 
@@ -78,6 +87,8 @@ R1 ran on the first V-to-I. On the revised V-to-I, band bank, filter trim switch
 SIGNOFF PASS pll: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
+The figures of the low-jitter revision in Results come from the bench runs of `.ci/run` on 148bea7 (run C7), which judges one more row of the project's own, the spur at 125 MHz. Its verdict and fault reruns had not been read when these documents were written, so no last line is quoted for it here.
+
 The project's own open items (budget lines of the architecture, the crossings and the cost of CI) are not rows that signoff judges. They stand in `signoff/pending`, and Open items (`doc/open_items.md`) gives the best figure and the attempts of each.
 
 ## Faults
@@ -91,7 +102,7 @@ Four planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | `band_search_farther_neighbour` | band search keeps the farther of the two neighbours | logic bench |
 | `late_derate_dropped` | the late derate line lost from the constraints of `pll_ctrl` | derate of the flow (flow bench) |
 
-In R1 and in C5 all four made their rows fail (929 and 647 s of wall time for the four reruns).
+In R1 and in C5 all four made their rows fail (929 and 647 s of wall time for the four reruns). The two pump patches were moved to the pump scaled by three with the same meaning, and their reruns in C7 had not been read when these documents were written.
 
 ## Getting started
 

@@ -8,10 +8,12 @@ Every figure in this datasheet comes from the schematic, either directly or thro
 
 | run | what was run | commit |
 |---|---|---|
-| C5 | `.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/pll.toml` whole, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 |
+| C7 | `.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/pll.toml` whole, on the low-jitter revision (the V-to-I at a mirror ratio of 3.93, the filter and pump scaled by three) | 148bea7 |
+| F2, V2 | bench runs of the scaled filter and pump, and of the V-to-I, before the merge (listed in Runs and CPU) | 5e46a26, c9d6226 |
+| C5 | the same as C7 before the low-jitter revision | b254637 |
 | R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow of the logic | d7b2992 |
 | X1, X2, X3 | `make crossings`, every bench's shortest case at the four crossings (X2 and X3 on the revised blocks) | aa9e029 to b24f40d; the revisions' commits; b254637 |
-| params | `make params`, the schematic characterisation of each corner for the model's parameter sets | aa044cf |
+| params | `python -m pll.params`, the schematic characterisation of each corner for the model's parameter sets | a430285 |
 | M2 | operating points of the monitor's first stage held at balance over the 64 trim codes, on the monitor's revision (note on the monitor trim range) | 6f7a8d2 |
 
 ## Block diagram
@@ -31,9 +33,9 @@ Every figure in this datasheet comes from the schematic, either directly or thro
 | block | function |
 |---|---|
 | pfd | tristate phase-frequency detector whose flip-flops hold until reset, with a resistor-set reset delay |
-| cp | current-steering charge pump with a replica-bias amplifier, 5-bit current trim, trimmed bias resistor and self-test bleed |
-| lpf | second-order filter with a third pole (trimmed R, C1, C2, R3, C3) and a preset buffer to three divider taps |
-| v2i | converts the control voltage to the ring current through a degenerated input and a mirror of ratio 6.875, plus a fixed share from a weakly inverted device |
+| cp | current-steering charge pump with a replica-bias amplifier, 5-bit current trim, trimmed bias resistor and self-test bleed, about 71 µA at the code picked at typ |
+| lpf | second-order filter with a third pole (trimmed R, C1 of 12 pF, C2, R3, C3) and a preset buffer to three divider taps |
+| v2i | converts the control voltage to the ring current through a degenerated input and a mirror of ratio 3.93, plus a fixed share from a weakly inverted device |
 | ring, bandbank | four pseudo-differential stages with one fixed and four binary switched MOS capacitors on each of the eight nodes |
 | outbuf | output buffer that drives 20 fF and clocks the divider |
 | div2, counter | TSPC divide-by-2, then a synchronous divide-by-4-to-8 counter with Gray-coded state bits |
@@ -42,7 +44,7 @@ Every figure in this datasheet comes from the schematic, either directly or thro
 | rc_cal | replica of the loop resistor with the same trim, charging 9.75 pF against a comparator at 1 − 1/e of vdd |
 | pll_ctrl | sequencer, band search, resistor, pump and monitor trims, lock detection, self-test and register block |
 
-The analog core holds 730 transistors (run C5, loop bench).
+The analog core holds 730 transistors (run C7, loop bench).
 
 ## Pins
 
@@ -177,19 +179,19 @@ After the release of `rst_n` the logic calibrates the loop and locks without out
 | 7 | relock | detector off, monitor cleared, middle tap for 8 cycles, then band search, pump trim and acquire again | | |
 | 8 | failed | filter at the middle tap, detector off, `cal_fail` high, cause in the fail register | | |
 
-The budgets are those of the architecture, 1.9 µs in all against the specification's 3 µs. The step times come from the logic bench at the typ parameter set, N = 16 (RTL closed around the model). The resistor trim takes longer than its budget, but band search and pump trim take longer still, so it does not lengthen the lock time. The step times were read on the parameter sets of commit 88bfc01, on the first V-to-I, and have not been read again on the present sets. In run C5 the cold start of `pll_ctrl` around the model locks 1.738 to 1.938 µs after the release of `rst_n` over the five ratios and three corners, and 1.882 µs at typ, N = 16.
+The budgets are those of the architecture, 1.9 µs in all against the specification's 3 µs. The step times come from the logic bench at the typ parameter set, N = 16 (RTL closed around the model). The resistor trim takes longer than its budget, but band search and pump trim take longer still, so it does not lengthen the lock time. The step times were read on the parameter sets of commit 88bfc01, on the first V-to-I, and have not been read again on the present sets. In run C7 the cold start of `pll_ctrl` around the model locks 1.738 to 1.946 µs after the release of `rst_n` over the five ratios and three corners, and 1.850 µs at typ, N = 16.
 
 A calibration step that misses its target sets `cal_fail` and ends in the failed state: a resistor trim whose final count is more than 4 half-periods from the target, a band search whose best count is more than 8% from the target, an unrounded pump size below 10.5 or above 42.5 trim units or no rise between the taps, or a monitor scan without a change. A restart through the control register or a legal ratio write leads out of the failed state. An acquisition that has not locked after 512 cycles starts a relock.
 
-The codes that `pll_ctrl` picked in the cold starts of run C5 (model, with its counts taken on the fitted oscillator) are:
+The codes that `pll_ctrl` picked in the cold starts of run C7 (model, with its counts taken on the fitted oscillator) are:
 
 | corner | rtrim | monitor trim | band at N = 8, 10, 12, 14, 16 | icp at N = 8, 10, 12, 14, 16 |
 |---|---|---|---|---|
-| typ | 20 | 32 | 13, 9, 6, 4, 2 | 8, 9, 9, 10, 10 |
-| slow_hot | 9 | 33 | 11, 7, 4, 2, 0 | 9, 9, 9, 10, 10 |
+| typ | 20 | 32 | 13, 9, 6, 4, 2 | 8, 9, 9, 10, 9 |
+| slow_hot | 9 | 33 | 11, 7, 4, 2, 0 | 8, 9, 9, 10, 9 |
 | fast_cold | 29 | 32 | 14, 10, 7, 5, 3 | 8, 8, 9, 10, 9 |
 
-The detector and pump bench, which counts the transistor oscillator, picks the same bands at N = 16 and icp 9 at every corner, one below the model's code at typ and slow_hot (20.39 trim units at both, run C5). The cause of that difference was not analysed.
+The detector and pump bench, which counts the transistor oscillator, picks the same bands and icp codes at N = 16 at every corner (20.39, 20.39 and 20.21 trim units, run C7). Before the low-jitter revision the model picked icp 10 at typ and slow_hot (C5).
 
 ## Self-test
 
@@ -202,96 +204,101 @@ A write of 0x02 to the control register in track starts the self-test. A request
 | recovery | 32 cycles (128 ns) | `bleed` low, loss of lock still masked, the lock detector's miss history emptied |
 | clear | 4 cycles (16 ns) | tracking resumes with a new count window, `selftest_done` is set and the monitor is held cleared |
 
-The self-test passes when `selftest_done` and `selftest_flag` both read 1. The `selftest` bench of run C5 runs it in the closed loop at N = 10 and 14 at typ in two runs. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor with an oscillator and divider fitted to the same bench's characterisation and `pll_ctrl` co-simulated. A bench wrapper places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the request. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 730-transistor core with the bleed on.
+The self-test passes when `selftest_done` and `selftest_flag` both read 1. The `selftest` bench of run C7 runs it in the closed loop at N = 10 and 14 at typ in two runs. The settling run holds the schematic pfd, cp, lpf, lockwin and monitor with an oscillator and divider fitted to the same bench's characterisation and `pll_ctrl` co-simulated. A bench wrapper places the unchanged logic in track at the codes that it picked around the model, which stands for the end of its own cold start, and writes the request. The second run takes the filter and monitor nodes at the end of the bleed into ten cycles of the whole 730-transistor core with the bleed on.
 
-| figure (run C5, typ) | N = 10 | N = 14 | run |
+| figure (run C7, typ) | N = 10 | N = 14 | run |
 |---|---|---|---|
 | codes: band, icp, rtrim, monitor trim | 9, 9, 20, 32 | 4, 10, 20, 32 | characterisation |
-| phase error before the bleed (ps) | −0.47 | −0.62 | settling |
+| phase error before the bleed (ps) | 0.51 | 0.42 | settling |
 | monitor flag before the bleed | low | low | settling |
-| phase offset under the bleed, last 16 cycles (ps) | 101.39 | 101.28 | settling |
-| monitor reading there (ps) | 100.97 | 100.81 | settling |
+| phase offset under the bleed, last 16 cycles (ps) | 100.04 | 99.95 | settling |
+| monitor reading there (ps) | 99.59 | 99.49 | settling |
 | `selftest_flag`, `selftest_done` | 1, 1 | 1, 1 | settling |
 | lock lost | no | no | settling |
-| phase offset under the bleed (ps) | 101.7 | 93.7 | transistors |
-| monitor reading and flag at the end (ps) | 98.18, high | 93.25, high | transistors |
+| phase offset under the bleed (ps) | 102.2 | 94.2 | transistors |
+| monitor reading and flag at the end (ps) | 98.35, high | 93.42, high | transistors |
 
-The transistor run's offset at N = 14 spans 4.9 ps from its smallest to its largest compared edge. Its monitor reads below the offset because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
+The transistor run's offset at N = 14 spans 4.0 ps from its smallest to its largest compared edge. Its monitor reads below the offset because its flip-flops are cleared at the start, which holds the XOR low until the first compared edge.
 
 ## Electrical characteristics
 
-Min and max are taken over the corners typ, slow_hot and fast_cold, and over N = 8 to 16 where a row is judged at every ratio. Typ is the typ corner, given as a range over N where the row has one. Every row of the specification is met in run C5. The misses of budgets are listed under Known limitations.
+Min and max are taken over the corners typ, slow_hot and fast_cold, and over N = 8 to 16 where a row is judged at every ratio. Typ is the typ corner, given as a range over N where the row has one. Every row of the specification is met in run C7. The misses of budgets are listed under Known limitations.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| lowest output frequency | band 15, vctrl 0.20 V | 1.487 | 1.617 | 1.635 | GHz | schematic | C5 |
-| highest output frequency | band 0, vctrl 0.45 V | 4.677 | 5.476 | 6.016 | GHz | schematic | C5 |
-| bands | band bank codes 0 to 15 | | 16 | | | schematic | C5 |
-| adjacent-band overlap | worst pair, as a share of the wider band's span | 48.2 | 55.5 | 62.1 | % | schematic | C5 |
-| tuning ratio of a band | highest over lowest frequency of each band, budget 1.25 to 1.35 | 1.266 | 1.275 to 1.312 | 1.324 | | schematic | C5 |
-| ratios missed by the dividers | N = 8 to 16, oscillator at its highest frequency | 0 | 0 | 0 | ratios | schematic | C5 |
-| control voltage for 4.0 GHz | N = 16, band picked by the logic | 0.286 | 0.320 | 0.346 | V | schematic | C5 |
-| K_VCO at 4.0 GHz | runs 25 mV either side of the control voltage for 4.0 GHz | 3.97 | 4.12 | 4.36 | GHz/V | schematic | C5 |
-| K_VCO at 4.0 GHz | open-loop probes of the whole core at 0.30 and 0.35 V | 4.01 | 4.14 | 4.30 | GHz/V | schematic | C5 |
-| loop bandwidth | open-loop unity gain of the sampled loop after pump trim | 9.20 | 9.31 to 9.51 | 9.71 | MHz | model | C5 |
-| phase margin | sampled loop after pump trim | 56.59 | 56.81 to 57.16 | 57.45 | ° | model | C5 |
-| damping | sampled loop after pump trim | 0.657 | 0.663 to 0.672 | 0.681 | | model | C5 |
-| lock time from reset | release of `rst_n` to the lock flag, `pll_ctrl` RTL around the model | 1.738 | 1.870 to 1.918 | 1.938 | µs | model | C5 |
-| frequency step settling | +0.1% reference step in lock, N = 16, to within 2% of the step | 115.9 | 115.9 | 115.9 | ns | model | C5 |
-| lock on transistors | N = 16, from a 100 ps phase error, reference cycle of the lock flag | 17.5 | 17.5 | 18.5 | cycles | schematic | C5 |
-| settling agreement | 100 ps phase step at N = 16, model against transistors | 3.78 | 5.28 | 5.28 | % | model and schematic | C5 |
-| overshoot agreement | the same step | 5.43 | 13.06 | 13.06 | % | model and schematic | C5 |
-| jitter | 4.0 GHz, integrated 100 kHz to 125 MHz | | 2.84 | | ps rms | model estimate | C5 |
-| reference spur | 4.0 GHz, in lock | −85.9 | −85.9 | −72.3 | dBc | schematic | C5 |
-| static phase error, loop | transistor loop at N = 16, before any trim, last 8 compared edges | 1.07 | 1.35 | 4.48 | ps | schematic | C5 |
-| static phase error with mismatch | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds | 6.54 | 9.08 | 10.42 | ps | schematic | C5 |
-| output duty | 4.0 GHz at the buffer | 50.62 | 50.80 | 50.85 | % | schematic | C5 |
-| analog power | in lock at 4.0 GHz | 0.70 | 0.96 | 1.34 | mW | schematic | C5 |
-| monitor trip | after offset trim, nominal devices, fb late and early | 49.57 | 50.73 to 51.20 | 52.15 | ps | schematic | C5 |
-| monitor trip | after offset trim, nominal and 5 seeds | 46.12 | 47.25 to 53.86 | 55.43 | ps | schematic | C5 |
-| monitor false flags | 0, 20 and 30 ps, fb duty 40 to 60%, fb early and late, nominal and 5 seeds | 0 | 0 | 0 | cases | schematic | C5 |
-| monitor missed flags | 70 and 100 ps, the same duties, directions and seeds | 0 | 0 | 0 | cases | schematic | C5 |
-| bleed share | of the pump down current, nominal devices | 2.47 | 2.51 | 2.57 | % | schematic | params |
-| self-test offset | N = 10 and 14 under the bleed, settling run | | 101.28 to 101.39 | | ps | schematic, fitted oscillator | C5 |
-| self-test offset | N = 10 and 14 under the bleed, ten cycles of the whole core | | 93.7 to 101.7 | | ps | schematic | C5 |
-| self-test false flags | N = 10 and 14, monitor flag before the bleed | | 0 of 2 | | runs | schematic, fitted oscillator | C5 |
-| self-test missed flags | N = 10 and 14, `selftest_flag` and the transistor run's flag | | 0 of 2 | | runs | schematic | C5 |
-| pump current | icp code 12 at the rtrim code picked | 23.0 | 27.0 | 30.6 | µA | schematic | params |
-| pump trim top | icp code 31 against code 12, budget 1.8 | 1.72 | 1.78 | 1.79 | ratio | schematic | params |
-| pump trim bottom | icp code 0 against code 12, budget 0.5 | 0.49 | 0.49 | 0.50 | ratio | schematic | params |
-| loop resistor | at the rtrim code picked (9 at slow_hot, 20 at typ, 29 at fast_cold) | 6.87 | 8.22 | 10.26 | kΩ | schematic | params |
-| filter trim range | rtrim codes 0 and 31 against code 20 at every corner, budget 0.55 to 1.8 | | 0.556 to 1.786 | | ratio | schematic | params |
-| rc_cal reach, low end | code 0 with R·C at 1.5 of nominal, margin to the count target | 13.67 | 14.89 | 15.22 | % | schematic | C5 |
-| rc_cal reach, high end | code 31 with R·C at 0.6 of nominal, margin to the count target | 5.12 | 6.61 | 6.95 | % | schematic | C5 |
+| lowest output frequency | band 15, vctrl 0.20 V | 1.487 | 1.617 | 1.634 | GHz | schematic | C7 |
+| highest output frequency | band 0, vctrl 0.45 V | 4.677 | 5.476 | 6.016 | GHz | schematic | C7 |
+| bands | band bank codes 0 to 15 | | 16 | | | schematic | C7 |
+| adjacent-band overlap | worst pair, as a share of the wider band's span | 48.2 | 55.5 | 62.1 | % | schematic | C7 |
+| tuning ratio of a band | highest over lowest frequency of each band, budget 1.25 to 1.35 | 1.266 | 1.275 to 1.312 | 1.324 |  | schematic | C7 |
+| ratios missed by the dividers | N = 8 to 16, oscillator at its highest frequency | 0 | 0 | 0 | ratios | schematic | C7 |
+| control voltage for 4.0 GHz | N = 16, band picked by the logic | 0.286 | 0.320 | 0.346 | V | schematic | C7 |
+| K_VCO at 4.0 GHz | runs 25 mV either side of the control voltage for 4.0 GHz | 3.97 | 4.12 | 4.36 | GHz/V | schematic | C7 |
+| K_VCO at 4.0 GHz | open-loop probes of the whole core at 0.30 and 0.35 V | 3.99 | 4.12 | 4.26 | GHz/V | schematic | C7 |
+| loop bandwidth | open-loop unity gain of the sampled loop after pump trim | 9.13 | 9.13 to 9.46 | 9.60 | MHz | model | C7 |
+| phase margin | sampled loop after pump trim | 56.46 | 56.46 to 57.02 | 57.32 | ° | model | C7 |
+| damping | sampled loop after pump trim | 0.654 | 0.654 to 0.669 | 0.677 |  | model | C7 |
+| lock time from reset | release of `rst_n` to the lock flag, `pll_ctrl` RTL around the model | 1.738 | 1.846 to 1.878 | 1.946 | µs | model | C7 |
+| frequency step settling | +0.1% reference step in lock, N = 16, to within 2% of the step | 115.9 | 119.9 | 119.9 | ns | model | C7 |
+| lock on transistors | N = 16, from a 100 ps phase error, reference cycle of the lock flag | 17.5 | 17.5 | 18.5 | cycles | schematic | C7 |
+| settling agreement | 100 ps phase step at N = 16, model against transistors | 1.54 | 1.54 | 11.50 | % | model and schematic | C7 |
+| overshoot agreement | the same step | 2.18 | 4.68 | 11.96 | % | model and schematic | C7 |
+| jitter | 4.0 GHz, integrated 100 kHz to 125 MHz | 1.80 | 2.24 | 2.88 | ps rms | model estimate | C7 |
+| reference spur | 4.0 GHz, in lock | −81.2 | −76.3 | −74.2 | dBc | schematic | C7 |
+| reference spur at 125 MHz offset | 4.0 GHz, in lock, the counter's alternation | −71.1 | −71.0 | −68.9 | dBc | schematic | C7 |
+| fitted damping, transistors | 100 ps phase step at N = 16, see the README | 0.598 | 0.607 | 0.607 | | schematic | C7 |
+| fitted damping, model | the same step | 0.621 | 0.621 | 0.631 | | model | C7 |
+| jitter figure of merit | 10·log10(σ²·P/1 mW) at typ, 4.0 GHz | | −232.3 | | dB | model estimate and schematic | C7 |
+| static phase error, loop | transistor loop at N = 16, before any trim, last 8 compared edges | 1.42 | 2.36 | 4.24 | ps | schematic | C7 |
+| static phase error with mismatch | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds | 5.59 | 5.70 | 6.82 | ps | schematic | C7 |
+| output duty | 4.0 GHz at the buffer | 50.62 | 50.80 | 50.85 | % | schematic | C7 |
+| analog power | in lock at 4.0 GHz | 0.91 | 1.18 | 1.59 | mW | schematic | C7 |
+| monitor trip | after offset trim, nominal devices, fb late and early | 49.57 | 50.73 to 51.20 | 52.15 | ps | schematic | C7 |
+| monitor trip | after offset trim, nominal and 5 seeds | 46.12 | 47.25 to 53.86 | 55.43 | ps | schematic | C7 |
+| monitor false flags | 0, 20 and 30 ps, fb duty 40 to 60%, fb early and late, nominal and 5 seeds | 0 | 0 | 0 | cases | schematic | C7 |
+| monitor missed flags | 70 and 100 ps, the same duties, directions and seeds | 0 | 0 | 0 | cases | schematic | C7 |
+| bleed share | of the pump down current, nominal devices | 2.46 | 2.50 | 2.56 | % | schematic | F2 |
+| self-test offset | N = 10 and 14 under the bleed, settling run | | 99.95 to 100.04 | | ps | schematic, fitted oscillator | C7 |
+| self-test offset | N = 10 and 14 under the bleed, ten cycles of the whole core | | 94.2 to 102.2 | | ps | schematic | C7 |
+| self-test false flags | N = 10 and 14, monitor flag before the bleed | | 0 of 2 | | runs | schematic, fitted oscillator | C7 |
+| self-test missed flags | N = 10 and 14, `selftest_flag` and the transistor run's flag | | 0 of 2 | | runs | schematic | C7 |
+| pump current | icp code 12 at the rtrim code picked | 69.1 | 81.0 | 91.9 | µA | schematic | F2 |
+| pump trim top | icp code 31 against code 12, budget 1.8 | 1.723 | 1.781 | 1.790 | ratio | schematic | F2 |
+| pump trim bottom | icp code 0 against code 12, budget 0.5 | 0.490 | 0.490 | 0.503 | ratio | schematic | F2 |
+| loop resistor | at rtrim code 20 at every corner (the logic picks 9 at slow_hot, 20 at typ, 29 at fast_cold) | 2.19 | 2.74 | 3.30 | kΩ | schematic | F2 |
+| filter trim range | rtrim codes 0 and 31 against code 20 at every corner, budget 0.55 to 1.8 | | 0.556 to 1.786 | | ratio | schematic | F2 |
+| rc_cal reach, low end | code 0 with R·C at 1.5 of nominal, margin to the count target | 13.67 | 14.89 | 15.22 | % | schematic | C7 |
+| rc_cal reach, high end | code 31 with R·C at 0.6 of nominal, margin to the count target | 5.12 | 6.61 | 6.95 | % | schematic | C7 |
 | monitor trim step | mean over the 64 codes, nominal devices, budget about 0.7 mV | 0.671 | 0.671 | 0.695 | mV | schematic | M2 |
-| monitor trim step | largest step within 4 codes of the kept code, nominal and 5 seeds | | 0.62 to 0.81 | 0.88 | mV | schematic | C5 |
+| monitor trim step | largest step within 4 codes of the kept code, nominal and 5 seeds | | 0.62 to 0.81 | 0.88 | mV | schematic | C7 |
 | monitor trim range | nominal devices, budget ±20 mV | −21.5 to +20.8 | −21.5 to +20.8 | −22.2 to +21.6 | mV | schematic | M2 |
 
-The two K_VCO rows measure different spans. The detector and pump bench reads the gain 25 mV either side of the 4.0 GHz point, while the loop bench's probes stay at 0.30 and 0.35 V. The jitter estimate is made at the codes picked at N = 16 (band 2, icp 10, rtrim 20). It is built from .noise of the V-to-I, filter resistors, pump and detector input stages at their operating points in lock, of each divider and buffer stage at its crossing, and from the ring's impulse sensitivity function, each shaped by the sampled loop.
+The two K_VCO rows measure different spans. The detector and pump bench reads the gain 25 mV either side of the 4.0 GHz point, while the loop bench's probes stay at 0.30 and 0.35 V. The jitter estimate is made at the codes picked at N = 16 (band 2, icp 9, rtrim 20 at typ). It is built from .noise of the V-to-I, filter resistors, pump and detector input stages at their operating points in lock, of each divider and buffer stage at its crossing, and from the ring's impulse sensitivity function, each shaped by the sampled loop.
 
-| jitter source (run C5, typ) | jitter (ps rms) |
-|---|---|
-| V-to-I | 2.13 |
-| R3 | 1.26 |
-| ring | 1.06 |
-| R | 0.80 |
-| pump | 0.41 |
-| dividers | 0.18 |
-| detector input stages | 0.06 |
-| output buffer | 0.06 |
+| jitter source (run C7) | typ (ps rms) | slow_hot (ps rms) | fast_cold (ps rms) | budget line at typ (ps) |
+|---|---|---|---|---|
+| V-to-I | 1.71 | 2.17 | 1.38 | 1.2 |
+| ring | 1.09 | 1.43 | 0.85 | 1.0 |
+| R3 | 0.75 | 1.01 | 0.56 | 1.0 with R |
+| R | 0.48 | 0.54 | 0.45 | |
+| pump | 0.26 | 0.25 | 0.31 | 0.5 with the detector |
+| dividers | 0.18 | 0.34 | 0.10 | 0.3 with the buffer |
+| detector input stages | 0.06 | 0.08 | 0.05 | |
+| output buffer | 0.06 | 0.10 | 0.04 | |
+| total | 2.24 | 2.88 | 1.80 | |
 
 ### Doubled ring wires
 
-With the wire loads of the ring and band bank doubled (ring_wire_factor = 2.0), the rows that the specification asks again read as follows in run C5. At N = 16 the model and the detector and pump bench both pick band 2 and icp 10 at typ, band 0 and icp 10 at slow_hot, and band 3 and icp 9 at fast_cold.
+With the wire loads of the ring and band bank doubled (ring_wire_factor = 2.0), the rows that the specification asks again read as follows in run C7. At N = 16 the model picks band and icp 2 and 10 at typ, 0 and 10 at slow_hot, 3 and 9 at fast_cold, and the detector and pump bench 2 and 10, 0 and 10, 3 and 9. The spur is the worse of nominal devices and the worst mismatch seed.
 
 | parameter | typ | slow_hot | fast_cold | unit | source |
 |---|---|---|---|---|---|
-| lowest output frequency | 1.606 | 1.473 | 1.628 | GHz | schematic |
+| lowest output frequency | 1.606 | 1.472 | 1.628 | GHz | schematic |
 | highest output frequency | 5.383 | 4.566 | 5.950 | GHz | schematic |
 | adjacent-band overlap, worst pair | 56.2 | 63.0 | 48.7 | % | schematic |
-| loop bandwidth, N = 8 to 16 | 9.22 to 9.41 | 9.05 to 9.57 | 9.33 to 9.60 | MHz | model |
-| phase margin, N = 8 to 16 | 56.66 to 56.99 | 56.30 to 57.22 | 56.89 to 57.35 | ° | model |
-| reference spur at 4.0 GHz | −84.2 | −71.7 | −81.3 | dBc | schematic |
+| loop bandwidth, N = 8 to 16 | 9.21 to 9.39 | 8.97 to 9.31 | 9.18 to 9.49 | MHz | model |
+| phase margin, N = 8 to 16 | 56.59 to 56.91 | 56.09 to 56.72 | 56.59 to 57.12 | ° | model |
+| reference spur at 4.0 GHz | −73.5 | −75.5 | −80.1 | dBc | schematic |
 | K_VCO at 4.0 GHz, N = 16 | 4.04 | 4.23 | 3.94 | GHz/V | model |
 | control voltage for 4.0 GHz, N = 16 | 0.335 | 0.308 | 0.355 | V | model |
 
@@ -299,15 +306,15 @@ With the wire loads of the ring and band bank doubled (ring_wire_factor = 2.0), 
 
 ![tuning of the 16 bands](plots/tuning.png)
 
-The tuning plot draws each band's frequency at the seven control voltages that the model reads, as measured on the schematic by run params at the three corners, whose analog circuits C5 uses unchanged.
+The tuning plot draws each band's frequency at the seven control voltages that the model reads, as measured on the schematic by run params at the three corners, whose analog circuits C7 uses unchanged.
 
 ![lock transient at typ](plots/lock_typ.png)
 
-The lock transient is drawn by `tools/plot_lock.py` from the typ loop run of C5 (schematic), with the phase error, the control voltage and the co-simulated lock flag over 40 reference cycles.
+The lock transient is drawn by `tools/plot_lock.py` from the typ loop run of I1 (schematic), whose figures equal those of C7 at typ, with the phase error, the control voltage and the co-simulated lock flag over 40 reference cycles.
 
 ![phase noise by source at typ](plots/phase_noise_typ.png)
 
-The phase noise by source is drawn by `make noise-plot` from the typ model run of C5 (model estimate).
+The phase noise by source is drawn by `make noise-plot` from the typ model run of I1 (model estimate), whose figures equal those of C7 at typ.
 
 ## Logic implementation
 
@@ -315,10 +322,10 @@ The phase noise by source is drawn by `make noise-plot` from the typ model run o
 
 | figure | value | run |
 |---|---|---|
-| violations after detailed routing | 0 | R1, C5 |
-| setup slack, worse of slow and fast | 0.279 ns | R1, C5 |
-| hold slack, worse of slow and fast | 0.023 ns | R1, C5 |
-| derate that the flow timed with | 5 % | R1, C5 |
+| violations after detailed routing | 0 | R1, C7 |
+| setup slack, worse of slow and fast | 0.279 ns | R1, C7 |
+| hold slack, worse of slow and fast | 0.023 ns | R1, C7 |
+| derate that the flow timed with | 5 % | R1, C7 |
 | setup slack at slow, fast | 279.2, 290.5 ps | `make flow` |
 | hold slack at slow, fast | 47.5, 22.7 ps | `make flow` |
 | cells without fill | 4049, of which 322 flip-flops | `make flow` |
@@ -336,12 +343,14 @@ The analog blocks have no layout, so every analog figure is pre-layout and no ro
 
 | item | figure | budget or limit | best figure in a trial | source | run |
 |---|---|---|---|---|---|
-| jitter budget, filter resistors | 1.49 ps at typ (R3 1.26, R 0.80) | 1 ps | 1.24 ps, on the first V-to-I | model estimate | C5 |
-| pump trim top | 1.72 times nominal at code 31 at slow_hot | 1.8 | 1.805 (attempt 3) | schematic | params, pump current runs |
-| bleed spread | 5.8, 4.2 and 7.7% (1σ of the share) at typ, slow_hot and fast_cold over 20 seeds | about 5% | 3.24, 2.40, 4.22% (attempt 3) | schematic | pump current runs |
+| jitter budget, V-to-I and ring lines | 1.71 and 1.09 ps at typ | 1.2 and 1.0 ps | V-to-I 1.43 ps at a mirror ratio of 2.75 | model estimate | C7, V2 |
+| pump trim top | 1.723 times nominal at code 31 at slow_hot | 1.8 | 1.805 (attempt 3, on the first pump) | schematic | F2 |
+| spur of the pump bench against the loop's transistor run | 8 to 17 dB apart | 3 dB | | schematic | P2 |
+| fitted damping of the transistor loop at typ | 0.607 | 0.62 to 0.68 | | schematic | C7 |
+| phase margin with doubled ring wires at slow_hot | 56.09° | the first loop's 56.45° (56.30° with doubled wires) | | model | C7 |
 | monitor trim range at the slow_cold crossing | −18.2 to +17.7 mV | ±20 mV | −18.6 to +18.0 mV | schematic | X2 |
 | overshoot agreement at the fast_hot crossing | 23.2% | 20% | | model and schematic | X3 |
 | monitor bench CPU | 1037 CPU-seconds at fast_cold | 892, the first cell's | | | C5 |
-| CI time | 2929 s of CI wall time in C5, 233.9 CPU-minutes of rows and 647 s of wall time in the faults, which print no CPU | about 30 minutes, 180 CPU-minutes with the faults | | | C5 |
+| CI time | see Runs and CPU | about 30 minutes, 180 CPU-minutes with the faults | | | C7 |
 
-Each trial trades against another figure, which Open items gives: the third pump attempt, for one, meets the trim top and the bleed spread but breaks the transistor loop's agreement with its model at typ (24.8% against 20%). The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device, which the mirror ratio of 6.875 multiplies. The bleed spread comes from the pump's 40-fin mirrors.
+Each trial trades against another figure, which Open items gives: the third pump attempt, for one, meets the trim top but breaks the transistor loop's agreement with its model at typ (24.8% against 20%). The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device and its output device. The crossings have not been run again on the V-to-I, filter and pump of the low-jitter revision.

@@ -196,6 +196,9 @@ The fits of the C5 runs below are computed with `pll/damping_fit.py` from the co
 | fast_cold | 0.607 (6.86 MHz) | 0.632 (6.97 MHz) | 0.668 | C5 |
 | typ, 100 ps step | 0.618 (7.14 MHz) | 0.637 (7.05 MHz) | | loop bench in `build/runs/loop-damp/typ` of branch i13-damp, on the bench of commit 16d61ee before its step cap print was mended, so it stopped after these figures |
 | typ, 25 ps step | 0.610 (7.64 MHz) | 0.637 (7.06 MHz) | | `--phase-error 25e-12` in `build/runs/loop-damp/typ_25ps` (commit 16d61ee) |
+| typ | 0.607 (7.15 MHz) | 0.621 (6.85 MHz) | 0.654 | C7, on the low-jitter revision |
+| slow_hot | 0.607 (7.63 MHz) | 0.625 (6.93 MHz) | 0.657 | C7, on the low-jitter revision |
+| fast_cold | 0.598 (7.11 MHz) | 0.631 (6.97 MHz) | 0.667 | C7, on the low-jitter revision |
 
 ### Pump trim target
 
@@ -225,37 +228,39 @@ The model runs the two step responses that the README defines. The frequency ste
 
 ## Results
 
-Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor figures of the loop table. They are from run C5 (Clock PLL with phase-error monitor, ASAP7, Results), with logs in `build/signoff/pll/spec/model` and `.../loop` of its clone. Ranges run over N = 8, 10, 12, 14 and 16.
+Every figure below comes from the model fitted to schematic block runs at that corner, with `pll_ctrl` closed around it, except the transistor figures of the loop table. They are from run C7 (Clock PLL with phase-error monitor, ASAP7, Results), with logs in `build/signoff/pll/spec/model` and `.../loop` of its clone. Ranges run over N = 8, 10, 12, 14 and 16.
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
-| lock_time_us | ≤ 3 | 1.87 to 1.92 | 1.74 to 1.88 | 1.87 to 1.94 |
-| bandwidth_mhz | 8 to 16 | 9.31 to 9.51 | 9.20 to 9.71 | 9.23 to 9.61 |
-| phase_margin_deg | ≥ 55 | 56.81 to 57.16 | 56.59 to 57.45 | 56.71 to 57.36 |
-| damping | 0.6 to 0.7 (typ) | 0.663 to 0.672 | 0.657 to 0.681 | 0.660 to 0.678 |
-| frequency_step_settling_ns | | 115.9 | 115.9 | 115.9 |
+| lock_time_us | ≤ 3 | 1.85 to 1.88 | 1.74 to 1.88 | 1.87 to 1.95 |
+| bandwidth_mhz | 8 to 16 | 9.13 to 9.46 | 9.19 to 9.31 | 9.22 to 9.60 |
+| phase_margin_deg | ≥ 55 | 56.46 to 57.02 | 56.49 to 56.70 | 56.66 to 57.32 |
+| damping | 0.6 to 0.7 (typ) | 0.654 to 0.669 | 0.655 to 0.661 | 0.659 to 0.677 |
+| frequency_step_settling_ns |  | 119.9 | 115.9 | 115.9 |
 | ratio_errors | 0 | 0 | 0 | 0 |
-| bandwidth_mhz, wires doubled | 8 to 16 | 9.22 to 9.41 | 9.05 to 9.57 | 9.33 to 9.60 |
-| phase_margin_deg, wires doubled | ≥ 55 | 56.66 to 56.99 | 56.30 to 57.22 | 56.89 to 57.35 |
-| band, icp, rtrim at N = 16 | | 2, 10, 20 | 0, 10, 9 | 3, 9, 29 |
-| characterisation CPU (min) | | 7.9 | 7.3 | 9.1 |
+| jitter_ps | ≤ 5 (typ) | 2.24 | 2.88 | 1.80 |
+| bandwidth_mhz, wires doubled | 8 to 16 | 9.21 to 9.39 | 8.97 to 9.31 | 9.18 to 9.49 |
+| phase_margin_deg, wires doubled | ≥ 55 | 56.59 to 56.91 | 56.09 to 56.72 | 56.59 to 57.12 |
+| band, icp, rtrim at N = 16 |  | 2, 9, 20 | 0, 9, 9 | 3, 9, 29 |
+| characterisation CPU (min) |  | 17.6 | 16.6 | 18.0 |
 
-The pump trim aims I_CP·K_VCO at 24.3 µA × 4 GHz/V (constant 144). With the first constant, which aimed at 27 µA × 4 GHz/V, the damping at typ reached 0.712, because sampling at the reference adds about 0.03 to the 0.67 of the continuous closed loop (doc/notes/model-damping-pump-target.md).
+The pump trim aims I_CP·K_VCO at 72.9 µA × 4 GHz/V (constant 144 on the pump scaled by three, 24.3 µA × 4 GHz/V before). With the first constant, which aimed at 27 µA × 4 GHz/V on the first pump, the damping at typ reached 0.712, because sampling at the reference adds about 0.03 to the 0.67 of the continuous closed loop (doc/notes/model-damping-pump-target.md).
 
-The model bench at the four crossings is reported in Crossings, with run X3 on the present circuits.
+The model bench at the four crossings is reported in Crossings, with run X3 on the circuits before the low-jitter revision.
 
-The loop bench compares the 100 ps phase step of the transistor loop at N = 16 with the model's, both at the codes that the logic picked around the model (C5). Their fitted damping is given under Pole damping and fitted damping.
+The loop bench compares the 100 ps phase step of the transistor loop at N = 16 with the model's, both at the codes that the logic picked around the model (C7).
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|
-| settling, transistors and model (ns) | | 91.67, 86.82 | 89.97, 93.37 | 88.69, 84.40 |
-| overshoot, transistors and model (%) | | 26.19, 22.77 | 27.83, 26.32 | 23.03, 21.10 |
-| settling_difference_pct | ≤ 20 | 5.3 | 3.8 | 4.8 |
-| overshoot_difference_pct | ≤ 20 | 13.1 | 5.4 | 8.3 |
+| settling, transistors and model (ns) |  | 90.44, 91.83 | 88.31, 98.46 | 88.39, 84.35 |
+| overshoot, transistors and model (%) |  | 25.53, 24.33 | 27.44, 28.04 | 23.96, 21.09 |
+| settling_difference_pct | ≤ 20 | 1.5 | 11.5 | 4.6 |
+| overshoot_difference_pct | ≤ 20 | 4.7 | 2.2 | 12.0 |
+| transistor_damping_fit, model_damping_fit |  | 0.607, 0.621 | 0.607, 0.625 | 0.598, 0.631 |
 | lock_flag | 1 | 1 | 1 | 1 |
-| static_phase_error_ps (signed mean) | ≤ 30 | 1.35 (0.84) | 1.07 (−0.45) | 4.48 (3.93) |
-| power_mw | ≤ 16 (typ) | 0.96 | 0.70 | 1.34 |
-| CPU with probes and characterisation (min) | | 23.0 | 21.2 | 25.2 |
+| static_phase_error_ps (signed mean) | ≤ 30 | 2.36 (1.92) | 1.42 (0.90) | 4.24 (3.81) |
+| power_mw | ≤ 16 (typ) | 1.18 | 0.91 | 1.59 |
+| CPU with probes and characterisation (min) |  | 30.3 | 27.9 | 30.6 |
 
 Before the model carried the input skew, its overshoot at fast_cold read 23.7% against 19.6% on the transistors, a difference of 20.7% (doc/notes/model-overshoot-fast-cold.md).
 

@@ -66,56 +66,55 @@ which is high-pass. The sum holds the noise at the reference harmonics that the 
 
 ## Results at typ
 
-The figures come from `PLL_CORNER=typ PLL_RUN_DIR=build/runs/a3/model_typ .venv/bin/python benches/model.py` (run V1) on the work tree of the V-to-I with the mirror ratio of 6.875 and the fixed share from a weakly inverted device, the blocks characterised in the same run (schematic). The jitter and its shares are an estimate. The logic picked band 2, icp 10 and rtrim 20 at N = 16, and the control voltage for 4.0 GHz on the model's curve is 0.3208 V. Run N3 on the tree of commit bd7745e, with the mirror ratio of 27.5, gave 4.16 ps, of which 3.58 ps came from the V-to-I.
+The figures come from the model bench at typ in run I1 (`build/runs/i1/model`, schematic block runs, merged tree of the low-jitter revision: the V-to-I at a mirror ratio of 3.93 and the filter and pump scaled by three). The jitter and its shares are an estimate. The logic picked band 2, icp 9 and rtrim 20 at N = 16, and the control for 4.0 GHz is 0.3208 V.
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
-| V-to-I | 2.13 | 56.0 |
-| R3 | 1.26 | 19.6 |
-| ring | 1.06 | 13.9 |
-| R | 0.80 | 7.9 |
-| pump | 0.41 | 2.1 |
-| dividers | 0.18 | 0.4 |
-| output buffer | 0.06 | 0.04 |
-| reference input | 0.04 | 0.02 |
-| pfd (feedback flip-flop) | 0.04 | 0.02 |
-| total | 2.85 | |
+| V-to-I | 1.71 | 58.4 |
+| ring | 1.09 | 23.8 |
+| R3 | 0.75 | 11.2 |
+| R | 0.48 | 4.5 |
+| pump | 0.26 | 1.4 |
+| dividers | 0.18 | 0.7 |
+| output buffer | 0.06 | 0.06 |
+| reference input | 0.04 | 0.04 |
+| pfd (feedback flip-flop) | 0.04 | 0.03 |
+| total | 2.24 | |
 
-The architecture's budget lines group the sources as follows. The budget's ring line is taken to hold the V-to-I as well, as the power budget does.
+The budget lines of the architecture (Low-jitter revision) group the sources as below. The model bench prints each line at every corner as `jitter_line_NAME_ps`.
 
-| budget line | sources | estimate (ps) | budget (ps) |
-|---|---|---|---|
-| ring | ring, V-to-I | 2.38 | 2.5 |
-| pump and PFD | pump, reference input, pfd | 0.41 | 2 |
-| filter | R, R3 | 1.49 | 1 |
-| dividers and buffer | dividers, output buffer | 0.19 | 1 |
-| total | | 2.85 | 5, stretch 4 |
+| budget line | sources | typ (ps) | slow_hot (ps) | fast_cold (ps) | budget (ps) |
+|---|---|---|---|---|---|
+| V-to-I | V-to-I | 1.71 | 2.17 | 1.38 | 1.2 |
+| ring | ring | 1.09 | 1.43 | 0.85 | 1.0 |
+| filter resistors | R, R3 | 0.89 | 1.15 | 0.72 | 1.0 |
+| pump and PFD | pump, reference input, pfd | 0.27 | 0.26 | 0.31 | 0.5 |
+| dividers and buffer | dividers, output buffer | 0.19 | 0.36 | 0.11 | 0.3 |
+| total | | 2.24 | 2.88 | 1.80 | 5, stretch 4, aim 2.0 |
+
+The budget lines are set at typ. The slow_hot and fast_cold columns come from the model bench at those corners in run I1 (`build/runs/i1/model_slow_hot`, `build/runs/i1/model_fast_cold`), where the specification does not judge the jitter. With the analog power in lock of the loop bench at typ (1.182 mW, run I1), the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB, against −231.1 dB for C5 (2.84 ps, 0.958 mW).
 
 | figure | value |
 |---|---|
-| ring frequency in the kicked run | 4.0062 GHz |
+| ring frequency in the kicked run | 4.0060 GHz |
 | Γ_rms, Γ_dc | 0.328, 0.190 |
-| q_max | 22.8 fC (C = 51.3 fF, swing 0.444 V) |
-| crossing fit residual, Fourier series against its 32 samples | 0.0004 ps rms, 3.0% rms |
-| free-running L at 1 MHz, ring and V-to-I | −86.8 and −81.0 dBc/Hz |
-| K_I at 0.942 mA into the ring | 2.553 GHz/mA |
-| K_VCO, I_CP | 4.105 GHz/V, 24.72 µA |
-| pump duty | 1.31% (reset pulse 52.5 ps) |
-| detector window τ and current I, reference and feedback flip-flop | 7.10 ps at 40.8 µA, 7.47 ps at 44.1 µA |
-| white time error of an edge, dividers (state3 up and down) and output buffer | 456 and 423 fs rms, 119 fs rms |
-| largest divider stage | `xcount.slave3`, 351 fs rms (τ = 11.8 ps at 10.3 µA) |
-| peak of the total, offset | −97.2 dBc/Hz, 6.7 MHz |
-| CPU of the estimate, as `phase_noise.json` records it | 176 s |
-
-The characterisation took 7.9 CPU-minutes. The run shared the machine with other runs, so its wall time is not given.
+| q_max | 22.8 fC (swing 0.444 V) |
+| crossing fit residual | 0.0004 ps rms |
+| free-running L at 1 MHz, ring and V-to-I | −86.8 and −83.1 dBc/Hz |
+| K_I at 0.942 mA into the ring | 2.554 GHz/mA |
+| K_VCO, I_CP | 4.105 GHz/V, 70.75 µA |
+| pump duty | 1.30% |
+| detector window τ and current I, reference and feedback flip-flop | 7.10 ps at 40.9 µA, 7.47 ps at 44.1 µA |
+| peak of the total, offset | −99.1 dBc/Hz, 6.5 MHz |
+| CPU of the estimate, as `phase_noise.json` records it | 222 s |
 
 ![phase noise by source at typ](plots/phase_noise_typ.png)
 
-Each run of the bench at typ writes `phase_noise.json` and `phase_noise.png` into its `noise` folder. `make noise-plot` draws `doc/plots/phase_noise_typ.png` from the run in `NOISE_RUN` (by default `build/runs/noise/model`), so the PNG is generated and is not edited by hand.
+Each run of the bench writes `phase_noise.json` and `phase_noise.png` into its `noise` folder, at every corner with the single ring wires. `make noise-plot` draws `doc/plots/phase_noise_typ.png` from the run in `NOISE_RUN` (by default `build/runs/noise/model`), so the PNG is generated and is not edited by hand.
 
 ## The dominant source
 
-The estimate meets the 5 ps limit and the 4 ps stretch, and the ring line with the V-to-I meets its 2.5 ps budget. The V-to-I still carries more than half of the variance. A .noise run of the V-to-I held at the operating point of run V1 (0.3208 V, ring node at 0.4353 V, `build/scratch/contrib/v2i_final/typ`, at 10 MHz) gives 49 pA/√Hz of output noise, against 93 pA/√Hz for the mirror ratio of 27.5. Of it, 39 pA/√Hz come from the mirror's diode device `Ndiode`, then 19 from `Roffset`, 15 from the output device `Noutput`, 12 from `Rinput`, 11 from the sensing device `Nsense` and 6 from its feed `Nfeed`. The diode carries about 137 µA and the mirror copies it 6.875 times, so the diode's channel noise power reaches the ring multiplied by the mirror ratio. A lower gm/I of the mirror would lower both the diode's and the output device's share, but it costs headroom at the ring node. A mirror of l=160n lowers the output noise to 42 pA/√Hz, but with slow devices at 125 °C and fast passives K_VCO is then flat only within 11.3% and band 0 tunes 1.245. The trials are recorded in the note Jitter stretch row and the noise budget lines. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.2 MHz bandwidth, where the loop already passes little of this noise. R3 is next (1.26 ps), because its noise voltage reaches vctrl unfiltered below the 610 MHz pole. The same pole with a smaller R3 and a larger C3 lowers that noise power in proportion to R3. A lower K_VCO per band would lower every source at the control input. The design attempts on the mirror ratio and on R3 and C3 are recorded in the same note.
+The estimate meets the 5 ps limit, the 4 ps stretch and the issue's 2.5 ps aim at typ, and the filter, pump and divider lines meet their budgets. The V-to-I still carries more than half of the variance. At the mirror ratio of 3.93 its output noise at 10 MHz is 38 pA/√Hz at the operating point of the estimate (0.3208 V, ring node at 0.4353 V, run V2), against 49 pA/√Hz at 6.875 and 93 pA/√Hz at 27.5. Of it, 29 pA/√Hz come from the mirror's diode device `Ndiode`, then 15 from the output device `Noutput` and 15 from `Roffset`. The output device's share is set by the mirror's gm/I and not by the ratio, and a lower gm/I costs headroom at the ring node: a mirror of l=80n leaves a flatness of 7.95% against the 8% budget with slow devices and fast passives. The trials are recorded in the note Jitter stretch row and the noise budget lines. A filter at the mirror gate does not help, because the V-to-I lies inside the loop and such a pole would have to stay far above the 9.1 MHz bandwidth, where the loop already passes little of this noise. The filter resistors fell from 1.49 to 0.89 ps when C1, C2, C3 and the pump current were raised three times and R and R3 lowered three times, which keeps every pole. The ring, at 1.09 ps, is now the second source and is over its 1.0 ps line.
 
 ## Known cases
 

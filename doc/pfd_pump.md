@@ -73,7 +73,7 @@ Codes chosen in `benches/pfd_pump.py` at N = 16 (schematic, run S1 (Runs and CPU
 
 `benches/pfd_pump.py` is the `pfd_pump` command bench. At its corner it finds the three codes as above, then finds the control voltage that gives 4.0 GHz in the chosen band from the three tap readings and measures the oscillator gain from two runs 25 mV either side of it.
 
-The static phase error is the reference lead at which the net pump charge of a cycle is zero. It is read at 0.20, 0.325 and 0.45 V, without mismatch and with 20 fixed seeds, from three cycles with leads of 0 and ±20 ps into a copy of the loop filter. The copy leaves out the preset switch of the filter, whose leakage is under 2.1 nA at every corner. `static_phase_error_ps` is the largest magnitude of the 63 cases.
+The static phase error is the reference lead at which the net pump charge of a cycle is zero. It is read at 0.20, 0.325 and 0.45 V, without mismatch and with 20 fixed seeds, from three cycles with leads of 0 and ±20 ps into a copy of the loop filter. The copy leaves out the preset switch of the filter, whose leakage is under 1.7 nA at every corner (run F2). `static_phase_error_ps` is the largest magnitude of the 63 cases.
 
 ### Spur in lock
 

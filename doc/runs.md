@@ -12,7 +12,23 @@
 | logic | 17 cocotb cases of `pll_ctrl` around the model (no corner) | 0.3 |
 | flow | `pll_ctrl` through the stock OpenROAD flow on one core, then its reports (no corner) | 9.7 |
 
-Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). R1, the release run with the flow bench and its fault, took 3821 s of signoff wall time (rows 2892 s, faults 929 s) while the crossing runs shared the machine, and its rows 253.4 CPU-minutes (flow 11.5, selftest 34.3). The faults print no CPU, and the same benches among the rows put them near 50 CPU-minutes, so all of CI stands near the 300 CPU-minute ceiling. C4, `.ci/run` in a fresh clone of 2ff4b78 with an empty HOME on an otherwise idle machine, took 2944 s of CI wall time and 2911 s of signoff (rows 2208 s, faults 702 s), and its rows 237.1 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up. C5, `.ci/run` in a fresh clone of b254637 with an empty HOME on an otherwise idle machine, on the revised V-to-I, band bank, trim switches and monitor, took 2929 s of CI wall time and 2893 s of signoff (rows 2246 s, faults 647 s), and its rows 233.9 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's closed-loop transient, one simulator run, took 11.2 to 13.3 CPU-minutes in C5.
+Signoff runs the bench runs side by side on the machine's cores, and each ngspice run uses one thread. In S1 the rows took 2498 s of wall time and the three faults 887 s more, 220.6 CPU-minutes in all (56 minutes of wall time with the unit tests left out). C1 took 4390 s and 280.4 CPU-minutes for the same benches, because three other jobs' simulations shared the machine with it, which also inflates the CPU time that each process is charged. C2, with the selftest bench and the noise budget, took 3880 s of signoff wall time (rows 3122 s, faults 753 s), and its rows 315 CPU-minutes (the selftest bench's 46.6 included), which is over the 300 CPU-minute ceiling and is listed. C3, the same design, took 3568 s of signoff wall time (faults 929 s) and 261.4 CPU-minutes of rows (selftest 41.3), with about 38 more in the faults (an estimate from the CPU of the same bench runs among the rows, because the faults print none). R1, the release run with the flow bench and its fault, took 3821 s of signoff wall time (rows 2892 s, faults 929 s) while the crossing runs shared the machine, and its rows 253.4 CPU-minutes (flow 11.5, selftest 34.3). The faults print no CPU, and the same benches among the rows put them near 50 CPU-minutes, so all of CI stands near the 300 CPU-minute ceiling. C4, `.ci/run` in a fresh clone of 2ff4b78 with an empty HOME on an otherwise idle machine, took 2944 s of CI wall time and 2911 s of signoff (rows 2208 s, faults 702 s), and its rows 237.1 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's transistor run uses a 2.5 ps step cap and reruns once at half that if the step control gives up. C5, `.ci/run` in a fresh clone of b254637 with an empty HOME on an otherwise idle machine, on the revised V-to-I, band bank, trim switches and monitor, took 2929 s of CI wall time and 2893 s of signoff (rows 2246 s, faults 647 s), and its rows 233.9 CPU-minutes, with spec 42 of 42 and faults 4 of 4. The faults again printed no CPU. The loop's closed-loop transient, one simulator run, took 11.2 to 13.3 CPU-minutes in C5. C7, `.ci/run` in a fresh clone of 148bea7 on the low-jitter revision, took 361.0 CPU-minutes in its rows: loop 27.9 to 30.6 a corner, selftest 39.8, monitor 20.1 to 25.3, model 15.4 to 20.6 (the V-to-I's lag runs and the jitter estimate at every corner are new), pfd_pump 3.9 to 5.3 (the lock on the filter cell at nominal and the worst seed is new), vco 2.2 to 3.5, review 1.1 to 1.4, flow 10.7 and logic 0.3. Its wall time and faults had not been read when this was written.
+
+## Runs of the low-jitter revision
+
+The blocks of the low-jitter revision were designed in separate trees, each run on its own branch before the merge, and the merged tree was then run at typ. The folders are under `build/` of the tree named.
+
+| run | what was run | tree and commit | logs |
+|---|---|---|---|
+| V2 | the V-to-I at a mirror ratio of 3.93 (attempt 5 of the note on the jitter stretch row): .noise and DC of the V-to-I alone, the vco bench at typ, slow_hot, fast_cold and slow devices with fast passives, the model, loop and pfd_pump benches at typ | branch `i13-v2i`, c9d6226 | `build/runs/a5`, `build/runs/v2i/a5` |
+| F2 | the filter and pump scaled by three: filter, rc_cal and pump current benches at three corners, the preset deck at every corner and crossing, the pfd_pump bench at typ and the model bench at three corners | branch `i13-filter`, 5e46a26 | `build/runs/filter_lpf_a4`, `build/runs/pump_currents_a4`, `build/runs/model_a4` |
+| L1 | the V-to-I and ring's lag read by step runs for the model, and the model's phase step with it replayed against the C5 loop runs | branch `i13-modelpole`, 0ddd7d8 | `build/params/CORNER/v2i_lag`, `build/runs/model/slow_hot` |
+| P2 | the pfd_pump bench locked on the lpf cell with the V-to-I load and the divider's edges, at three corners, against the C5 loop runs | branch `i13-spur`, 3198032 | `build/runs/pfd_pump/CORNER` |
+| D1 | the fitted damping on the C5 loop runs, and the loop bench at typ with its prints | branch `i13-damp`, 34d0653 | `build/runs/loop-damp` |
+| K1 | `make noise-check`, the ring's known case at p0 and at iring | branch `i13-known`, 6505ac0 | `build/runs/noise_check/typ` |
+| I1 | the merged tree at typ: model, loop, pfd_pump and selftest benches, and the model bench at slow_hot and fast_cold | 148bea7 (model at slow_hot and fast_cold), a430285 (the rest) | `build/runs/i1` |
+
+The V-to-I branch ran on the unscaled filter and the filter branch on the V-to-I of C5, so their jitter figures are of one change each. I1 holds both.
 
 ## Earlier runs
 

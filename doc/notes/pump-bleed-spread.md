@@ -20,6 +20,8 @@ The second attempt was measured on a private copy of the tree that was not kept.
 
 In the third attempt the cell of the second was kept for the bleed. The input pairs and loads of the replica amplifier and the dump buffer went from 4 to 16 fins, and the dump buffer's output sink from 48 to 192 fins (see the note on the top of the pump trim). The share is untouched by these devices, and `benches/pump_currents.py` gives a mean of 2.47, 2.49 and 2.46% and a spread of 3.24, 2.40 and 4.22% of the mean at typ, slow_hot and fast_cold. This meets the budget, but the cell is not in the tree, because on it the transistor loop at typ misses the overshoot agreement with its model (24.8% against 20%; see the note on the top of the pump trim). The cell in the tree is the one of the cause, with 5.8, 4.2 and 7.7%.
 
+The cell in the tree now carries every current path of the pump three times wider, with the loop filter scaled by three for the low-jitter revision (note on the jitter stretch row). The bleed went with it to 30 fins with a 3-fin switch, so its share of the pump current stays at 2.50, 2.56 and 2.46%, while its threshold offsets fall by √3. `benches/pump_currents.py` gives a spread of 3.32, 2.45 and 4.44% of the mean at typ, slow_hot and fast_cold (run F2, `build/runs/pump_currents_a4` of the filter branch), which meets the budget of about 5%. The item has left the pending list.
+
 ## Runs
 
 All are schematic runs. Those of the first two attempts were in `build/runs/pump` of the private copy: the sensitivities and seeds in operating points in `bleed_ops` (script `scripts/sens.py` and `scripts/opseed.py`), the first attempt in `currents_a1_<corner>` and the second in `currents_a2_<corner>`. The rebuilt second attempt and the third were in `build/runs/pump` of a helper's worktree, lost since with its build folder, in `currents_a2_<corner>` and in `currents_final_typ`, `currents_v2_slow_hot` and `currents_final_fast_cold`. The slow_hot run was made on the final cell before a comment beside Nnbout was reworded.
