@@ -87,7 +87,13 @@ R1 ran on the first V-to-I. On the revised V-to-I, band bank, filter trim switch
 SIGNOFF PASS pll: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The figures of the low-jitter revision in Results come from the bench runs of `.ci/run` on 148bea7 (run C7), which judges one more row of the project's own, the spur at 125 MHz. Its verdict and fault reruns had not been read when these documents were written, so no last line is quoted for it here.
+On the low-jitter revision, `.ci/run` (run C7 on 148bea7) passed 43 of 43 rows, one more than C5 for the project's own row of the spur at 125 MHz, and caught 4 of 4 faults, and ended in this last line:
+
+```
+SIGNOFF PASS pll: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The commit that brought C7's figures into the documents changed no circuit, bench or code, and `.ci/run` was not repeated on it.
 
 The project's own open items (budget lines of the architecture, the crossings and the cost of CI) are not rows that signoff judges. They stand in `signoff/pending`, and Open items (`doc/open_items.md`) gives the best figure and the attempts of each.
 
@@ -102,7 +108,7 @@ Four planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | `band_search_farther_neighbour` | band search keeps the farther of the two neighbours | logic bench |
 | `late_derate_dropped` | the late derate line lost from the constraints of `pll_ctrl` | derate of the flow (flow bench) |
 
-In R1 and in C5 all four made their rows fail (929 and 647 s of wall time for the four reruns). The two pump patches were moved to the pump scaled by three with the same meaning, and their reruns in C7 had not been read when these documents were written.
+In R1, C5 and C7 all four made their rows fail (929, 647 and 1522 s of wall time for the four reruns, C7's with another run on the machine for its first ten minutes). The two pump patches were moved to the pump scaled by three with the same meaning.
 
 ## Getting started
 

@@ -351,6 +351,6 @@ The analog blocks have no layout, so every analog figure is pre-layout and no ro
 | monitor trim range at the slow_cold crossing | −18.2 to +17.7 mV | ±20 mV | −18.6 to +18.0 mV | schematic | X2 |
 | overshoot agreement at the fast_hot crossing | 23.2% | 20% | | model and schematic | X3 |
 | monitor bench CPU | 1037 CPU-seconds at fast_cold | 892, the first cell's | | | C5 |
-| CI time | see Runs and CPU | about 30 minutes, 180 CPU-minutes with the faults | | | C7 |
+| CI time | 4783 s of CI wall time, 361.0 CPU-minutes of rows | about 30 minutes, 180 CPU-minutes with the faults | | | C7 |
 
 Each trial trades against another figure, which Open items gives: the third pump attempt, for one, meets the trim top but breaks the transistor loop's agreement with its model at typ (24.8% against 20%). The V-to-I gives most of the jitter, through the channel noise of its mirror's diode device and its output device. The crossings have not been run again on the V-to-I, filter and pump of the low-jitter revision.

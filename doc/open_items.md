@@ -11,6 +11,6 @@ These items stand in `signoff/pending`. Each design attempt is recorded in the n
 | figure of merit printed by a bench | −232.3 dB at typ from the jitter of the model bench and the power of the loop bench (I1) | printed at every corner | | the model bench has no power figure | |
 | monitor trim range at slow_cold | −18.2 to +17.7 mV (X2, operating points of attempt 2, in the tree) | ±20 mV | −18.6 to +18.0 mV (attempt 1) | the supply enters the trim line's current through its resistor, and a trim line without the supply term swung by 1.78 between corners | monitor-trim-range |
 | monitor bench CPU | 1037 CPU-seconds at fast_cold in C5 on attempt 2, against 892 for the first cell on the same machine | no rise | | two sweeps and two cal scans still stop on the step size under trap and rerun under gear | monitor-trim-range |
-| CI time | 361.0 CPU-minutes of rows in C7 on the low-jitter revision (233.9 in C5, 2929 s of CI wall time); the faults print no CPU | about 30 minutes, 180 CPU-minutes with the faults and no simulator run over 20 | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest, monitor and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
+| CI time | 4783 s of CI wall time and 361.0 CPU-minutes of rows in C7 on the low-jitter revision (2929 s and 233.9 in C5); the faults print no CPU | about 30 minutes, 180 CPU-minutes with the faults and no simulator run over 20 | about 100 CPU-seconds saved in each characterisation (in the tree since fa59209) | the loop, selftest, monitor and model benches and the flow set the rest | ci-characterisation-cpu, flow-route-time |
 | overshoot agreement at the fast_hot crossing | 22.9% (X3's transistor run against the model with the V-to-I lag); 23.2% in X3 | 20% | | no design attempt yet; the skew deck's ring stand-in is the suspect, as the model settles 2.5 ps farther from zero than the transistors | model-crossing-overshoot, model-v2i-lag |
 | crossings of the low-jitter cells | `make crossings` not rerun on the V-to-I, lpf and cp of the revision | every bench at the four crossings | the vco bench at the crossing of slow devices and fast passives (V2) and the filter's preset deck at every crossing (F2) | not run in this revision | |
