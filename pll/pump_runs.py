@@ -286,7 +286,7 @@ def control_block(options, analysis, name, vectors):
                       ".end"]) + "\n"
 
 # copy of the loop filter network, started at the control voltage; the preset switch of the
-# filter is left out, its leakage is under 2.1 nA at every corner
+# filter is left out, its leakage is under 1.7 nA at every corner
 FILTER_COPY = """* loop filter copy, the pump output read through Vsense
 Vsense out vctrl 0
 Cpole vctrl 0 {{90f*cap_scale}}
