@@ -2,7 +2,7 @@
 
 This IP is an integer-N charge-pump PLL that multiplies a 250 MHz reference to 2.0 to 4.0 GHz (N = 8, 10, 12, 14 or 16) for the PHY of a wide stacked-memory interface. It is designed on the ASAP7 FinFET kit at 0.7 V ±5%, −40 to 125 °C, as a pre-layout design on predictive models. A phase-error monitor in the IP flags a static phase error of 70 ps or more for built-in self-test.
 
-A tristate PFD drives a current-steering charge pump into a passive second-order filter with a third pole. A V-to-I converter feeds a four-stage pseudo-differential ring whose 4-bit MOS-capacitor bank selects one of 16 bands. The ring is divided by a TSPC divide-by-2 and a divide-by-4-to-8 counter. The monitor reads rising edges only, through toggle flip-flops, so the 40% feedback duty of odd counter ratios does not bias it. The loop resistor, the pump's bias resistor and a replica RC share one trim code set against the reference period, so the filter zero and the product I_CP·R hold over the ±20% spread of passives.
+A tristate PFD drives a current-steering charge pump into a passive second-order filter with a third pole. A V-to-I converter feeds a four-stage pseudo-differential ring whose 4-bit MOS-capacitor bank selects one of 16 bands. The ring is divided by a TSPC divide-by-2 and a divide-by-4-to-8 counter. The monitor reads rising edges only, through toggle flip-flops, so the 40% feedback duty of odd counter ratios does not bias it. The loop resistor, the pump's bias resistor and a replica RC share one trim code set against the reference period, so the filter zero and the product I_CP·R hold over the ±20% spread of passives. The band and pump codes picked at calibration are held in track and do not follow temperature, so a change across the whole range at slow or fast devices moves the control voltage out of its window and the logic relocks on the loss of lock.
 
 ```
               ┌─────────────────────── pll_ctrl (reference rate) ◄── ref_ok, fb_ok, flag, done ──┐
@@ -47,7 +47,7 @@ The runs of the low-jitter revision outside CI (V2, F2, L1, P2, D1, K1, I1) and 
 | frequency step settling (ns, stretch, no limit) |  | 119.9 | 115.9 | 115.9 | model | C12, model |
 | jitter at 4.0 GHz, 100 kHz to 125 MHz (ps rms) | ≤ 5 at typ (4 stretch) | 2.24 | 2.88 | 1.80 | model estimate from schematic noise | C12, model |
 | reference spur at 4.0 GHz, worse of nominal and the worst seed (dBc) | ≤ −33 | −75.8 | −74.9 | −81.1 | schematic | C12, pfd_pump |
-| static phase error, nominal and 20 seeds (ps) | ≤ 30 | 5.70 | 6.82 | 5.59 | schematic | C12, pfd_pump |
+| static phase error, worst of nominal and the 20 seeds run, not a bound (ps) | ≤ 30 | 5.70 | 6.82 | 5.59 | schematic | C12, pfd_pump |
 | monitor missed flags at 70 and 100 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C12, monitor |
 | monitor false flags at 0, 20 and 30 ps, nominal and 5 seeds | 0 | 0 | 0 | 0 | schematic | C12, monitor |
 | lock flag of the transistor loop at N = 16 | 1 | 1 (cycle 17.5) | 1 (cycle 17.5) | 1 (cycle 18.5) | schematic | C12, loop |

@@ -184,6 +184,8 @@ The budgets are those of the architecture, 1.9 µs in all against the specificat
 
 A calibration step that misses its target sets `cal_fail` and ends in the failed state: a resistor trim whose final count is more than 4 half-periods from the target, a band search whose best count is more than 8% from the target, an unrounded pump size below 10.5 or above 42.5 trim units or no rise between the taps, or a monitor scan without a change. A restart through the control register or a legal ratio write leads out of the failed state. An acquisition that has not locked after 512 cycles starts a relock.
 
+The band and pump codes are held in track and do not follow temperature. A change of temperature after calibration moves the control voltage for the same output frequency, and a change across the whole range at slow or fast devices takes it out of the control window, after which the logic relocks on the loss of lock.
+
 The codes that `pll_ctrl` picked in the cold starts of run C7 (model, with its counts taken on the fitted oscillator) are:
 
 | corner | rtrim | monitor trim | band at N = 8, 10, 12, 14, 16 | icp at N = 8, 10, 12, 14, 16 |
@@ -251,7 +253,7 @@ Min and max are taken over the corners typ, slow_hot and fast_cold, and over N =
 | fitted damping, model | the same step | 0.621 | 0.621 | 0.631 | | model | C7 |
 | jitter figure of merit | 10·log10(σ²·P/1 mW) at typ, 4.0 GHz | | −232.3 | | dB | model estimate and schematic | C7 |
 | static phase error, loop | transistor loop at N = 16, before any trim, last 8 compared edges | 1.42 | 2.36 | 4.24 | ps | schematic | C7 |
-| static phase error with mismatch | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds | 5.59 | 5.70 | 6.82 | ps | schematic | C7 |
+| static phase error with mismatch, worst of the 20 seeds run | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds, not a bound | 5.59 | 5.70 | 6.82 | ps | schematic | C7 |
 | output duty | 4.0 GHz at the buffer | 50.62 | 50.80 | 50.85 | % | schematic | C7 |
 | analog power | in lock at 4.0 GHz | 0.91 | 1.18 | 1.59 | mW | schematic | C7 |
 | monitor trip | after offset trim, nominal devices, fb late and early | 49.57 | 50.73 to 51.20 | 52.15 | ps | schematic | C7 |
