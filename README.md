@@ -27,6 +27,7 @@ Every analog figure is from the schematic (pre-layout, no extraction), either di
 | C7 | `.ci/run` in a fresh clone with an empty HOME, on the low-jitter revision: the V-to-I at a mirror ratio of 3.93, the filter and pump scaled by three, the V-to-I lag in the model, the pump bench's lock on the filter cell | 148bea7 | `build/signoff/pll` of the clone |
 | C10 | `.ci/run` in a fresh clone with an empty HOME, on the shared calibration and the cheaper benches; 43 of 43 rows passed; its faults had not ended when C10's documents were written | 548c555 | `build/signoff/pll` of the clone |
 | C12 | `.ci/run` in a fresh clone with an empty HOME, on the simulator run cache, the loop bench at a 3.33 ps cap, the monitor's third trim line and the flow on two threads | 15df49a | `build/signoff/pll` of the clone |
+| C15 | `.ci/run` in a fresh clone with an empty HOME, on the documents of the static phase error and of temperature after calibration; 40 of 43 rows, the monitor bench at fast_cold stopped by the bench time-out of signoff (note Monitor bench time-out on a slower machine) | fe04e3b | `build/signoff/pll` of the clone |
 | C5 | the same before the low-jitter revision, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 | `build/signoff/pll` of the clone |
 | R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow bench and the layout fault | d7b2992 | `build/signoff/pll` |
 | X1 to X7 | `make crossings` (`tools/crossings.py`) or its cases started alike, every bench's shortest case at the four crossings, outside signoff (Crossings) | as named there | `build/runs/crossings` |
@@ -73,7 +74,7 @@ Rows of the project's own, with the same run naming:
 | fitted damping of the phase step, transistors and model (no limit) |  | 0.605, 0.621 | 0.606, 0.625 | 0.600, 0.631 | schematic and model | C12, loop |
 | jitter at 4.0 GHz at every corner (ps rms, no limit beyond typ) |  | 2.24 | 2.88 | 1.80 | model estimate | C12, model |
 
-The fitted damping is the ζ of the type-2 second-order response that fits, in least squares, the 41 compared edges of the 100 ps phase step at N = 16, with its amplitude, ω_n and settled offset fitted alongside. The jitter's largest share is still the V-to-I (1.71 ps of the 2.24 at typ in C12, as in C7, and 2.84 ps in all in C5). With the loop bench's power at typ the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB. The budget lines and the sources are in Results in detail (`doc/results.md`).
+The static phase error with mismatch is the worst case of the seeds run. The standard deviation over its 60 seeded cases (20 seeds at each of the three control voltages) is 2.27, 2.52 and 2.33 ps at typ, slow_hot and fast_cold in run C15, whose worst cases equal those of C12. The fitted damping is the ζ of the type-2 second-order response that fits, in least squares, the 41 compared edges of the 100 ps phase step at N = 16, with its amplitude, ω_n and settled offset fitted alongside. The jitter's largest share is still the V-to-I (1.71 ps of the 2.24 at typ in C12, as in C7, and 2.84 ps in all in C5). With the loop bench's power at typ the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB. The budget lines and the sources are in Results in detail (`doc/results.md`).
 
 ## Sign-off
 

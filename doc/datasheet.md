@@ -9,6 +9,7 @@ Every figure in this datasheet comes from the schematic, either directly or thro
 | run | what was run | commit |
 |---|---|---|
 | C7 | `.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/pll.toml` whole, on the low-jitter revision (the V-to-I at a mirror ratio of 3.93, the filter and pump scaled by three) | 148bea7 |
+| C15 | the same on the present documents, whose detector and pump bench gives the same worst static phase errors as C7 and is read here only for their spread over the seeds | fe04e3b |
 | F2, V2 | bench runs of the scaled filter and pump, and of the V-to-I, before the merge (listed in Runs and CPU) | 5e46a26, c9d6226 |
 | C5 | the same as C7 before the low-jitter revision | b254637 |
 | R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow of the logic | d7b2992 |
@@ -253,7 +254,7 @@ Min and max are taken over the corners typ, slow_hot and fast_cold, and over N =
 | fitted damping, model | the same step | 0.621 | 0.621 | 0.631 | | model | C7 |
 | jitter figure of merit | 10·log10(σ²·P/1 mW) at typ, 4.0 GHz | | −232.3 | | dB | model estimate and schematic | C7 |
 | static phase error, loop | transistor loop at N = 16, before any trim, last 8 compared edges | 1.42 | 2.36 | 4.24 | ps | schematic | C7 |
-| static phase error with mismatch, worst of the 20 seeds run | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds, not a bound | 5.59 | 5.70 | 6.82 | ps | schematic | C7 |
+| static phase error with mismatch, worst of the 20 seeds run | detector and pump at vctrl 0.20, 0.325 and 0.45 V, nominal and 20 seeds, not a bound; σ over the 60 seeded cases 2.27, 2.52 and 2.33 ps at typ, slow_hot and fast_cold (C15) | 5.59 | 5.70 | 6.82 | ps | schematic | C7 |
 | output duty | 4.0 GHz at the buffer | 50.62 | 50.80 | 50.85 | % | schematic | C7 |
 | analog power | in lock at 4.0 GHz | 0.91 | 1.18 | 1.59 | mW | schematic | C7 |
 | monitor trip | after offset trim, nominal devices, fb late and early | 49.57 | 50.73 to 51.20 | 52.15 | ps | schematic | C7 |
