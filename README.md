@@ -28,6 +28,7 @@ Every analog figure is from the schematic (pre-layout, no extraction), either di
 | C10 | `.ci/run` in a fresh clone with an empty HOME, on the shared calibration and the cheaper benches; 43 of 43 rows passed; its faults had not ended when C10's documents were written | 548c555 | `build/signoff/pll` of the clone |
 | C12 | `.ci/run` in a fresh clone with an empty HOME, on the simulator run cache, the loop bench at a 3.33 ps cap, the monitor's third trim line and the flow on two threads | 15df49a | `build/signoff/pll` of the clone |
 | C15 | `.ci/run` in a fresh clone with an empty HOME, on the documents of the static phase error and of temperature after calibration; 40 of 43 rows, the monitor bench at fast_cold stopped by the bench time-out of signoff (note Monitor bench time-out on a slower machine) | fe04e3b | `build/signoff/pll` of the clone |
+| C16 | the same with the monitor bench's time-out at 45 minutes, on the machine of C15; 43 of 43 rows and 4 of 4 faults, SIGNOFF PASS, 4080 s and 397.1 CPU-minutes | 8145269 | `build/signoff/pll` of the clone |
 | C5 | the same before the low-jitter revision, on the revised V-to-I, band bank, filter trim switches and monitor | b254637 | `build/signoff/pll` of the clone |
 | R1 | `signoff run signoff/pll.toml --release` on the first V-to-I, with the flow bench and the layout fault | d7b2992 | `build/signoff/pll` |
 | X1 to X7 | `make crossings` (`tools/crossings.py`) or its cases started alike, every bench's shortest case at the four crossings, outside signoff (Crossings) | as named there | `build/runs/crossings` |

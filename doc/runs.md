@@ -186,6 +186,7 @@ The flow bench was run alone and whole on branch `i14b-flow`, one core each and 
 | C13 | `.ci/run` in a fresh clone with an empty HOME of the commit that brought C12's figures into the documents: 43 of 43 rows, 4 of 4 faults, SIGNOFF PASS, 2618 s of CI wall time (rows 2172 s, faults 381 s), 242.1 CPU-minutes of rows and 18.8 of faults, 260.9 in all, the costliest simulator process 15.5 CPU-minutes | 5d24c0d | `build/signoff/pll` of that clone |
 | C14 | `.ci/run` in a fresh clone with an empty HOME after the run cache stopped reading the OSDI library as text: 43 of 43 rows (1913 s), 4 of 4 faults (371 s), SIGNOFF PASS, 2342 s of CI wall time, 226.4 CPU-minutes in all, the costliest simulator process 14.6 CPU-minutes | d36f6f5 | not kept |
 | C15 | `.ci/run` in a fresh clone with an empty HOME of a commit that changed only the datasheet and README: 40 of 43 rows, the monitor bench at fast_cold stopped by signoff's 30-minute bench time-out, 4 of 4 faults (596 s), SIGNOFF FAIL, 4700 s of signoff wall time, 451.1 CPU-minutes with the monitor at fast_cold unread, the costliest simulator process 28.0 CPU-minutes (loop at fast_cold), on a machine that charged every bench 1.7 to 1.9 times the CPU of C12 (note Monitor bench time-out on a slower machine) | fe04e3b | `build/signoff/pll` of that clone |
+| C16 | `.ci/run` in a fresh clone with an empty HOME, with the monitor bench's time-out at 45 minutes, on the machine of C15: 43 of 43 rows (3322 s), 4 of 4 faults (663 s), SIGNOFF PASS, 4080 s of CI wall time, 366.9 CPU-minutes of rows and 30.2 of faults, 397.1 in all, the costliest simulator process 25.0 CPU-minutes (loop at fast_cold), the monitor bench at fast_cold 28.1 CPU-minutes and about 24 minutes of wall time | 8145269 | `build/signoff/pll` of that clone |
 | X4 | `make crossings` on the low-jitter revision, started on 7fabcad, paused during C9 and resumed with `--resume` on 548c555: the vco, model, review, pump_crossings, deck and divider cases, the filter_lpf at slow_cold and fast_hot and the loop and selftest at slow_cold ran on 7fabcad, the pfd_pump, monitor, monitor_trim and the other filter cases on 548c555; the loop and selftest at the other three crossings had not ended | 7fabcad, 548c555 | `build/runs/crossings` of that clone |
 
 ## Runs of the simulator run cache

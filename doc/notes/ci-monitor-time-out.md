@@ -11,3 +11,5 @@ The loop and selftest benches already carried a time-out of 45 minutes, and in C
 ## Fix
 
 The monitor bench is given the same 45 minutes in `signoff/pll.toml`. The bench, its cases and its rows are unchanged. Its cost against the bench table stays open on the pending list (monitor-bench-cpu, ci-wall-time).
+
+Run C16 on 8145269, on the same machine, passed 43 of 43 rows and 4 of 4 faults. The monitor bench at fast_cold took 28.1 CPU-minutes and about 24 minutes of wall time. CI took 397.1 CPU-minutes and 4080 s, and the closed loop of the loop bench at fast_cold took 25.0 CPU-minutes, over the 20 of the architecture on this machine, against 15.5 in C12.
