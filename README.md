@@ -75,7 +75,7 @@ Rows of the project's own, with the same run naming:
 | fitted damping of the phase step, transistors and model (no limit) |  | 0.605, 0.621 | 0.606, 0.625 | 0.600, 0.631 | schematic and model | C12, loop |
 | jitter at 4.0 GHz at every corner (ps rms, no limit beyond typ) |  | 2.24 | 2.88 | 1.80 | model estimate | C12, model |
 
-The static phase error with mismatch is the worst case of the seeds run. The standard deviation over its 60 seeded cases (20 seeds at each of the three control voltages) is 2.27, 2.52 and 2.33 ps at typ, slow_hot and fast_cold in run C15, whose worst cases equal those of C12. The fitted damping is the ζ of the type-2 second-order response that fits, in least squares, the 41 compared edges of the 100 ps phase step at N = 16, with its amplitude, ω_n and settled offset fitted alongside. The jitter's largest share is still the V-to-I (1.71 ps of the 2.24 at typ in C12, as in C7, and 2.84 ps in all in C5). With the loop bench's power at typ the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB. The budget lines and the sources are in Results in detail (`doc/results.md`).
+The standard deviation of the static phase error with mismatch over its 60 seeded cases (20 seeds at each of the three control voltages) is 2.27, 2.52 and 2.33 ps at typ, slow_hot and fast_cold in run C15, whose worst cases equal those of C12. The fitted damping is the ζ of the type-2 second-order response that fits, in least squares, the 41 compared edges of the 100 ps phase step at N = 16, with its amplitude, ω_n and settled offset fitted alongside. The jitter's largest share is still the V-to-I (1.71 ps of the 2.24 at typ in C12, as in C7, and 2.84 ps in all in C5). With the loop bench's power at typ the figure of merit 10·log10(σ²·P/1 mW) is −232.3 dB. The budget lines and the sources are in Results in detail (`doc/results.md`).
 
 ## Sign-off
 
